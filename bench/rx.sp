@@ -1,0 +1,116 @@
+* Jujra receiver conversion gain, compression and power
+.include spice/rx.spice
+
+* Stimulus settings
+.param frf=3e9
+.param tsettle=20n
+.param twin=25n
+.param pss=-50
+.param pbig=-30
+.param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
+.param tdon={tsettle+twin}
+.csparam frf={frf}
+.csparam tsettle={tsettle}
+.csparam twin={twin}
+.csparam pss={pss}
+.csparam pbig={pbig}
+
+.include bench/front.inc
+
+* Antenna tone, on from the second window
+vrf antenna 0 dc 0 sin(0 {vpk} {frf} {tdon} 0 0)
+
+* Loopback off
+vstep lb_off 0 0
+
+xrx pad lo2x_p lo2x_n lb_off lb_off lb_off lb_off ip in qp qn vdd 0 rx
+
+.include bench/start.inc
+
+.control
+set noaskquit
+save v(ip) v(in) v(qp) v(qn) i(vsupply) v(vdd) v(xrx.vdd_bias) v(xrx.vdd_lna) v(xrx.vdd_balun) v(xrx.vdd_core) v(xrx.vdd_logen) v(xrx.vdd_loopback)
+let period = 1/frf
+let navg = floor(4e-9*frf)
+let tavg = navg*period
+let t1 = tsettle + twin
+let t2 = tsettle + 2*twin
+let tmax = 1/(60*frf)
+tran $&tmax $&t2 0 $&tmax
+
+* Average each window over whole LO periods at its end
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let a1 = t1 - tavg
+let a2 = t2 - tavg
+meas tran i_off avg vi from=$&a1 to=$&t1
+meas tran q_off avg vq from=$&a1 to=$&t1
+meas tran i_on avg vi from=$&a2 to=$&t2
+meas tran q_on avg vq from=$&a2 to=$&t2
+meas tran isupply avg i(vsupply) from=$&a2 to=$&t2
+let vrail = v(vdd)
+meas tran vsupply_avg avg vrail from=$&a2 to=$&t2
+
+* Gain from the available voltage to the I/Q vector
+let vavail = sqrt(2*50*1e-3*10^(pss/10))
+let di = i_on - i_off
+let dq = q_on - q_off
+let vector = sqrt(di^2 + dq^2)
+let gain = vector/vavail
+let gain_db = 20*log10(gain)
+let phase_deg = 180/pi*atan(dq/di) + 180*(di lt 0)
+echo "gain_db = $&gain_db"
+echo "vector_phase_deg = $&phase_deg"
+let offset_i_mv = 1e3*i_off
+let offset_q_mv = 1e3*q_off
+echo "offset_i_mv = $&offset_i_mv"
+echo "offset_q_mv = $&offset_q_mv"
+
+* Power, whole and by block
+let power_mw = -1e3*isupply*vsupply_avg
+echo "power_mw = $&power_mw"
+foreach block bias lna balun core logen loopback
+  let vblock = v(xrx.vdd_$block)
+  let iblock = (vrail - vblock)/0.1
+  meas tran iblock_avg avg iblock from=$&a2 to=$&t2
+  let pblock = 1e3*iblock_avg*vsupply_avg
+  echo "power_{$block}_mw = $&pblock"
+end
+
+* Large-signal window at 3 GHz alone, rotated so the whole vector lies on I
+* The new run has a plot of its own, so the first run's results travel as variables.
+if (frf gt 2.9e9) and (frf lt 3.1e9)
+  let theta = atan(dq/di) + pi*(di lt 0)
+  let shift = theta/(2*pi*frf)
+  let shift = shift - period*floor(shift/period)
+  let tbig = tsettle + shift
+  let vbig = 2*sqrt(2*50*1e-3*10^(pbig/10))
+  let t3 = tbig + twin
+  let a3 = t3 - tavg
+  set keep_i_off = "$&i_off"
+  set keep_q_off = "$&q_off"
+  set keep_gain_db = "$&gain_db"
+  set keep_vbig = "$&vbig"
+  set keep_a3 = "$&a3"
+  set keep_t3 = "$&t3"
+  set keep_tmax = "$&tmax"
+  alterparam tdon = $&tbig
+  alterparam vpk = $&vbig
+  reset
+  tran $keep_tmax $keep_t3 0 $keep_tmax
+  let vi = v(ip) - v(in)
+  let vq = v(qp) - v(qn)
+  meas tran i_big avg vi from=$keep_a3 to=$keep_t3
+  meas tran q_big avg vq from=$keep_a3 to=$keep_t3
+  let dib = i_big - $keep_i_off
+  let dqb = q_big - $keep_q_off
+  let vector_big = sqrt(dib^2 + dqb^2)
+  let gain_big_db = 20*log10(2*vector_big/$keep_vbig)
+  let compression_db = abs($keep_gain_db - gain_big_db)
+  let residual_deg = 180/pi*atan(dqb/dib)
+  echo "gain_big_db = $&gain_big_db"
+  echo "compression_db = $&compression_db"
+  echo "rotation_residual_deg = $&residual_deg"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+* Jujra defined start for whole-receiver transients

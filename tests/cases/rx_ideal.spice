@@ -1,0 +1,41 @@
+* Ideal receiver with known answers for the bench tests
+* Written for the tests alone: a matched 50 ohm input, an ideal I/Q mixer at the bench's
+* frf with gain ideal_gain and phase ideal_phase, tanh limiting at ideal_sat, fixed rail
+* loads and ideal loopback currents. The deck that includes it sets those parameters.
+.subckt rx rf_in lo2x_p lo2x_n lb_step1 lb_step2 lb_step3 lb_step4 ip in qp qn vdd vss
+
+* Input match
+rin rf_in vss 50
+
+* Rails and known loads
+Rrail_bias vdd vdd_bias 0.1
+Rrail_lna vdd vdd_lna 0.1
+Rrail_balun vdd vdd_balun 0.1
+Rrail_core vdd vdd_core 0.1
+Rrail_logen vdd vdd_logen 0.1
+Rrail_loopback vdd vdd_loopback 0.1
+rload_bias vdd_bias vss 1000
+rload_lna vdd_lna vss 240
+rload_balun vdd_balun vss 360
+rload_core vdd_core vss 320
+rload_logen vdd_logen vss 96
+rload_loopback vdd_loopback vss 14400
+
+* Ideal mixer, 1 ns low-pass and limiting
+bmix_i mix_i vss v = {ideal_gain}*v(rf_in)*2*cos(2*pi*{frf}*time + {ideal_phase}*pi/180)
+bmix_q mix_q vss v = -{ideal_gain}*v(rf_in)*2*sin(2*pi*{frf}*time + {ideal_phase}*pi/180)
+rlp_i mix_i lp_i 1k
+clp_i lp_i vss 1p
+rlp_q mix_q lp_q 1k
+clp_q lp_q vss 1p
+bip ip vss v = 0.55 + {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2
+bin in vss v = 0.55 - {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2
+bqp qp vss v = 0.55 + {ideal_sat}*tanh(v(lp_q)/{ideal_sat})/2
+bqn qn vss v = 0.55 - {ideal_sat}*tanh(v(lp_q)/{ideal_sat})/2
+
+* Loopback currents into the input, one step each
+bstep1 vss rf_in i = {ideal_step1}*v(lb_step1)/{vdd}*sin(2*pi*{frf}*time)
+bstep2 vss rf_in i = {ideal_step2}*v(lb_step2)/{vdd}*sin(2*pi*{frf}*time)
+bstep3 vss rf_in i = {ideal_step3}*v(lb_step3)/{vdd}*sin(2*pi*{frf}*time)
+bstep4 vss rf_in i = {ideal_step4}*v(lb_step4)/{vdd}*sin(2*pi*{frf}*time)
+.ends rx

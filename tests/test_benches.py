@@ -1,0 +1,94 @@
+"""Known-answer tests of the bench measurements, on ideal stand-in cells"""
+import cmath
+import math
+
+import pytest
+
+import benchrun
+
+IDEAL_RX = {".include spice/rx.spice": ".include tests/cases/rx_ideal.spice"}
+IDEAL = {"ideal_gain": 40, "ideal_phase": 30, "ideal_sat": 1e3,
+         "ideal_step1": 70e-6, "ideal_step2": 35e-6, "ideal_step3": 17.5e-6, "ideal_step4": 8.75e-6}
+
+
+def front_impedances(frf):
+    """Source side and load side of rf_in, with the bond wire and pad."""
+    omega = 2 * math.pi * frf
+    source = 50 + omega * 0.5e-9 / 20 + 1j * omega * 0.5e-9
+    load = 1 / (1 / 50 + 1j * omega * 60e-15)
+    return source, load
+
+
+def expected_gain_db(gain, frf):
+    source, load = front_impedances(frf)
+    return 20 * math.log10(gain * 2 * abs(load / (source + load)))
+
+
+def one(figures, name):
+    assert name in figures, f"no figure {name}"
+    assert len(figures[name]) == 1, f"{name} printed {len(figures[name])} times"
+    return figures[name][0]
+
+
+@pytest.mark.parametrize("frf", [1.75e9, 3e9])
+def test_rx_gain_and_power(tmp_path, frf):
+    figures, log = benchrun.run("rx", tmp_path, IDEAL_RX, IDEAL, {"frf": frf})
+    gain = one(figures, "gain_db")
+    print(f"frf {frf:g}: gain_db {gain:.3f}, expected {expected_gain_db(40, frf):.3f}")
+    assert gain == pytest.approx(expected_gain_db(40, frf), abs=0.1)
+    loads = {"bias": 1000, "lna": 240, "balun": 360, "core": 320, "logen": 96, "loopback": 14400}
+    for block, ohms in loads.items():
+        expected = 1e3 * 1.2 * 1.2 / (ohms + 0.1)
+        assert one(figures, f"power_{block}_mw") == pytest.approx(expected, rel=0.01), block
+    assert one(figures, "power_mw") == pytest.approx(sum(1e3 * 1.44 / (ohms + 0.1) for ohms in loads.values()), rel=0.01)
+    if frf == 3e9:
+        assert one(figures, "compression_db") < 0.05
+    else:
+        assert "compression_db" not in figures
+
+
+@pytest.mark.parametrize("phase", [30, 200])
+def test_rx_compression_lands_on_one_channel(tmp_path, phase):
+    params = dict(IDEAL, ideal_phase=phase, ideal_sat=0.8)
+    figures, log = benchrun.run("rx", tmp_path, IDEAL_RX, params, {"frf": 3e9})
+    small = one(figures, "gain_db")
+    large = one(figures, "gain_big_db")
+    # all of the vector on one channel gives tanh(x)/x on that channel alone
+    x = 10 ** (small / 20) * math.sqrt(2 * 50 * 1e-3 * 10 ** (-3)) / params["ideal_sat"]
+    expected = -20 * math.log10(math.tanh(x) / x)
+    print(f"phase {phase}: compression {one(figures, 'compression_db'):.3f} dB, expected {expected:.3f}")
+    assert one(figures, "compression_db") == pytest.approx(expected, abs=0.1)
+    assert abs(math.sin(math.radians(one(figures, "rotation_residual_deg")))) < 0.05
+
+
+def test_rx_without_output_gives_no_gain(tmp_path):
+    dead = {".include spice/rx.spice": ".include tests/cases/rx_ideal.spice"}
+    params = dict(IDEAL, ideal_gain=0)
+    figures, log = benchrun.run("rx", tmp_path, dead, params, {"frf": 3e9})
+    print("dead receiver:", figures.get("gain_db"))
+    assert "gain_db" not in figures or not math.isfinite(figures["gain_db"][0])
+
+
+def test_rx_missing_receiver_fails(tmp_path):
+    missing = {".include spice/rx.spice": ".include tests/cases/no_such_receiver.spice"}
+    figures, log = benchrun.run("rx", tmp_path, missing, IDEAL, {"frf": 3e9})
+    print("missing receiver:", sorted(figures))
+    assert "gain_db" not in figures
+
+
+def test_loopback_levels(tmp_path):
+    figures, log = benchrun.run("loopback", tmp_path, IDEAL_RX, IDEAL)
+    source, load = front_impedances(3e9)
+    node = 1 / (1 / source + 1 / load)
+    ratio = 2 * abs(load / (source + load))
+    for step in range(1, 5):
+        expected = 20 * math.log10(IDEAL[f"ideal_step{step}"] * abs(node) / ratio)
+        level = one(figures, f"step{step}_dbv")
+        print(f"step {step}: {level:.2f} dBV, expected {expected:.2f}")
+        assert level == pytest.approx(expected, abs=0.1)
+
+
+def test_loopback_steps_in_either_order(tmp_path):
+    params = dict(IDEAL, ideal_step1=8.75e-6, ideal_step4=70e-6)
+    figures, log = benchrun.run("loopback", tmp_path, IDEAL_RX, params)
+    assert one(figures, "step4_dbv") - one(figures, "step1_dbv") == pytest.approx(20 * math.log10(8), abs=0.1)
