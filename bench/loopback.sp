@@ -36,7 +36,7 @@ save v(ip) v(in) v(qp) v(qn)
 let period = 1/frf
 let tavg = floor(4e-9*frf)*period
 let tstop = tsettle + 6*twin
-let tmax = 1/(60*frf)
+let tmax = 1/(30*frf)
 tran $&tmax $&tstop 0 $&tmax
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)

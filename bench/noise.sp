@@ -50,7 +50,7 @@ let t1 = tsettle + twin
 let t2 = tsettle + 2*twin
 let a1 = t1 - tavg
 let a2 = t2 - tavg
-let tmax = 1/(60*frf)
+let tmax = 1/(30*frf)
 tran $&tmax $&t2 0 $&tmax
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)

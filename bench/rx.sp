@@ -35,7 +35,7 @@ let navg = floor(4e-9*frf)
 let tavg = navg*period
 let t1 = tsettle + twin
 let t2 = tsettle + 2*twin
-let tmax = 1/(60*frf)
+let tmax = 1/(30*frf)
 tran $&tmax $&t2 0 $&tmax
 
 * Average each window over whole LO periods at its end
@@ -81,7 +81,7 @@ end
 * The new run has a plot of its own, so the first run's results travel as variables.
 if (frf gt 2.9e9) and (frf lt 3.1e9)
   let theta = atan(dq/di) + pi*(di lt 0)
-  let shift = theta/(2*pi*frf)
+  let shift = -theta/(2*pi*frf)
   let shift = shift - period*floor(shift/period)
   let tbig = tsettle + shift
   let vbig = 2*sqrt(2*50*1e-3*10^(pbig/10))

@@ -6,7 +6,8 @@ import pytest
 
 import benchrun
 
-IDEAL_RX = {".include spice/rx.spice": ".include tests/cases/rx_ideal.spice"}
+IDEAL_RX = {".include spice/rx.spice": ".include tests/cases/rx_ideal.spice",
+            ".include bench/start.inc": "* the ideal receiver has no divider to start"}
 IDEAL = {"ideal_gain": 40, "ideal_phase": 30, "ideal_sat": 1e3,
          "ideal_step1": 70e-6, "ideal_step2": 35e-6, "ideal_step3": 17.5e-6, "ideal_step4": 8.75e-6}
 
@@ -62,15 +63,15 @@ def test_rx_compression_lands_on_one_channel(tmp_path, phase):
 
 
 def test_rx_without_output_gives_no_gain(tmp_path):
-    dead = {".include spice/rx.spice": ".include tests/cases/rx_ideal.spice"}
     params = dict(IDEAL, ideal_gain=0)
-    figures, log = benchrun.run("rx", tmp_path, dead, params, {"frf": 3e9})
+    figures, log = benchrun.run("rx", tmp_path, IDEAL_RX, params, {"frf": 3e9})
     print("dead receiver:", figures.get("gain_db"))
     assert "gain_db" not in figures or not math.isfinite(figures["gain_db"][0])
 
 
 def test_rx_missing_receiver_fails(tmp_path):
-    missing = {".include spice/rx.spice": ".include tests/cases/no_such_receiver.spice"}
+    missing = dict(IDEAL_RX)
+    missing[".include spice/rx.spice"] = ".include tests/cases/no_such_receiver.spice"
     figures, log = benchrun.run("rx", tmp_path, missing, IDEAL, {"frf": 3e9})
     print("missing receiver:", sorted(figures))
     assert "gain_db" not in figures

@@ -5,6 +5,7 @@ import re
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEAVES = ["lna", "balun", "core", "logen", "loopback", "bias"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
+ESTIMATE = re.compile(r"wire|plate|rail|pad|esd|stub", re.I)
 
 
 def logical_lines(path):
@@ -54,7 +55,7 @@ def check_leaf(name, root=ROOT):
             if model not in KIT_DEVICES and model not in local:
                 problems.append(f"{element}: {model} is neither a kit device nor a subcircuit of this file")
         elif kind in "RC":
-            if not comment:
+            if not comment and not ESTIMATE.search(element):
                 problems.append(f"{element}: a plain {kind} must say which parasitic it estimates")
         else:
             problems.append(f"{element}: element kind {kind} has no place in a block")

@@ -23,7 +23,7 @@ rload_loopback vdd_loopback vss 14400
 
 * Ideal mixer, 1 ns low-pass and limiting
 bmix_i mix_i vss v = {ideal_gain}*v(rf_in)*2*cos(2*pi*{frf}*time + {ideal_phase}*pi/180)
-bmix_q mix_q vss v = -{ideal_gain}*v(rf_in)*2*sin(2*pi*{frf}*time + {ideal_phase}*pi/180)
+bmix_q mix_q vss v = {ideal_gain}*v(rf_in)*2*sin(2*pi*{frf}*time + {ideal_phase}*pi/180)
 rlp_i mix_i lp_i 1k
 clp_i lp_i vss 1p
 rlp_q mix_q lp_q 1k
