@@ -1,41 +1,52 @@
-* Jujra input match
+* Jujra input match with the LO frozen
+.include spice/rx.spice
 
-* supply and bias
-vdd vdd 0 {vdd}
-xbias ibias_lna ibias_balun ibias_i ibias_q ibias_logen vdd 0 bias
+.param frf=3e9
+.include bench/front.inc
+.param lo_pk=0
 
-* TIA and logen bias diodes
-xdi ibias_i ibias_i 0 0 sg13_lv_nmos w=5u l=1u ng=1
-xdq ibias_q ibias_q 0 0 sg13_lv_nmos w=5u l=1u ng=1
-xdl ibias_logen ibias_logen 0 0 sg13_lv_nmos w=5u l=1u ng=1
+* Antenna source, AC only
+vrf antenna 0 dc 0 ac 1
 
-* antenna, bond wire with Q of 20 at 3 GHz, pad
-vsrc src 0 dc 0 ac 1
-rsrc src ant 50
-lbond ant bond 0.5n
-rbond bond rf_in 0.471
-cpad rf_in 0 60f
+* Switch freeze, lo0 on
+* The mixer gates are AC-coupled, so a static LO leaves them all at the gate bias. These
+* straps hold one phase on and the others off, at the levels of the running 25% LO.
+.param gate_on=1.4
+.param gate_off=0.55
+vgate_on gate_on_src 0 {gate_on}
+vgate_off gate_off_src 0 {gate_off}
+rfreeze0 xrx.xcore.g0 gate_on_src 1
+rfreeze90 xrx.xcore.g90 gate_off_src 1
+rfreeze180 xrx.xcore.g180 gate_off_src 1
+rfreeze270 xrx.xcore.g270 gate_off_src 1
 
-* LNA, balun and mixer stand-in
-xlna rf_in out vdd 0 ibias_lna lna
-xbalun out outp outn vdd 0 ibias_balun balun
-rmixp outp vmix 60
-rmixn outn vmix 60
-vmix vmix 0 0.4
+* Loopback off
+vstep lb_off 0 0
+xrx pad lo2x_p lo2x_n lb_off lb_off lb_off lb_off ip in qp qn vdd 0 rx
 
-* loopback coupler on rf_in with every step off
-xloopback 0 0 0 0 0 rf_in vdd 0 loopback
+.include bench/start.inc
 
 .control
-ac lin 141 1.75e9 3.5e9
+set noaskquit
 
-* reflection at the antenna port from the source divider
-let gamma = 2 * v(ant) / v(src) - 1
+* Place the frozen gates on the gate bias plus the 25% LO step
+op
+let on_level = v(xrx.xcore.lo_bias) + 0.55*vdd
+let off_level = v(xrx.xcore.lo_bias) - 0.18*vdd
+set keep_on = "$&on_level"
+set keep_off = "$&off_level"
+alterparam gate_on = $keep_on
+alterparam gate_off = $keep_off
+reset
+echo "Gates frozen at $keep_on V on and $keep_off V off"
+
+* Sweep the band and take the worst reflection at the antenna port
+ac lin 141 1.75e9 3.5e9
+let gamma = 2*v(ant_r)/v(antenna) - 1
 let s11 = db(gamma)
 let worst = vecmax(s11)
 let best = vecmin(s11)
 echo "S11 spans $&best to $&worst dB over the band"
 echo "s11_db = $&worst"
 .endc
-
 .end

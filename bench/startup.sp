@@ -74,7 +74,9 @@ let worst = vecmax(departure)
 
 * TIA output common modes, 0.55 V within 0.1 V
 let cm_error = max(abs(cm_i - 0.55), abs(cm_q - 0.55))
-let started = (worst le 0.2) * (cm_error le 0.1) * (start_supply lt 0.01)
+* the reference itself, since an operating point can sit in the zero-current state too
+let ref_alive = (ref ge 25e-6) * (ref le 100e-6)
+let started = (worst le 0.2) * (cm_error le 0.1) * (start_supply lt 0.01) * ref_alive
 
 * report
 let bias_ma = 1e3 * bias

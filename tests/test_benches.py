@@ -8,7 +8,7 @@ import benchrun
 
 IDEAL_RX = {".include spice/rx.spice": ".include tests/cases/rx_ideal.spice",
             ".include bench/start.inc": "* the ideal receiver has no divider to start"}
-IDEAL = {"ideal_gain": 40, "ideal_phase": 30, "ideal_sat": 1e3,
+IDEAL = {"ideal_gain": 40, "ideal_rnoise": 1e-3, "ideal_phase": 30, "ideal_sat": 1e3,
          "ideal_step1": 70e-6, "ideal_step2": 35e-6, "ideal_step3": 17.5e-6, "ideal_step4": 8.75e-6}
 
 
@@ -93,3 +93,30 @@ def test_loopback_steps_in_either_order(tmp_path):
     params = dict(IDEAL, ideal_step1=8.75e-6, ideal_step4=70e-6)
     figures, log = benchrun.run("loopback", tmp_path, IDEAL_RX, params)
     assert one(figures, "step4_dbv") - one(figures, "step1_dbv") == pytest.approx(20 * math.log10(8), abs=0.1)
+
+
+def test_noise_figure_combination(tmp_path):
+    # at phase 90 the ideal mixer passes no baseband input noise to I in the .noise run
+    params = dict(IDEAL, ideal_gain=5, ideal_rnoise=1000, ideal_phase=90)
+    figures, log = benchrun.run("noise", tmp_path, IDEAL_RX, params)
+    boltzmann, kelvin, frf = 1.380649e-23, 300.15, 3e9
+
+    def input_referred(frequency):
+        # rsource and rbond in series with the source, rin across the input
+        source, load = front_impedances(frf)
+        omega = 2 * math.pi * frequency
+        source = 50 + 2 * math.pi * frf * 0.5e-9 / 20 + 1j * omega * 0.5e-9
+        load = 1 / (1 / 50 + 1j * omega * 60e-15)
+        transfer = load / (source + load)
+        density = 4 * boltzmann * kelvin * (source.real + abs(source) ** 2 / 50)
+        return density, abs(transfer)
+
+    front, h_front = input_referred(frf)
+    third, h_third = input_referred(3 * frf)
+    gain_oc = 5 * h_front
+    tia = 2 * 4 * boltzmann * kelvin * 1000 / (2 * gain_oc ** 2)
+    fold = third * h_third ** 2 / (9 * h_front ** 2)
+    reference = 4 * boltzmann * 290 * 50
+    expected = 10 * math.log10(1 + (front + fold + tia - 4 * boltzmann * kelvin * 50) / reference)
+    print(f"nf_db {one(figures, 'nf_db'):.3f}, expected {expected:.3f}")
+    assert one(figures, "nf_db") == pytest.approx(expected, abs=0.1)

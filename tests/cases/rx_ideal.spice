@@ -24,14 +24,22 @@ rload_loopback vdd_loopback vss 14400
 * Ideal mixer, 1 ns low-pass and limiting
 bmix_i mix_i vss v = {ideal_gain}*v(rf_in)*2*cos(2*pi*{frf}*time + {ideal_phase}*pi/180)
 bmix_q mix_q vss v = {ideal_gain}*v(rf_in)*2*sin(2*pi*{frf}*time + {ideal_phase}*pi/180)
-rlp_i mix_i lp_i 1k
+rlp_i mix_i lp_i 1k noisy=0
 clp_i lp_i vss 1p
-rlp_q mix_q lp_q 1k
+rlp_q mix_q lp_q 1k noisy=0
 clp_q lp_q vss 1p
-bip ip vss v = 0.55 + {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2
-bin in vss v = 0.55 - {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2
+bip ip_drive vss v = 0.55 + {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2
+bin in_drive vss v = 0.55 - {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2
+rnoise_ip ip_drive ip {ideal_rnoise}
+rnoise_in in_drive in {ideal_rnoise}
 bqp qp vss v = 0.55 + {ideal_sat}*tanh(v(lp_q)/{ideal_sat})/2
 bqn qn vss v = 0.55 - {ideal_sat}*tanh(v(lp_q)/{ideal_sat})/2
+
+* Noiseless RF outputs for the frozen-switch analyses, and gate nodes to strap
+erfp rfp vss rf_in vss 5
+erfn rfn vss rf_in vss -5
+xcore gate_bias gates_ideal
+rgate_bias gate_bias vss 1k noisy=0
 
 * Loopback currents into the input, one step each
 bstep1 vss rf_in i = {ideal_step1}*v(lb_step1)/{vdd}*sin(2*pi*{frf}*time)
@@ -39,3 +47,10 @@ bstep2 vss rf_in i = {ideal_step2}*v(lb_step2)/{vdd}*sin(2*pi*{frf}*time)
 bstep3 vss rf_in i = {ideal_step3}*v(lb_step3)/{vdd}*sin(2*pi*{frf}*time)
 bstep4 vss rf_in i = {ideal_step4}*v(lb_step4)/{vdd}*sin(2*pi*{frf}*time)
 .ends rx
+
+.subckt gates_ideal bias
+r0 g0 bias 1k
+r90 g90 bias 1k
+r180 g180 bias 1k
+r270 g270 bias 1k
+.ends gates_ideal
