@@ -2,6 +2,8 @@
 import pathlib
 import re
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LEAVES = ["lna", "balun", "core", "logen", "loopback", "bias"]
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rsil", "cap_cmim"}
@@ -82,17 +84,17 @@ def test_top_level_only_connects_blocks():
             raise AssertionError(f"{element}: element kind {kind} has no place at the top level")
 
 
-def test_checker_refuses_an_ideal_source(tmp_path):
-    bad = tmp_path / "spice"
-    bad.mkdir()
-    (bad / "lna.spice").write_text("* test block\n.subckt lna in out vdd vss ibias\nE1 out 0 in 0 10\n.ends lna\n")
-    print("checking a block with a controlled source")
-    assert check_leaf("lna", tmp_path)
+BAD_BLOCKS = {
+    "a controlled source": "E1 out 0 in 0 10",
+    "a device of no kit here": "XM1 out in 0 0 nokit_nmos w=1u l=1u",
+    "an unlabelled capacitor": "C1 out 0 1p",
+}
 
 
-def test_checker_refuses_an_unknown_device(tmp_path):
-    bad = tmp_path / "spice"
-    bad.mkdir()
-    (bad / "lna.spice").write_text("* test block\n.subckt lna in out vdd vss ibias\nXM1 out in 0 0 nokit_nmos w=1u l=1u\n.ends lna\n")
-    print("checking a block with a device of no kit here")
+@pytest.mark.parametrize("fault", sorted(BAD_BLOCKS))
+def test_checker_refuses(tmp_path, fault):
+    folder = tmp_path / "spice"
+    folder.mkdir()
+    (folder / "lna.spice").write_text(f"* test block\n.subckt lna in out vdd vss ibias\n{BAD_BLOCKS[fault]}\n.ends lna\n")
+    print(f"checking a block with {fault}")
     assert check_leaf("lna", tmp_path)

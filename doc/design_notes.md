@@ -1,0 +1,66 @@
+# Design notes
+
+Each design failure met while building the first cut, with its cause and its fix. Figures are
+from `signoff sim` runs at the typical corner on the schematic unless a note says otherwise.
+
+## Receiver
+
+**Conversion gain 4 dB short at typical.** The first whole-receiver run (bench rx, typ) gave
+25.8 dB at 3 GHz against the limit of 30 dB. The plan's budget took the LNA gain (about 3) and
+the balun transconductance (20 mS) as independent. They are not: the balun's common-gate input
+(about 65 ohm) loads the LNA output, whose own output resistance is only about 50 ohm with its
+shunt feedback, so the product of the two stays near 23 mS whatever the split. The fix is in the
+TIA, where gain costs no input capacitance and no supply current: Rf went from 1 kohm to
+2.3 kohm, with Cf cut from 5.3 pF to 2.3 pF to keep RfCf at 5.3 ns and the level-shift sinks cut
+to 65 uA to keep the 0.15 V shift. The receiver then gave 32.9 dB at 3 GHz. The output vector at
+-30 dBm is unchanged against the plan, because it follows the conversion gain alone.
+
+**Operating point of the core did not converge.** Both gmin and source stepping failed on the
+core with the balun, and ngspice fell back to a transient operating point that took minutes and
+never settled with a Miller capacitor missing. Every whole-receiver deck now gives node sets on
+the TIA inputs (0.41 V) and outputs (0.55 V) and a 10 Gohm shunt on every node (bench/start.inc).
+
+**Whole-receiver transients were too slow.** A 70 ns run took about 7 CPU minutes at
+reltol 1e-4 with a 5.5 ps step limit. At reltol 1e-3 and a step limit of a thirtieth of the RF
+period the same run took about 2.5 minutes and moved the gain by less than 0.05 dB.
+
+**The -30 dBm window landed off the I channel.** The first rotation delayed the tone by the
+vector's angle with the wrong sign, which doubles the angle for this receiver's I/Q sense
+(residual 12 degrees). The delay now takes the negative angle, and the residual is printed.
+
+## LNA, balun and bias
+
+- LNA input capacitance was 1.0 pF with 200 um and 400 um devices, because gate overlap with
+  Miller multiplication dominates. The devices were cut to 110 um and 120 um (498 fF).
+- The balun sink at L = 0.5 um, mirrored from a 0.13 um diode, carried twice its current and sat
+  in triode. It now has the diode's length.
+- A 2.4 pF coupling cap into the common-gate source formed a 1 GHz high-pass with its 65 ohm
+  input, and the outputs were only 120 to 130 degrees apart. It is now 7.5 pF.
+- A cascode on the common-source side added a pole that made that output lag by 20 to 40
+  degrees. It was removed.
+- The coupling caps to the CS gate and the LNA NMOS gate lost 23% and 17% of the signal. They
+  are now 3.75 pF and 2.4 pF.
+- A Tian probe at a port of the LNA saw no loop, because Rf closes inside the block. The LNA is
+  now lna_open with a wrapper that closes the loop, so lna_loop can open it.
+
+## Core
+
+- The TIA latched with its outputs at 1.17 V and its inputs at 1.0 V: Rf lifts the inputs with
+  the outputs until the PMOS pair cuts off. A 15 uA PMOS keeper on each first-stage node
+  prevents it.
+- The ibias termination sat at 0.75 V with a 2/1 um diode. It is now 8/1 um (0.54 V).
+- The output common mode was 32 mV low, because the CMFB load ratio ignored the keeper current.
+- lo_bias shared its diode with the CMFB tail reference, and its 2 pF cap took 25 ns to settle.
+  It now has its own diode and 0.5 pF.
+- The gate high was 1.47 V with a 0.5 pF coupling cap, too close to the 1.2 V gate-source limit
+  at fast_cold. The cap is now 0.3 pF (1.42 V).
+- The CMFB loop had 24 degrees of margin, from the pole of the 20 kohm sense resistors against
+  the CMFB pair's gate. Caps across the sense resistors, a smaller pair and 1 kohm degeneration
+  give 61 degrees.
+
+## Benches
+
+- ngspice takes `<` and `>` inside `let` as redirection. The decks use `lt` and `gt`.
+- Each analysis opens a plot of its own, and `let` vectors of an earlier plot are out of reach.
+  Results that a later analysis needs travel as `set` variables.
+- A one-point noise or AC vector can't be indexed with `[0]`. The decks take `mean()`.
