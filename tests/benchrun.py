@@ -7,7 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eEinfINFnaN]+)\s*$")
 
 
-def deck_text(bench, replacements, params):
+def deck_text(bench, replacements, params, cells=None):
     """The bench deck with its includes made absolute and stand-ins swapped in."""
     text = (ROOT / "bench" / f"{bench}.sp").read_text()
     for original, stand_in in replacements.items():
@@ -16,13 +16,15 @@ def deck_text(bench, replacements, params):
     text = re.sub(r"^\.include (?!/)(\S+)", lambda m: f".include {ROOT / m.group(1)}", text, flags=re.M)
     title, _, body = text.partition("\n")
     header = "\n".join(f".param {name}={value}" for name, value in params.items())
+    if cells:
+        header += f"\n.include {ROOT / cells}"
     return f"{title}\n{header}\n{body}"
 
 
-def run(bench, folder, replacements=(), params=None, override=None):
+def run(bench, folder, replacements=(), params=None, override=None, cells=None):
     """Run ngspice on the deck; return (figures, log). Later .param lines win, as signoff's do."""
     params = {"vdd": 1.2, **(params or {})}
-    text = deck_text(bench, dict(replacements), params)
+    text = deck_text(bench, dict(replacements), params, cells)
     if override:
         tail = "\n".join(f".param {name}={value}" for name, value in override.items())
         text = text.replace("\n.end\n", f"\n{tail}\n.end\n")

@@ -8,7 +8,7 @@ import benchrun
 
 IDEAL_RX = {".include spice/rx.spice": ".include tests/cases/rx_ideal.spice",
             ".include bench/start.inc": "* the ideal receiver has no divider to start"}
-IDEAL = {"ideal_gain": 40, "ideal_rnoise": 1e-3, "ideal_phase": 30, "ideal_sat": 1e3,
+IDEAL = {"ideal_gain": 40, "ideal_rnoise": 1e-3, "ideal_rin": 50, "ideal_lshunt": 1, "ideal_phase": 30, "ideal_sat": 1e3,
          "ideal_step1": 70e-6, "ideal_step2": 35e-6, "ideal_step3": 17.5e-6, "ideal_step4": 8.75e-6}
 
 
@@ -120,3 +120,51 @@ def test_noise_figure_combination(tmp_path):
     expected = 10 * math.log10(1 + (front + fold + tia - 4 * boltzmann * kelvin * 50) / reference)
     print(f"nf_db {one(figures, 'nf_db'):.3f}, expected {expected:.3f}")
     assert one(figures, "nf_db") == pytest.approx(expected, abs=0.1)
+
+
+LO = {"skew_0": 0, "skew_90": 0, "skew_180": 0, "skew_270": 0,
+      "width_0": 0.25, "width_90": 0.25, "width_180": 0.25, "width_270": 0.25, "live_90": 1}
+
+
+def quadrature(tmp_path, **changes):
+    params = dict(LO, **changes)
+    return benchrun.run("quadrature", tmp_path, params=params, cells="tests/cases/lo_ideal.spice")
+
+
+@pytest.mark.parametrize("phase", ["skew_90", "skew_270"])
+def test_quadrature_worst_spacing(tmp_path, phase):
+    figures, log = quadrature(tmp_path, **{phase: 2e-12})
+    expected = 360 * 2e-12 * 3.5e9
+    print(f"{phase} of 2 ps: error_deg {one(figures, 'error_deg'):.3f}, expected {expected:.3f}")
+    assert one(figures, "error_deg") == pytest.approx(expected, abs=0.1)
+    assert one(figures, "skew_ps") == pytest.approx(2.0, abs=0.1)
+    assert one(figures, "pulse_width_pct") == pytest.approx(25, abs=0.5)
+
+
+@pytest.mark.parametrize("widths", [(0.20, 0.22), (0.22, 0.20)])
+def test_quadrature_narrowest_pulse(tmp_path, widths):
+    figures, log = quadrature(tmp_path, width_180=widths[0], width_270=widths[1])
+    print(f"widths {widths}: pulse_width_pct {one(figures, 'pulse_width_pct'):.2f}")
+    assert one(figures, "pulse_width_pct") == pytest.approx(20, abs=0.5)
+
+
+def test_quadrature_dead_gate_reports_nothing(tmp_path):
+    figures, log = quadrature(tmp_path, live_90=0)
+    print("dead lo90:", sorted(figures))
+    assert "error_deg" not in figures
+
+
+@pytest.mark.parametrize("rin, lshunt", [(50, 1), (70, 1), (50, 4e-9)])
+def test_s11_worst_over_the_band(tmp_path, rin, lshunt):
+    params = dict(IDEAL, ideal_rin=rin, ideal_lshunt=lshunt)
+    figures, log = benchrun.run("s11", tmp_path, IDEAL_RX, params)
+    worst = -1e9
+    for step in range(141):
+        frequency = 1.75e9 + step * 1.75e9 / 140
+        omega = 2 * math.pi * frequency
+        series = 2 * math.pi * 3e9 * 0.5e-9 / 20 + 1j * omega * 0.5e-9
+        load = 1 / (1 / rin + 1 / (1j * omega * lshunt) + 1j * omega * 60e-15)
+        impedance = series + load
+        worst = max(worst, 20 * math.log10(abs((impedance - 50) / (impedance + 50))))
+    print(f"rin {rin}, shunt {lshunt}: s11_db {one(figures, 's11_db'):.2f}, expected {worst:.2f}")
+    assert one(figures, "s11_db") == pytest.approx(worst, abs=0.05)

@@ -5,7 +5,8 @@
 .subckt rx rf_in lo2x_p lo2x_n lb_step1 lb_step2 lb_step3 lb_step4 ip in qp qn vdd vss
 
 * Input match
-rin rf_in vss 50
+rin rf_in vss {ideal_rin}
+lshunt rf_in vss {ideal_lshunt}
 
 * Rails and known loads
 Rrail_bias vdd vdd_bias 0.1
@@ -49,6 +50,7 @@ bstep4 vss rf_in i = {ideal_step4}*v(lb_step4)/{vdd}*sin(2*pi*{frf}*time)
 .ends rx
 
 .subckt gates_ideal bias
+rlo lo_bias bias 1k noisy=0
 r0 g0 bias 1k
 r90 g90 bias 1k
 r180 g180 bias 1k
