@@ -106,6 +106,8 @@ if crossings gt 0
   echo "Worst crossing at $&crossing_ghz GHz"
   echo "phase_margin_deg = $&margin"
 end
+* Report the analysis time for the CPU budget
+rusage time
 .endc
 
 .end

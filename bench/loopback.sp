@@ -68,5 +68,7 @@ foreach step 1 2 3 4
   echo "step{$step}_dbv = $&level_dbv"
   unlet i_step q_step
 end
+* Report the analysis time for the CPU budget
+rusage time
 .endc
 .end

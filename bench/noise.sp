@@ -110,5 +110,7 @@ echo "Estimate from .noise with the switches frozen in one phase, scaled by the 
 echo "nf_db = $&nf_db"
 echo "nf_front_db = $&nf_front_db"
 echo "nf_fold_db = $&nf_fold_db"
+* Report the analysis time for the CPU budget
+rusage time
 .endc
 .end

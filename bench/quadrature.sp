@@ -24,6 +24,8 @@ rterm rf_in 0 50 $ stands for the LNA input
 * Start the divider in a defined state
 .ic v(xlogen.i_p)={vdd} v(xlogen.i_n)={vdd-0.5} v(xlogen.q_p)={vdd} v(xlogen.q_n)={vdd-0.5}
 
+.include bench/core_start.inc
+
 .control
 save v(xcore.g0) v(xcore.g90) v(xcore.g180) v(xcore.g270)
 echo "quadrature: transient at frf = $&frf"
@@ -83,6 +85,8 @@ if ok = 1
 else
   echo "quadrature: a gate did not swing or a crossing was not found, nothing reported"
 end
+* Report the analysis time for the CPU budget
+rusage time
 .endc
 
 .end

@@ -112,5 +112,7 @@ if (frf gt 2.9e9) and (frf lt 3.1e9)
   echo "compression_db = $&compression_db"
   echo "rotation_residual_deg = $&residual_deg"
 end
+* Report the analysis time for the CPU budget
+rusage time
 .endc
 .end

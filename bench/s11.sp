@@ -48,5 +48,7 @@ let worst = vecmax(s11)
 let best = vecmin(s11)
 echo "S11 spans $&best to $&worst dB over the band"
 echo "s11_db = $&worst"
+* Report the analysis time for the CPU budget
+rusage time
 .endc
 .end

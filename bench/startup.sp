@@ -31,6 +31,8 @@ cload_in in 0 1p
 cload_qp qp 0 1p
 cload_qn qn 0 1p
 
+.include bench/core_start.inc
+
 .control
 * operating point at full supply
 echo "Operating point"
@@ -96,6 +98,8 @@ echo "tia_i_cm_v = $&cm_i"
 echo "tia_q_cm_v = $&cm_q"
 echo "Worst departure from the operating point is $&worst"
 echo "started = $&started"
+* Report the analysis time for the CPU budget
+rusage time
 .endc
 
 .end

@@ -186,5 +186,7 @@ foreach tia i q
   alter vfreeze_$tia dc = $gate_off
   alter vgate_$tia dc = $gate_off
 end
+* Report the analysis time for the CPU budget
+rusage time
 .endc
 .end

@@ -29,8 +29,8 @@ XRla1 vdd i_n vss rppd w=1u l=1.6u b=0 $ 450 ohm, 0.4 V swing
 XRla2 vdd i_p vss rppd w=1u l=1.6u b=0
 XMta1 i_n q_n sta vss sg13_lv_nmos w=6u l=0.13u ng=3 $ track pair, slave output crossed
 XMta2 i_p q_p sta vss sg13_lv_nmos w=6u l=0.13u ng=3
-XMha1 i_n i_p sha vss sg13_lv_nmos w=6u l=0.13u ng=3 $ hold pair, loop gain above one
-XMha2 i_p i_n sha vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMha1 i_n i_p sha vss sg13_lv_nmos w=12u l=0.13u ng=6 $ hold pair, twice the track pair for loop gain above one at slow_hot
+XMha2 i_p i_n sha vss sg13_lv_nmos w=12u l=0.13u ng=6
 XMca1 sta clk_p taila vss sg13_lv_nmos w=16u l=0.13u ng=8 $ steers the whole latch current
 XMca2 sha clk_n taila vss sg13_lv_nmos w=16u l=0.13u ng=8
 XRta taila vss vss rsil w=2u l=20u b=0 $ about 75 ohm, peaks near 100 mV
@@ -40,8 +40,8 @@ XRlb1 vdd q_n vss rppd w=1u l=1.6u b=0
 XRlb2 vdd q_p vss rppd w=1u l=1.6u b=0
 XMtb1 q_n i_p stb vss sg13_lv_nmos w=6u l=0.13u ng=3
 XMtb2 q_p i_n stb vss sg13_lv_nmos w=6u l=0.13u ng=3
-XMhb1 q_n q_p shb vss sg13_lv_nmos w=6u l=0.13u ng=3
-XMhb2 q_p q_n shb vss sg13_lv_nmos w=6u l=0.13u ng=3
+XMhb1 q_n q_p shb vss sg13_lv_nmos w=12u l=0.13u ng=6
+XMhb2 q_p q_n shb vss sg13_lv_nmos w=12u l=0.13u ng=6
 XMcb1 stb clk_n tailb vss sg13_lv_nmos w=16u l=0.13u ng=8
 XMcb2 shb clk_p tailb vss sg13_lv_nmos w=16u l=0.13u ng=8
 XRtb tailb vss vss rsil w=2u l=20u b=0

@@ -128,7 +128,8 @@ LO = {"skew_0": 0, "skew_90": 0, "skew_180": 0, "skew_270": 0,
 
 def quadrature(tmp_path, **changes):
     params = dict(LO, **changes)
-    return benchrun.run("quadrature", tmp_path, params=params, cells="tests/cases/lo_ideal.spice")
+    hints = {".include bench/core_start.inc": "* the ideal core needs no operating-point hints"}
+    return benchrun.run("quadrature", tmp_path, hints, params=params, cells="tests/cases/lo_ideal.spice")
 
 
 @pytest.mark.parametrize("phase", ["skew_90", "skew_270"])
