@@ -23,7 +23,46 @@ cap_cmim coupler injects a buffered LO phase at the antenna pin for the loopback
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one run, `signoff run signoff/jujra.toml` on 2026-12-19, on the
+schematic (no block is drawn yet). The verdict of that run was SIGNOFF FAIL before the open list
+was written, and every miss is now in signoff/pending. Typical is tt, 1.2 V, 27 C. The worst
+corner is the worst of typ, slow_hot, slow_cold and fast_cold.
+
+| Row | Limit | Typical | Worst corner | Status |
+|---|---|---|---|---|
+| Conversion gain, 3 GHz, typical (function_typ) | at least 30 dB | 32.8 dB | | met |
+| Conversion gain, 3 GHz, every corner | at least 30 dB | 32.8 dB | -29.4 dB (slow_cold) | open |
+| Conversion gain, 1.75 GHz | at least 30 dB | 34.4 dB | 31.5 dB (slow_hot) | met |
+| Conversion gain, 3.5 GHz | at least 30 dB | 31.7 dB | -39.8 dB (slow_cold) | open |
+| Compression at -30 dBm, 3 GHz | at most 1 dB | 0.02 dB | 30.5 dB (slow_cold) | open |
+| S11, 1.75 to 3.5 GHz | at most -10 dB | -11.7 dB | -10.1 dB (slow_hot) | met |
+| DSB noise figure, 3 GHz (estimate) | at most 10 dB | 6.4 dB | 57.5 dB (slow_cold) | open |
+| Quadrature error, 3.5 GHz, worst of 30 samples | at most 3 deg | 4.15 deg | | open |
+| Power, 3 GHz, typical | at most 36 mW | 29.6 mW | | met |
+| Loopback tracking, steps 1 to 4 | at most 3 dB | | 13.9 to 36.7 dB | open |
+| TIA phase margin, differential | at least 45 deg | 69.2 deg | 69.2 deg (typ) | met |
+| TIA phase margin, common mode | at least 45 deg | 65.2 deg | 57.8 deg (fast_cold) | met |
+| LNA phase margin | at least 45 deg | 118.8 deg | 118.6 deg (slow_hot) | met |
+| Start-up from a supply ramp | 1 | 1 | 0 (slow_hot) | open |
+| TIA closed-loop bandwidth (own row) | at least 20 MHz | 35.2 MHz | 25.7 MHz (slow_hot) | met |
+| Narrowest LO pulse, 3.5 GHz (own row) | at least 20% | 24.5% | no pulse (slow_hot, slow_cold) | open |
+
+The receiver works at typical and fast_cold over the whole band, and at every corner at
+1.75 GHz. At 3 and 3.5 GHz the LO driver chains are too slow at slow_hot and slow_cold, and
+too few pulses reach the mixer gates (doc/design_notes.md). The model, sequencer and flow rows
+are not built yet. The noise figure is an estimate from .noise and is labelled so by its bench.
+
+Power at typical and 3 GHz splits as bias 0.4 mW, LNA 5.9 mW, balun 3.2 mW, core 4.4 mW and
+logen 15.7 mW. The LNA prints its own figures at every corner (bench lna_loop, same run):
+
+| Corner | gm (mS) | Voltage gain | Input capacitance (fF) |
+|---|---|---|---|
+| typ | 65.3 | 1.72 | 498 |
+| slow_hot | 54.7 | 1.49 | 478 |
+| slow_cold | 52.2 | 1.67 | 449 |
+| fast_cold | 75.9 | 1.85 | 543 |
+
+The DC levels of every block at every corner are in doc/dc_levels.md.
 
 ## Setting up and running
 
@@ -79,15 +118,41 @@ silent in transient. The estimate adds the front end's noise at the RF, its nois
 times the LO folded at one ninth of the power, and the baseband noise at the I output referred
 through the conversion gain.
 
-CPU_TABLE
+### CPU time
+
+ngspice's analysis time of each bench in the same run, one thread a run. The run took 28 minutes
+on 8 cores, with 203 CPU minutes in all.
+
+| Bench | Runs | Longest run (s) | All runs (s) |
+|---|---|---|---|
+| rx | 12 | 218 | 1756 |
+| loopback | 4 | 405 | 1419 |
+| noise | 4 | 87 | 197 |
+| s11 | 4 | 16 | 24 |
+| quadrature | 30 samples and 4 corners | 235 | 7421 |
+| tia_loop | 4 | 23 | 31 |
+| lna_loop | 4 | 1 | 1 |
+| startup | 4 | 2 | 8 |
+
+The loopback run at fast_cold (405 s) is over the plan's 6 CPU minutes for one whole-receiver
+transient. The 30 quadrature samples take more than half of the CPU time.
 
 ## Tests
 
 `make unit` runs the short tests in tests/. They hold every block to the kit's devices and
-labelled parasitic estimates, and run the measurement code of the rx, loopback and noise decks
-on an ideal receiver with known answers (tests/cases/rx_ideal.spice): gain at two frequencies,
-power by block, compression with the vector on one channel at two phases, loopback levels in
-both orders, the combined noise figure, a dead receiver and a missing netlist.
+labelled parasitic estimates, and run the measurement code of the benches on ideal stand-ins
+with known answers (tests/cases/): gain at two frequencies, power by block, compression with
+the vector on one channel at two phases, loopback levels in both orders, the combined noise
+figure, S11 with its worst at either end of the band, the worst quadrature spacing on two
+phases, the narrowest pulse in both orders, a dead receiver, a dead gate and a missing netlist.
+
+Two planted faults in tests/faults/ are patches that `signoff run` applies to a copy of the
+project. Each must turn a passing row into a failing one:
+
+| Fault | Row that must fail |
+|---|---|
+| LNA feedback resistor drawn at twice its length | s11 |
+| one Miller capacitor of the TIA left out | tia_stability |
 
 ## Documents
 

@@ -58,6 +58,43 @@ vector's angle with the wrong sign, which doubles the angle for this receiver's 
   the CMFB pair's gate. Caps across the sense resistors, a smaller pair and 1 kohm degeneration
   give 61 degrees.
 
+## LO generator and loopback
+
+- The divider stayed in a balanced state once the converters loaded it. With the clock gates at
+  the reference diode voltage (0.56 V) each latch drew about 0.8 mA with a 0.16 V swing, too
+  little loop gain. The clock gates now sit one gate-source voltage plus 0.19 V up (about
+  0.75 V), with 450 ohm loads, for about 1 mA and 0.4 V of swing.
+- The pulses came out 40% wide, because the first inverter switched far from the centre of the
+  slow converter output and turned a 49% duty cycle into 65%. The first inverter of each chain
+  is now AC-coupled and self-biased at its own threshold (100 fF, 10 kohm).
+- The outputs reached only 0.8 V with sine-like edges after small first stages at a fanout of
+  4 to 10. The chains now taper at a fanout of 2 to 3.
+- The first mismatch runs gave 17 to 25 degrees, because the converter output level against the
+  first inverter's threshold set the edge time on a 10 mV/ps slope. The self-biased first stage
+  brought the samples to 2 to 8 degrees.
+- The kit's length mismatch does not shrink with width, so the chain and NOR devices are split
+  into four separate instances.
+- The quadrature bench first read 0.42 ps of systematic error, because the core's gate bias
+  (4 ns) was still settling under a single midpoint level. Each crossing is now taken at the
+  midpoint of that gate's own swing over the next period, from 5 ns on.
+- Loopback step 2 was 1 dB low from the parasitics on its middle node. The divider caps were
+  retuned (22 fF and 18 fF).
+
+**The receiver was dead at 3 and 3.5 GHz at slow_hot and slow_cold.** The first run over the
+corners (signoff run, schematic) gave -54 dB at slow_hot and -52 dB at slow_cold. A logen run at
+slow_hot showed the divider latches settled in a balanced state, with a differential of under
+1 uV: at ss, 1.08 V and 85 C the hold pair's gm times the load no longer exceeds one. Twice the
+hold pair width (12 um) restores a 0.44 V differential swing there, and the receiver at slow_hot
+and 3 GHz gives 26.5 dB (bench rx, slow_hot, schematic). Raising the clock bias alone did not
+restart the latch. At 3.5 GHz the driver chains still fail at slow_hot and slow_cold: the
+self-biased first inverter swings only 0.41 to 0.66 V behind the 0.15 to 0.56 V converter
+output, and the pulses never reach the gates. Faster converters and first stages are needed.
+
+Still open: with mismatch the quadrature error reaches 4.1 degrees in a typical-corner sample
+(limit 3). Switching mismatch on one group at a time puts most of it in the driver chains
+(1.7 to 2.1 ps), then the converters (0.6 to 1.5 ps), the NOR gates and the latches. Faster
+converter outputs and first stages are the way on, at a cost in the logen power.
+
 ## Benches
 
 - ngspice takes `<` and `>` inside `let` as redirection. The decks use `lt` and `gt`.
