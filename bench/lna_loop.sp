@@ -13,11 +13,12 @@ xdi_open ibias_i_open ibias_i_open 0 0 sg13_lv_nmos w=5u l=1u ng=1
 xdq_open ibias_q_open ibias_q_open 0 0 sg13_lv_nmos w=5u l=1u ng=1
 xdl_open ibias_logen_open ibias_logen_open 0 0 sg13_lv_nmos w=5u l=1u ng=1
 
-* antenna, bond wire with Q of 20 at 3 GHz, pad
+* antenna, bond wire with Q of 20 at frf, pad
+.param frf=3e9
 vsrc src 0 dc 0 ac 1
 rsrc src ant 50
 lbond ant bond 0.5n
-rbond bond rf_in 0.471
+rbond bond rf_in {2*3.14159265*frf*0.5n/20}
 cpad rf_in 0 60f
 
 * closed-loop LNA with the loopback coupler off, balun and mixer stand-in
@@ -32,7 +33,7 @@ vmix vmix 0 0.4
 * the same chain with the Rf loop opened by a Tian probe, drain side on out_open
 rsrc_open 0 ant_open 50
 lbond_open ant_open bond_open 0.5n
-rbond_open bond_open rf_in_open 0.471
+rbond_open bond_open rf_in_open {2*3.14159265*frf*0.5n/20}
 cpad_open rf_in_open 0 60f
 xloopback_open 0 0 0 0 0 rf_in_open vdd 0 loopback
 xlna_open rf_in_open out_open fb_open vdd 0 ibias_lna_open lna_open

@@ -14,10 +14,11 @@ vsense_ref ibias_lna_out ibias_lna 0
 * logen bias diode
 xdl ibias_logen ibias_logen 0 0 sg13_lv_nmos w=5u l=1u ng=1
 
-* antenna, bond wire and pad, no signal
+* antenna, bond wire with Q of 20 at frf, pad, no signal
+.param frf=3e9
 rsrc 0 ant 50
 lbond ant bond 0.5n
-rbond bond rf_in 0.471
+rbond bond rf_in {2*3.14159265*frf*0.5n/20}
 cpad rf_in 0 60f
 
 * LNA, balun and core with the LO held at 0

@@ -1,7 +1,11 @@
 # Design notes
 
-Each design failure met while building the first cut, with its cause and its fix. Figures are
-from `signoff sim` runs at the typical corner on the schematic unless a note says otherwise.
+Each design failure met while building the first cut, with its cause and its fix. Every figure
+is from the schematic at the typical corner unless a note says otherwise. Figures that name a
+bench come from `signoff sim` of that bench, and those that name the sign-off run come from
+`signoff run signoff/jujra.toml` of 2026-12-19. The figures in the block sections without a
+bench name come from plain ngspice runs of scratch testbenches while each block was designed,
+which are not kept in the project.
 
 ## Receiver
 
@@ -12,7 +16,7 @@ the balun transconductance (20 mS) as independent. They are not: the balun's com
 shunt feedback, so the product of the two stays near 23 mS whatever the split. The fix is in the
 TIA, where gain costs no input capacitance and no supply current: Rf went from 1 kohm to
 2.3 kohm, with Cf cut from 5.3 pF to 2.3 pF to keep RfCf at 5.3 ns and the level-shift sinks cut
-to 65 uA to keep the 0.15 V shift. The receiver then gave 32.9 dB at 3 GHz. The output vector at
+to 65 uA to keep the 0.15 V shift. The receiver then gave 32.9 dB at 3 GHz (bench rx, typ). The output vector at
 -30 dBm is unchanged against the plan, because it follows the conversion gain alone.
 
 **Operating point of the core did not converge.** Both gmin and source stepping failed on the
@@ -20,18 +24,18 @@ core with the balun, and ngspice fell back to a transient operating point that t
 never settled with a Miller capacitor missing. Every whole-receiver deck now gives node sets on
 the TIA inputs (0.41 V) and outputs (0.55 V) and a 10 Gohm shunt on every node (bench/start.inc).
 
-**Whole-receiver transients were too slow.** A 70 ns run took about 7 CPU minutes at
-reltol 1e-4 with a 5.5 ps step limit. At reltol 1e-3 and a step limit of a thirtieth of the RF
+**Whole-receiver transients were too slow.** In plain ngspice runs of the rx deck at typical, a
+70 ns run took about 7 CPU minutes at reltol 1e-4 with a 5.5 ps step limit. At reltol 1e-3 and a step limit of a thirtieth of the RF
 period the same run took about 2.5 minutes and moved the gain by less than 0.05 dB.
 
 **The -30 dBm window landed off the I channel.** The first rotation delayed the tone by the
 vector's angle with the wrong sign, which doubles the angle for this receiver's I/Q sense
-(residual 12 degrees). The delay now takes the negative angle, and the residual is printed.
+(residual 12 degrees, bench rx, typ). The delay now takes the negative angle, and the residual is printed.
 
 ## LNA, balun and bias
 
 - LNA input capacitance was 1.0 pF with 200 um and 400 um devices, because gate overlap with
-  Miller multiplication dominates. The devices were cut to 110 um and 120 um (498 fF).
+  Miller multiplication dominates. The devices were cut to 110 um and 120 um (498 fF, bench lna_loop, typ).
 - The balun sink at L = 0.5 um, mirrored from a 0.13 um diode, carried twice its current and sat
   in triode. It now has the diode's length.
 - A 2.4 pF coupling cap into the common-gate source formed a 1 GHz high-pass with its 65 ohm
@@ -56,7 +60,7 @@ vector's angle with the wrong sign, which doubles the angle for this receiver's 
   at fast_cold. The cap is now 0.3 pF (1.42 V).
 - The CMFB loop had 24 degrees of margin, from the pole of the 20 kohm sense resistors against
   the CMFB pair's gate. Caps across the sense resistors, a smaller pair and 1 kohm degeneration
-  give 61 degrees.
+  gave 61 degrees with the first 1 kohm Rf, and 65 degrees after the Rf change (sign-off run).
 
 ## LO generator and loopback
 
@@ -81,8 +85,8 @@ vector's angle with the wrong sign, which doubles the angle for this receiver's 
   retuned (22 fF and 18 fF).
 
 **The receiver was dead at 3 and 3.5 GHz at slow_hot and slow_cold.** The first run over the
-corners (signoff run, schematic) gave -54 dB at slow_hot and -52 dB at slow_cold. A logen run at
-slow_hot showed the divider latches settled in a balanced state, with a differential of under
+corners (a sign-off run before this change, schematic) gave -54 dB at slow_hot and -52 dB at
+slow_cold. A plain ngspice run of the quadrature deck at slow_hot, with the latch nodes saved, showed the divider latches settled in a balanced state, with a differential of under
 1 uV: at ss, 1.08 V and 85 C the hold pair's gm times the load no longer exceeds one. Twice the
 hold pair width (12 um) restores a 0.44 V differential swing there, and the receiver at slow_hot
 and 3 GHz gives 26.5 dB (bench rx, slow_hot, schematic). Raising the clock bias alone did not
@@ -90,9 +94,9 @@ restart the latch. At 3.5 GHz the driver chains still fail at slow_hot and slow_
 self-biased first inverter swings only 0.41 to 0.66 V behind the 0.15 to 0.56 V converter
 output, and the pulses never reach the gates. Faster converters and first stages are needed.
 
-Still open: with mismatch the quadrature error reaches 4.1 degrees in a typical-corner sample
-(limit 3). Switching mismatch on one group at a time puts most of it in the driver chains
-(1.7 to 2.1 ps), then the converters (0.6 to 1.5 ps), the NOR gates and the latches. Faster
+Still open: with mismatch the quadrature error reaches 4.15 degrees, worst of 30 samples at
+typical (sign-off run, limit 3). Switching mismatch on one group at a time in scratch runs of two
+seeds puts most of it in the driver chains (1.7 to 2.1 ps), then the converters (0.6 to 1.5 ps), the NOR gates and the latches. Faster
 converter outputs and first stages are the way on, at a cost in the logen power.
 
 ## Benches
