@@ -34,7 +34,7 @@ let level = v(pad)
 echo "dc_lna_in_v = $&level"
 let level = v(xrx.lna_out)
 echo "dc_lna_out_v = $&level"
-let level = v(xrx.xlna.xopen.gn)
+let level = v(xrx.xlna.level)
 echo "dc_lna_ngate_v = $&level"
 let level = v(xrx.xlna.xopen.gp)
 echo "dc_lna_pgate_v = $&level"

@@ -22,28 +22,62 @@ xloopback lo_ref 0 0 0 0 rf_in vdd 0 loopback
 rterm rf_in 0 50 $ stands for the LNA input
 
 * Start the divider in a defined state
-.ic v(xlogen.i_p)={vdd} v(xlogen.i_n)={vdd-0.5} v(xlogen.q_p)={vdd} v(xlogen.q_n)={vdd-0.5}
+* The latches start 0.1 V apart about their running mean, so that the converter couplings
+* start near their own mean levels and settle within the first 6 ns.
+.ic v(xlogen.i_p)={vdd-0.3} v(xlogen.i_n)={vdd-0.4} v(xlogen.q_p)={vdd-0.3} v(xlogen.q_n)={vdd-0.4}
 
 .include bench/core_start.inc
 
 .control
 save v(xcore.g0) v(xcore.g90) v(xcore.g180) v(xcore.g270)
-echo "quadrature: transient at frf = $&frf"
-tran 0.5p 8n
 
-* Walk three LO periods from g0 to g90, g180, g270 and back to g0
-* Each crossing is taken at the midpoint of that gate's own swing over the next period, because the gate bias is still settling.
+* Keep whole LO periods from about 6 ns on
+* The mixer gate couplings are still settling then. Only each gate's own swing and the
+* differences of opposite gates are read, so their common settling drops out. The step is
+* held to 128 points a period, and the output grid is eight times finer to keep the aliased
+* edge harmonics out of the fundamentals.
 let tper = 1/frf
-let tfrom = 5n
-echo "quadrature: measuring three LO periods from 5 ns"
+let periods = 6
+let tmax = tper/128
+let tgrid = tper/1024
+let tstart = floor(6e-9*frf)*tper
+let tstop = tstart + periods*tper
+echo "quadrature: transient at frf = $&frf, $&periods LO periods from $&tstart s"
+tran $&tgrid $&tstop $&tstart $&tmax
+
+* Resample onto a uniform grid
+linearize v(xcore.g0) v(xcore.g90) v(xcore.g180) v(xcore.g270)
+
+* Take the fundamentals of I and Q over the whole window
+* The grid runs from tstart to tstop, so leaving out its first point keeps exactly whole periods.
+let inside = (time gt (tstart + tgrid/2))*(time lt (tstop + tgrid/2))
+let rotor = exp(j(-2*pi*frf*(time - tstart)))
+let phasor_i = mean(inside*(v(xcore.g0) - v(xcore.g180))*rotor)/mean(inside)
+let phasor_q = mean(inside*(v(xcore.g90) - v(xcore.g270))*rotor)/mean(inside)
+let ok = 1
+if 2*abs(phasor_i) lt 0.2
+  let ok = 0
+end
+if 2*abs(phasor_q) lt 0.2
+  let ok = 0
+end
+
+* Follow the gates in their own sense of rotation
+set gates = ( xcore.g0 xcore.g90 xcore.g180 xcore.g270 )
+if ph(phasor_q/phasor_i) gt 0
+  set gates = ( xcore.g0 xcore.g270 xcore.g180 xcore.g90 )
+end
+
+* Walk three LO periods from g0 through the other gates and back to g0
+* Each crossing is taken at the midpoint of that gate's own swing over the next period.
+let tfrom = tstart
 let tlast = -1
 let worst = 0
 let narrow = 1
-let ok = 1
 let count = 0
 repeat 4
-  foreach node xcore.g0 xcore.g90 xcore.g180 xcore.g270
-    if count < 13
+  foreach node $gates
+    if count lt 13
       let tto = tfrom + tper
       let vhigh = -9
       let vlow = 9
@@ -54,17 +88,17 @@ repeat 4
       let tfall = -1
       meas tran trise when v($node)=$&level rise=1 td=$&tfrom
       meas tran tfall when v($node)=$&level fall=1 td=$&trise
-      if vhigh - vlow < 0.3
+      if vhigh - vlow lt 0.3
         let ok = 0
       end
-      if trise <= tfrom
+      if trise le tfrom
         let ok = 0
       end
-      if tfall <= trise
+      if tfall le trise
         let ok = 0
       end
       let narrow = min(narrow, (tfall - trise)/tper)
-      if tlast > 0
+      if tlast gt 0
         let worst = max(worst, abs(trise - tlast - tper/4))
       end
       let tlast = trise
@@ -74,9 +108,11 @@ repeat 4
   end
 end
 
-* Report the worst spacing and the narrowest pulse
+* Report the phase error, the worst spacing and the narrowest pulse
+* Either sense of rotation counts, so the error is how far the angle between I and Q is from 90 degrees.
 if ok = 1
-  let error_deg = 360*worst/tper
+  let between = 180/pi*abs(ph(phasor_q/phasor_i))
+  let error_deg = abs(between - 90)
   let pulse_width_pct = 100*narrow
   let skew_ps = 1e12*worst
   echo "error_deg = $&error_deg"
@@ -85,6 +121,7 @@ if ok = 1
 else
   echo "quadrature: a gate did not swing or a crossing was not found, nothing reported"
 end
+
 * Report the analysis time for the CPU budget
 rusage time
 .endc

@@ -1,13 +1,21 @@
 * Jujra defined start for whole-receiver transients
 
-* Divider latches in one state
+* Start the divider latches in one state
+* The node sets do the same for an operating point with the LO at rest, which would otherwise
+* settle on the balanced point of each latch.
 .ic v(xrx.xlogen.i_p)={vdd} v(xrx.xlogen.i_n)={vdd-0.5} v(xrx.xlogen.q_p)={vdd} v(xrx.xlogen.q_n)={vdd-0.5}
+.nodeset v(xrx.xlogen.i_p)={vdd} v(xrx.xlogen.i_n)={vdd-0.5} v(xrx.xlogen.q_p)={vdd} v(xrx.xlogen.q_n)={vdd-0.5}
 
 * Operating-point hints for the TIAs
-* Without them gmin and source stepping both fail on the core with the balun, and ngspice
-* falls back to a slow transient operating point.
-.option rshunt=1e10
-.nodeset v(xrx.xcore.sum_ip)=0.41 v(xrx.xcore.sum_in)=0.41 v(xrx.xcore.sum_qp)=0.41 v(xrx.xcore.sum_qn)=0.41
-.nodeset v(ip)=0.55 v(in)=0.55 v(qp)=0.55 v(qn)=0.55
-.nodeset v(xrx.xcore.xtia_i.stage1_p)=0.54 v(xrx.xcore.xtia_i.stage1_n)=0.54 v(xrx.xcore.xtia_i.tail)=0.89 v(xrx.xcore.xtia_i.cmfb)=0.46
-.nodeset v(xrx.xcore.xtia_q.stage1_p)=0.54 v(xrx.xcore.xtia_q.stage1_n)=0.54 v(xrx.xcore.xtia_q.tail)=0.89 v(xrx.xcore.xtia_q.cmfb)=0.46
+* The hints hold each TIA away from its latched state (outputs high, input pair cut off), and
+* the 1 Gohm shunt gives every node a path to ground. Without them gmin and source stepping
+* can both fail on the core with the balun, and ngspice falls back to a transient operating point.
+.option rshunt=1e9
+.nodeset v(xrx.xcore.sum_ip)={0.46*vdd-0.15} v(xrx.xcore.sum_in)={0.46*vdd-0.15} v(xrx.xcore.sum_qp)={0.46*vdd-0.15} v(xrx.xcore.sum_qn)={0.46*vdd-0.15}
+.nodeset v(ip)={0.46*vdd} v(in)={0.46*vdd} v(qp)={0.46*vdd} v(qn)={0.46*vdd}
+
+* Operating-point hints for the rails, the bias core and the LNA level loop
+* Without the rail and bias hints the operating point needs source stepping at fast_cold.
+.nodeset v(xrx.vdd_bias)={vdd} v(xrx.vdd_lna)={vdd} v(xrx.vdd_balun)={vdd} v(xrx.vdd_core)={vdd} v(xrx.vdd_logen)={vdd} v(xrx.vdd_loopback)={vdd}
+.nodeset v(xrx.xbias.vbn)=0.43 v(xrx.xbias.vbp)={vdd-0.5}
+.nodeset v(xrx.lna_out)={vdd/2} v(xrx.xlna.level)=0.65

@@ -34,6 +34,11 @@ cload_qn qn 0 1p
 
 .include bench/core_start.inc
 
+* Operating-point hints for the bias core and the LNA level loop
+* Without them the operating point needs source stepping at fast_cold.
+.nodeset v(xbias.vbn)=0.43 v(xbias.vbp)={vdd-0.5}
+.nodeset v(xlna.level)=0.65 v(out)={vdd/2}
+
 .control
 * operating point at full supply
 echo "Operating point"
@@ -62,6 +67,8 @@ let cg_source = v(xbalun.scg)[last]
 let cg_load = v(xbalun.dp)[last]
 let cm_i = (v(ip)[last] + v(in)[last]) / 2
 let cm_q = (v(qp)[last] + v(qn)[last]) / 2
+let cm_ref_i = v(xcore.xtia_i.cm_ref)[last]
+let cm_ref_q = v(xcore.xtia_q.cm_ref)[last]
 
 * compare with the operating point, 20% bands
 let departure = vector(8)
@@ -75,11 +82,13 @@ let departure[6] = abs(cg_load / op1.op_cg_load - 1)
 let departure[7] = abs(core / op1.op_core - 1)
 let worst = vecmax(departure)
 
-* TIA output common modes, 0.55 V within 0.1 V
-let cm_error = max(abs(cm_i - 0.55), abs(cm_q - 0.55))
+* TIA output common modes, each within 50 mV of its own reference
+let cm_error_i = cm_i - cm_ref_i
+let cm_error_q = cm_q - cm_ref_q
+let cm_error = max(abs(cm_error_i), abs(cm_error_q))
 * the reference itself, since an operating point can sit in the zero-current state too
 let ref_alive = (ref ge 25e-6) * (ref le 100e-6)
-let started = (worst le 0.2) * (cm_error le 0.1) * (start_supply lt 0.01) * ref_alive
+let started = (worst le 0.2) * (cm_error le 0.05) * (start_supply lt 0.01) * ref_alive
 
 * report
 let bias_ma = 1e3 * bias
@@ -97,6 +106,10 @@ echo "balun_load_v = $&cg_load"
 echo "core_supply_ma = $&core_ma"
 echo "tia_i_cm_v = $&cm_i"
 echo "tia_q_cm_v = $&cm_q"
+let cm_error_i_mv = 1e3 * cm_error_i
+let cm_error_q_mv = 1e3 * cm_error_q
+echo "tia_i_cm_error_mv = $&cm_error_i_mv"
+echo "tia_q_cm_error_mv = $&cm_error_q_mv"
 echo "Worst departure from the operating point is $&worst"
 echo "started = $&started"
 * Report the analysis time for the CPU budget

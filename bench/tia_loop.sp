@@ -1,5 +1,9 @@
 * Jujra TIA loop gain and bandwidth
 
+* Open copies of the TIA come from the core's schematic
+* A drawn core is simulated flat, so core_mixer and core_tia are read from here.
+.include spice/core.spice
+
 * Supply the cells
 .csparam supply={vdd}
 vdd vdd 0 {vdd}
@@ -46,17 +50,15 @@ cload_qp_open qp_open 0 1p
 cload_qn_open qn_open 0 1p
 
 * Guide the operating point
-* Without them and the shunt option the operating point falls back to a transient one, which
-* never settles when a TIA has lost its Miller caps.
-.option rshunt=1e10
-.nodeset v(out_p_i)=0.55 v(out_n_i)=0.55 v(out_p_q)=0.55 v(out_n_q)=0.55
-.nodeset v(xcore.sum_ip)=0.41 v(xcore.sum_in)=0.41 v(xcore.sum_qp)=0.41 v(xcore.sum_qn)=0.41
-.nodeset v(ip_open)=0.55 v(in_open)=0.55 v(qp_open)=0.55 v(qn_open)=0.55
-.nodeset v(sum_ip)=0.41 v(sum_in)=0.41 v(sum_qp)=0.41 v(sum_qn)=0.41
-.nodeset v(xcore.xtia_i.stage1_p)=0.54 v(xcore.xtia_i.stage1_n)=0.54 v(xcore.xtia_i.tail)=0.89 v(xcore.xtia_i.cmfb)=0.46
-.nodeset v(xcore.xtia_q.stage1_p)=0.54 v(xcore.xtia_q.stage1_n)=0.54 v(xcore.xtia_q.tail)=0.89 v(xcore.xtia_q.cmfb)=0.46
-.nodeset v(xtia_i.stage1_p)=0.54 v(xtia_i.stage1_n)=0.54 v(xtia_i.tail)=0.89 v(xtia_i.cmfb)=0.46
-.nodeset v(xtia_q.stage1_p)=0.54 v(xtia_q.stage1_n)=0.54 v(xtia_q.tail)=0.89 v(xtia_q.cmfb)=0.46
+* The hints start the bias diodes near their own level, since an ideal current source into a
+* diode at 0 V sends Newton astray, and hold every TIA away from its latched state (outputs high,
+* input pair cut off). The 1 Gohm shunt gives every node a path to ground.
+.option rshunt=1e9
+.nodeset v(balun_bias)=0.55 v(balun_bias_open)=0.55 v(core_bias_i)=0.45 v(core_bias_q)=0.45 v(tia_bias_i)=0.45 v(tia_bias_q)=0.45
+.nodeset v(out_p_i)={0.46*vdd} v(out_n_i)={0.46*vdd} v(out_p_q)={0.46*vdd} v(out_n_q)={0.46*vdd}
+.nodeset v(ip_open)={0.46*vdd} v(in_open)={0.46*vdd} v(qp_open)={0.46*vdd} v(qn_open)={0.46*vdd}
+.nodeset v(xcore.sum_ip)={0.46*vdd-0.15} v(xcore.sum_in)={0.46*vdd-0.15} v(xcore.sum_qp)={0.46*vdd-0.15} v(xcore.sum_qn)={0.46*vdd-0.15}
+.nodeset v(sum_ip)={0.46*vdd-0.15} v(sum_in)={0.46*vdd-0.15} v(sum_qp)={0.46*vdd-0.15} v(sum_qn)={0.46*vdd-0.15}
 
 * Place the Tian probes, drive side to feedback side
 vprobe_p_i drive_p_i ip_open dc 0 ac 0

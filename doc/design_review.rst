@@ -90,3 +90,69 @@ reading of the plan added finding 10.
        from an AC run, at least 20 MHz at every corner.
      - tia_loop (bandwidth_mhz), row tia_bandwidth in the receiver configuration; the same
        row on the extracted core once it is drawn
+   * - 11
+     - The LO chain stops at the slow corners. At slow_cold and 3.5 GHz the self-biased
+       first inverter behind each converter swings 0.3 to 0.75 V and p0b only 0 to 0.25 V,
+       so lo0 sits near 1.05 V and every mixer gate stays high. A stage that works around
+       its own trip point is 5 to 10 times slower at ss and -20 C than at typical.
+     - blocker
+     - The chain was redrawn as one phase cell placed four times. Each converter stage couples
+       the phase onto its NMOS and PMOS gates through separate cap_cmim and biases each gate
+       one threshold from its own rail, so neither device works near an inverter's trip
+       point. Buffered latch outputs feed the cells, and each 25% pulse is formed at the
+       output from the cell's own phase and the phase before it.
+     - lo_pulse_width and gain_3g5 at every corner; quadrature at the crossed corners
+       (Crossed corners). RUN11
+   * - 12
+     - The LNA output follows the PMOS gate-source voltage: 0.29 V at slow_hot against
+       0.61 V at fast_cold, so the NMOS sits at the edge of saturation and the LNA gain
+       spreads from 1.49 to 1.85.
+     - major
+     - Rf reaches the input through its own DC block, a replica sets the PMOS current, and a
+       slow loop on the NMOS gate holds the output at half the supply.
+     - lna_loop prints both saturation margins at every corner. RUN12
+   * - 13
+     - The TIA output common mode settles at 0.42 V against its 0.50 V reference at
+       slow_hot, because the CMFB tail nears triode.
+     - major
+     - A wide CMFB tail in weak inversion, split in two with the degeneration between the
+       halves, a 40/2 um sense pair and 20 um load diodes. Wider sinks with half the
+       degeneration drop and a 160 um input pair reopen the input window at slow_hot.
+     - startup compares each TIA's output common mode with its own reference node, at
+       most 50 mV, at every corner. RUN13
+   * - 14
+     - The quadrature figure was the worst spacing of adjacent rising edges. It counts
+       skew between two switches of one channel, which the mixer does not see as I/Q
+       error, and it ignores the falling edges.
+     - major
+     - error_deg is now the phase between the fundamentals of (g0 - g180) and
+       (g90 - g270), less 90 degrees, over whole LO periods at 3.5 GHz. The worst edge
+       spacing stays printed as skew_ps. Short tests hold the measurement to known delays
+       in both orders and to a dead gate.
+     - quadrature, 30 samples at typical. RUN14
+   * - 15
+     - s11, noise and quadrature reached their operating point only through ngspice's
+       transient fallback at some corner, which can leave a node or latch unsettled.
+     - major
+     - Node sets that follow the supply on the TIA inputs and outputs, the block rails, the
+       LNA level node and the bias diodes, with a 1 Gohm shunt. The quadrature bench starts
+       its divider from a defined state in the transient.
+     - the notes of the sign-off run. RUN15
+   * - 16
+     - 196 CPU minutes leave no room for the extracted core or a 2-core machine, where the
+       sign-off would take about 100 of CI's 120 minutes. The quadrature bench alone held
+       0.5 ps steps for 8 ns in each of 34 runs.
+     - major
+     - The quadrature bench runs six LO periods from 6 ns with 128 points a period. The
+       receiver simulates the drawn core with the fingers of each device merged, which
+       signoff holds to the schematic by LVS and which runs 2.5 times faster than one
+       device a finger.
+     - the CPU table in the README and the CI wall time. RUN16
+   * - 17
+     - tia_loop opens its own copies of the TIA, not the instances in the core, so the
+       drawn core's loops were not shown stable.
+     - minor
+     - The core's own configuration runs core_ac on the extracted core at every corner
+       and prints each TIA's closed-loop peaking beside its bandwidth. The datasheet
+       names the netlist behind each stability figure.
+     - tia_bandwidth and tia_peaking in the core's configuration. RUN17

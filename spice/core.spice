@@ -7,10 +7,6 @@ XCg0 g0 lo0 cap_cmim w=14.1u l=14.1u $ 0.3 pF over about 0.1 pF of gate and wire
 XCg90 g90 lo90 cap_cmim w=14.1u l=14.1u $ as g0
 XCg180 g180 lo180 cap_cmim w=14.1u l=14.1u $ as g0
 XCg270 g270 lo270 cap_cmim w=14.1u l=14.1u $ as g0
-Cplate_g0 lo0 vss 15f $ plate estimate, 5%
-Cplate_g90 lo90 vss 15f
-Cplate_g180 lo180 vss 15f
-Cplate_g270 lo270 vss 15f
 
 * Bias the switch gates
 XRg0 g0 lo_bias vss rppd w=0.5u l=19u b=0 $ 10 kohm, 4 ns with the coupling and gate caps
@@ -18,10 +14,6 @@ XRg90 g90 lo_bias vss rppd w=0.5u l=19u b=0 $ as g0
 XRg180 g180 lo_bias vss rppd w=0.5u l=19u b=0 $ as g0
 XRg270 g270 lo_bias vss rppd w=0.5u l=19u b=0 $ as g0
 XClo_bias lo_bias vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, small to keep the start-up short
-Cwire_g0 g0 vss 20f $ wire estimate, gate strap
-Cwire_g90 g90 vss 20f
-Cwire_g180 g180 vss 20f
-Cwire_g270 g270 vss 20f
 
 * Steer the RF current into the TIAs
 Xmixer rfp rfn g0 g90 g180 g270 sum_ip sum_in sum_qp sum_qn vss core_mixer
@@ -45,14 +37,6 @@ XMq2 rfp g270 sum_qn vss sg13_lv_nmos w=35u l=0.13u ng=10 $ as XMi1
 XMq3 rfn g90 sum_qn vss sg13_lv_nmos w=35u l=0.13u ng=10 $ as XMi1
 XMq4 rfn g270 sum_qp vss sg13_lv_nmos w=35u l=0.13u ng=10 $ as XMi1
 
-* Load the quad wiring
-Cwire_rfp rfp vss 30f $ wire estimate, RF feed to four switches
-Cwire_rfn rfn vss 30f
-Cwire_ip sum_ip vss 15f $ wire estimate, switch to TIA input
-Cwire_in sum_in vss 15f
-Cwire_qp sum_qp vss 15f
-Cwire_qn sum_qn vss 15f
-
 .ends core_mixer
 
 
@@ -61,13 +45,13 @@ Cwire_qn sum_qn vss 15f
 .subckt core_tia sum_p sum_n out_p out_n drive_p drive_n lo_bias vdd vss ibias
 
 * Mirror the reference current
-XMref ibias ibias ref_src vss sg13_lv_nmos w=8u l=1u ng=2 $ ibias termination, unit of the sinks
-XRref ref_src vss vss rppd w=1u l=7.5u b=0 $ 2 kohm, three times the sink degeneration
-XMpfeed pbias ibias pfeed_src vss sg13_lv_nmos w=8u l=1u ng=2 $ copy of XMref
-XRpfeed pfeed_src vss vss rppd w=1u l=7.5u b=0 $ same as XRref
+XMref ibias ibias ref_src vss sg13_lv_nmos w=24u l=1u ng=6 $ ibias termination, unit of the sinks, wide for their low saturation voltage
+XRref ref_src vss vss rppd w=1u l=3.75u b=0 $ 1 kohm, 50 mV as across the sink degeneration
+XMpfeed pbias ibias pfeed_src vss sg13_lv_nmos w=24u l=1u ng=6 $ copy of XMref
+XRpfeed pfeed_src vss vss rppd w=1u l=3.75u b=0 $ same as XRref
 XMpdiode pbias pbias vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 $ 50 uA
 XMnfeed nbias pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ half of XMpdiode
-XMndiode nbias nbias vss vss sg13_lv_nmos w=4u l=1u ng=1 $ 25 uA, plain reference for the CMFB tail
+XMndiode nbias nbias vss vss sg13_lv_nmos w=32u l=1u ng=8 $ 25 uA, weak inversion so that the CMFB tail saturates near 0.1 V
 
 * Add a share of the LO gate bias
 XMlo_feed lo_bias pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ 25 uA
@@ -75,15 +59,15 @@ XRlo_bias lo_bias lo_diode vss rppd w=0.5u l=27u b=0 $ 14 kohm lifts lo_bias to 
 XMlo_diode lo_diode lo_diode vss vss sg13_lv_nmos w=4u l=1u ng=1 $ follows the switch threshold
 
 * Sink the level-shift current
-XMsink_p sum_p ibias sink_src_p vss sg13_lv_nmos w=10.4u l=1u ng=2 $ 65 uA, 1.3 units, 0.15 V across Rf
-XRsink_p sink_src_p vss vss rppd w=1.3u l=7.5u b=0 $ 1.5 kohm, 0.1 V drop cuts the sink noise
-XMsink_n sum_n ibias sink_src_n vss sg13_lv_nmos w=10.4u l=1u ng=2 $ matches XMsink_p
-XRsink_n sink_src_n vss vss rppd w=1.3u l=7.5u b=0 $ matches XRsink_p
+XMsink_p sum_p ibias sink_src_p vss sg13_lv_nmos w=31.2u l=1u ng=6 $ 65 uA, 1.3 units, 0.15 V across Rf
+XRsink_p sink_src_p vss vss rppd w=1.3u l=3.75u b=0 $ 750 ohm, 50 mV cuts the sink noise and leaves it saturated at slow_hot
+XMsink_n sum_n ibias sink_src_n vss sg13_lv_nmos w=31.2u l=1u ng=6 $ matches XMsink_p
+XRsink_n sink_src_n vss vss rppd w=1.3u l=3.75u b=0 $ matches XRsink_p
 
 * Amplify in the input stage
 XMtail tail pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12 $ 290 uA, wide to keep its drop small at 1.08 V
-XMin_p stage1_n sum_p tail tail sg13_lv_pmos w=80u l=0.3u ng=16 $ near weak inversion, low threshold at 0.3 um
-XMin_n stage1_p sum_n tail tail sg13_lv_pmos w=80u l=0.3u ng=16 $ matches XMin_p
+XMin_p stage1_n sum_p tail tail sg13_lv_pmos w=160u l=0.3u ng=32 $ weak inversion, a low source-gate voltage keeps XMtail saturated at 1.08 V
+XMin_n stage1_p sum_n tail tail sg13_lv_pmos w=160u l=0.3u ng=32 $ matches XMin_p
 XMload_p stage1_p cmfb vss vss sg13_lv_nmos w=13.2u l=0.5u ng=4 $ 165 uA, 6.6 times the CMFB diode
 XMload_n stage1_n cmfb vss vss sg13_lv_nmos w=13.2u l=0.5u ng=4 $ matches XMload_p
 
@@ -102,25 +86,19 @@ XMsource_n drive_n pbias vdd vdd sg13_lv_pmos w=130u l=0.5u ng=26 $ matches XMso
 * Compensate with Miller caps
 XRzero_p stage1_p zero_p vss rppd w=2u l=1u b=0 $ near 1/gm of the output stage
 XCmiller_p zero_p drive_p cap_cmim w=31.6u l=31.6u $ 1.5 pF
-Cplate_miller_p drive_p vss 75f $ plate estimate, 5%
 XRzero_n stage1_n zero_n vss rppd w=2u l=1u b=0 $ matches XRzero_p
 XCmiller_n zero_n drive_n cap_cmim w=31.6u l=31.6u $ matches XCmiller_p
-Cplate_miller_n drive_n vss 75f $ plate estimate, 5%
 
 * Feed back through Rf and Cf
 XRf_p sum_p out_p vss rppd w=2u l=17.5u b=0 $ 2.3 kohm, the gain the front end leaves to the TIA
 XCf_p sum_p out_p cap_cmim w=39.2u l=39.2u $ 2.3 pF, RfCf 5.3 ns
-Cplate_f_p out_p vss 115f $ plate estimate, 5%
 XRf_n sum_n out_n vss rppd w=2u l=17.5u b=0 $ matches XRf_p
 XCf_n sum_n out_n cap_cmim w=39.2u l=39.2u $ matches XCf_p
-Cplate_f_n out_n vss 115f $ plate estimate, 5%
 
 * Absorb the RF and LO current
 * Cin is split in two with opposite orientation so that each input carries one bottom plate.
 XCin_a sum_p sum_n cap_cmim w=25.8u l=25.8u $ 1 pF, 2 pF differential with its twin
-Cplate_in_a sum_n vss 50f $ plate estimate, 5%
 XCin_b sum_n sum_p cap_cmim w=25.8u l=25.8u $ twin of XCin_a, bottom plate on the other input
-Cplate_in_b sum_p vss 50f $ plate estimate, 5%
 
 * Set the common-mode reference
 XRcm_top vdd cm_ref vss rppd w=0.5u l=115u b=0 $ 60 kohm over 50 kohm, 0.46 of vdd centres the output swing
@@ -130,17 +108,17 @@ XCcm_ref cm_ref vss cap_cmim w=25.8u l=25.8u $ 1 pF
 * Sense and correct the output common mode
 XRsense_p out_p cm vss rppd w=0.5u l=38.5u b=0 $ 20 kohm, light beside Rf
 XRsense_n out_n cm vss rppd w=0.5u l=38.5u b=0 $ matches XRsense_p
-XCsense_p out_p cm cap_cmim w=11.5u l=11.5u $ 0.2 pF, its zero cancels the sense pole
-XCsense_n out_n cm cap_cmim w=11.5u l=11.5u $ matches XCsense_p
-Cplate_sense cm vss 20f $ plate estimate, 5%
-XMcm_tail cm_tail nbias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 50 uA, twice XMndiode
-XMcm_sense cm_left cm cm_deg_left vss sg13_lv_nmos w=10u l=1u ng=2 $ 1 um for a lower threshold, small for a small gate load
-XMcm_ref cm_right cm_ref cm_deg_right vss sg13_lv_nmos w=10u l=1u ng=2 $ matches XMcm_sense
-XRcm_left cm_deg_left cm_tail vss rppd w=1u l=3.6u b=0 $ 1 kohm halves the CMFB gain for phase margin
-XRcm_right cm_deg_right cm_tail vss rppd w=1u l=3.6u b=0 $ matches XRcm_left
-XMcm_left cm_left cm_left vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ 25 uA, balances the pair
-XMcm_right cm_right cm_right vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ matches XMcm_left
-XMcm_mirror cmfb cm_right vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ 1:1, sign of the loop taken from the reference side
-XMcm_diode cmfb cmfb vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ same L as the first-stage loads
+XCsense_p out_p cm cap_cmim w=18.3u l=18.3u $ 0.5 pF, its zero cancels the sense pole
+XCsense_n out_n cm cap_cmim w=18.3u l=18.3u $ matches XCsense_p
+XMcm_tail cm_deg_left nbias vss vss sg13_lv_nmos w=32u l=1u ng=8 $ 25 uA, matches XMndiode, saturated near 0.1 V
+XMcm_tail_right cm_deg_right nbias vss vss sg13_lv_nmos w=32u l=1u ng=8 $ matches XMcm_tail
+XMcm_sense cm_left cm cm_deg_left vss sg13_lv_nmos w=40u l=2u ng=8 $ 2 um for a low threshold, wide for weak inversion, so the tail stays saturated
+XMcm_ref cm_right cm_ref cm_deg_right vss sg13_lv_nmos w=40u l=2u ng=8 $ matches XMcm_sense
+XRcm_left cm_deg_left cm_tail vss rppd w=1u l=7.2u b=0 $ 2 kohm, with XRcm_right between the two tails it cuts the CMFB gain for phase margin without a DC drop
+XRcm_right cm_deg_right cm_tail vss rppd w=1u l=7.2u b=0 $ matches XRcm_left
+XMcm_left cm_left cm_left vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ wide, so the sense side takes the whole tail and the loop cannot latch
+XMcm_right cm_right cm_right vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ matches XMcm_left
+XMcm_mirror cmfb cm_right vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4 $ 1:1, sign of the loop taken from the reference side
+XMcm_diode cmfb cmfb vss vss sg13_lv_nmos w=2.25u l=0.5u ng=1 $ same L as the first-stage loads, 1/6 of one, centres the CMFB split over the corners
 
 .ends core_tia

@@ -52,248 +52,115 @@ Cwire_in i_n vss 10f $ wire estimate
 Cwire_qp q_p vss 10f $ wire estimate
 Cwire_qn q_n vss 10f $ wire estimate
 
-* Convert to CMOS, one converter a phase
-* The pair is as large as the latches can drive at 3.5 GHz.
-XMin0a x0 i_p cs0 vss sg13_lv_nmos w=8u l=0.13u ng=2 $ input pair, separate instances for mismatch
-XMin0b c0 i_n cs0 vss sg13_lv_nmos w=8u l=0.13u ng=2 $ matches XMin0a
-XMpd0 x0 x0 vdd vdd sg13_lv_pmos w=6u l=0.15u ng=2 $ mirror load
-XMpo0 c0 x0 vdd vdd sg13_lv_pmos w=6u l=0.15u ng=2 $ matches the mirror load
-XMtl0 cs0 ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=6 $ 600 uA, 12 times the reference
 
-XMin90a x90 q_p cs90 vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMin90b c90 q_n cs90 vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMpd90 x90 x90 vdd vdd sg13_lv_pmos w=6u l=0.15u ng=2 $ as the phase 0 copy
-XMpo90 c90 x90 vdd vdd sg13_lv_pmos w=6u l=0.15u ng=2 $ as the phase 0 copy
-XMtl90 cs90 ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=6 $ as the phase 0 copy
+* Bias the converter gates one threshold above each rail
+* Each diode carries the converter's current density, so the converters idle at a tracked
+* class-AB current with both devices just on, whatever the corner.
+XMgn_src vbn pref vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 $ 150 uA, three times XMcbp
+XMgn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 37 uA/um, the converter NMOS length
+XCgn vbn vss cap_cmim w=20u l=20u $ 600 fF, stiff against the injection of 12 gate resistors
+XMgp_snk vbp ibias vss vss sg13_lv_nmos w=6u l=0.5u ng=1 $ 150 uA, three times XMbias
+XMgp vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ twice XMgn, as the converter ratio
+XCgp vdd vbp cap_cmim w=20u l=20u $ as XCgn, to the rail the PMOS refer to
 
-XMin180a x180 i_n cs180 vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMin180b c180 i_p cs180 vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMpd180 x180 x180 vdd vdd sg13_lv_pmos w=6u l=0.15u ng=2 $ as the phase 0 copy
-XMpo180 c180 x180 vdd vdd sg13_lv_pmos w=6u l=0.15u ng=2 $ as the phase 0 copy
-XMtl180 cs180 ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=6 $ as the phase 0 copy
+* Buffer the I and Q latches
+* The pairs answer to the difference of the latch outputs alone, so the buffered phases cross
+* at exactly half a period whatever the common-mode ripple of the latches.
+XMbi1 bi_n i_p bi_s vss sg13_lv_nmos w=8u l=0.13u ng=2 $ light load on the latch, full switching on 0.3 V
+XMbi2 bi_p i_n bi_s vss sg13_lv_nmos w=8u l=0.13u ng=2 $ matches XMbi1
+XMbit bi_s ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 500 uA, ten times XMbias
+XRbi1 vdd bi_n vss rppd w=1u l=3.4u b=0 $ about 900 ohm, 0.45 V swing
+XRbi2 vdd bi_p vss rppd w=1u l=3.4u b=0 $ matches XRbi1
+XMbq1 bq_n q_p bq_s vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the I buffer
+XMbq2 bq_p q_n bq_s vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the I buffer
+XMbqt bq_s ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ as the I buffer
+XRbq1 vdd bq_n vss rppd w=1u l=3.4u b=0 $ as the I buffer
+XRbq2 vdd bq_p vss rppd w=1u l=3.4u b=0 $ as the I buffer
+Cwire_bi_p bi_p vss 5f $ wire estimate
+Cwire_bi_n bi_n vss 5f $ wire estimate
+Cwire_bq_p bq_p vss 5f $ wire estimate
+Cwire_bq_n bq_n vss 5f $ wire estimate
 
-XMin270a x270 q_n cs270 vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMin270b c270 q_p cs270 vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMpd270 x270 x270 vdd vdd sg13_lv_pmos w=6u l=0.15u ng=2 $ as the phase 0 copy
-XMpo270 c270 x270 vdd vdd sg13_lv_pmos w=6u l=0.15u ng=2 $ as the phase 0 copy
-XMtl270 cs270 ibias vss vss sg13_lv_nmos w=24u l=0.5u ng=6 $ as the phase 0 copy
-
-* Buffer the 50% phases
-* The first inverter is AC-coupled and self-biased at its own threshold, so that neither the converter output level nor the inverter threshold moves the edge.
-* Each device on the edge path, here and in the pulse gates, is split into separate instances, because the kit draws a 2 nm length error for each instance whatever its width.
-XCa0 ai0 c0 cap_cmim w=8.2u l=8.2u $ 100 fF, corner near 0.15 GHz
-Cplate_a0 c0 vss 5f $ plate estimate
-XRa0 a0 ai0 vss rppd w=0.5u l=19u b=0 $ 10 kohm, settles in about 1 ns
-XMa0p_1 a0 ai0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ fanout of two
-XMa0p_2 a0 ai0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa0p_1
-XMa0p_3 a0 ai0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa0p_1
-XMa0p_4 a0 ai0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa0p_1
-XMa0n_1 a0 ai0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ half the PMOS width, balanced edges
-XMa0n_2 a0 ai0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa0n_1
-XMa0n_3 a0 ai0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa0n_1
-XMa0n_4 a0 ai0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa0n_1
-XMb0p_1 b0 a0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ fanout of two
-XMb0p_2 b0 a0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb0p_1
-XMb0p_3 b0 a0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb0p_1
-XMb0p_4 b0 a0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb0p_1
-XMb0n_1 b0 a0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half the PMOS width, balanced edges
-XMb0n_2 b0 a0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb0n_1
-XMb0n_3 b0 a0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb0n_1
-XMb0n_4 b0 a0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb0n_1
-XMd0p_1 p0b b0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ two gate inputs and a tap
-XMd0p_2 p0b b0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd0p_1
-XMd0p_3 p0b b0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd0p_1
-XMd0p_4 p0b b0 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd0p_1
-XMd0n_1 p0b b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ half the PMOS width, balanced edges
-XMd0n_2 p0b b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd0n_1
-XMd0n_3 p0b b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd0n_1
-XMd0n_4 p0b b0 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd0n_1
-
-XCa90 ai90 c90 cap_cmim w=8.2u l=8.2u $ as the phase 0 copy
-Cplate_a90 c90 vss 5f $ plate estimate
-XRa90 a90 ai90 vss rppd w=0.5u l=19u b=0 $ as the phase 0 copy
-XMa90p_1 a90 ai90 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the phase 0 copy
-XMa90p_2 a90 ai90 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa90p_1
-XMa90p_3 a90 ai90 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa90p_1
-XMa90p_4 a90 ai90 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa90p_1
-XMa90n_1 a90 ai90 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as the phase 0 copy
-XMa90n_2 a90 ai90 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa90n_1
-XMa90n_3 a90 ai90 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa90n_1
-XMa90n_4 a90 ai90 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa90n_1
-XMb90p_1 b90 a90 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ as the phase 0 copy
-XMb90p_2 b90 a90 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb90p_1
-XMb90p_3 b90 a90 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb90p_1
-XMb90p_4 b90 a90 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb90p_1
-XMb90n_1 b90 a90 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as the phase 0 copy
-XMb90n_2 b90 a90 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb90n_1
-XMb90n_3 b90 a90 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb90n_1
-XMb90n_4 b90 a90 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb90n_1
-XMd90p_1 p90b b90 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMd90p_2 p90b b90 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd90p_1
-XMd90p_3 p90b b90 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd90p_1
-XMd90p_4 p90b b90 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd90p_1
-XMd90n_1 p90b b90 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ as the phase 0 copy
-XMd90n_2 p90b b90 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd90n_1
-XMd90n_3 p90b b90 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd90n_1
-XMd90n_4 p90b b90 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd90n_1
-
-XCa180 ai180 c180 cap_cmim w=8.2u l=8.2u $ as the phase 0 copy
-Cplate_a180 c180 vss 5f $ plate estimate
-XRa180 a180 ai180 vss rppd w=0.5u l=19u b=0 $ as the phase 0 copy
-XMa180p_1 a180 ai180 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the phase 0 copy
-XMa180p_2 a180 ai180 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa180p_1
-XMa180p_3 a180 ai180 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa180p_1
-XMa180p_4 a180 ai180 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa180p_1
-XMa180n_1 a180 ai180 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as the phase 0 copy
-XMa180n_2 a180 ai180 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa180n_1
-XMa180n_3 a180 ai180 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa180n_1
-XMa180n_4 a180 ai180 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa180n_1
-XMb180p_1 b180 a180 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ as the phase 0 copy
-XMb180p_2 b180 a180 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb180p_1
-XMb180p_3 b180 a180 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb180p_1
-XMb180p_4 b180 a180 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb180p_1
-XMb180n_1 b180 a180 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as the phase 0 copy
-XMb180n_2 b180 a180 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb180n_1
-XMb180n_3 b180 a180 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb180n_1
-XMb180n_4 b180 a180 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb180n_1
-XMd180p_1 p180b b180 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMd180p_2 p180b b180 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd180p_1
-XMd180p_3 p180b b180 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd180p_1
-XMd180p_4 p180b b180 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd180p_1
-XMd180n_1 p180b b180 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ as the phase 0 copy
-XMd180n_2 p180b b180 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd180n_1
-XMd180n_3 p180b b180 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd180n_1
-XMd180n_4 p180b b180 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd180n_1
-
-XCa270 ai270 c270 cap_cmim w=8.2u l=8.2u $ as the phase 0 copy
-Cplate_a270 c270 vss 5f $ plate estimate
-XRa270 a270 ai270 vss rppd w=0.5u l=19u b=0 $ as the phase 0 copy
-XMa270p_1 a270 ai270 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the phase 0 copy
-XMa270p_2 a270 ai270 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa270p_1
-XMa270p_3 a270 ai270 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa270p_1
-XMa270p_4 a270 ai270 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ split instance, as XMa270p_1
-XMa270n_1 a270 ai270 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as the phase 0 copy
-XMa270n_2 a270 ai270 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa270n_1
-XMa270n_3 a270 ai270 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa270n_1
-XMa270n_4 a270 ai270 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ split instance, as XMa270n_1
-XMb270p_1 b270 a270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ as the phase 0 copy
-XMb270p_2 b270 a270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb270p_1
-XMb270p_3 b270 a270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb270p_1
-XMb270p_4 b270 a270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ split instance, as XMb270p_1
-XMb270n_1 b270 a270 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as the phase 0 copy
-XMb270n_2 b270 a270 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb270n_1
-XMb270n_3 b270 a270 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb270n_1
-XMb270n_4 b270 a270 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ split instance, as XMb270n_1
-XMd270p_1 p270b b270 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMd270p_2 p270b b270 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd270p_1
-XMd270p_3 p270b b270 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd270p_1
-XMd270p_4 p270b b270 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMd270p_1
-XMd270n_1 p270b b270 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ as the phase 0 copy
-XMd270n_2 p270b b270 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd270n_1
-XMd270n_3 p270b b270 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd270n_1
-XMd270n_4 p270b b270 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ split instance, as XMd270n_1
-
-* Form the 25% pulses at the outputs
-* The phase that starts a pulse drives the PMOS next to the output, so that the rising edge sees a precharged stack.
-XMg0pf_1 n0 p270b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ series pair for about 80 fF plus own drains
-XMg0pf_2 n0 p270b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg0pf_1
-XMg0pf_3 n0 p270b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg0pf_1
-XMg0pf_4 n0 p270b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg0pf_1
-XMg0pr_1 lo0 p0b n0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ matches the outer series PMOS
-XMg0pr_2 lo0 p0b n0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg0pr_1
-XMg0pr_3 lo0 p0b n0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg0pr_1
-XMg0pr_4 lo0 p0b n0 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg0pr_1
-XMg0nr_1 lo0 p0b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ parallel pull-down
-XMg0nr_2 lo0 p0b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg0nr_1
-XMg0nr_3 lo0 p0b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg0nr_1
-XMg0nr_4 lo0 p0b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg0nr_1
-XMg0nf_1 lo0 p270b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ matches the other pull-down
-XMg0nf_2 lo0 p270b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg0nf_1
-XMg0nf_3 lo0 p270b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg0nf_1
-XMg0nf_4 lo0 p270b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg0nf_1
+* Drive the four phases
+* Each output pulse starts on its own phase and ends on the phase before it.
+xphase0 bi_p p0 p270 lo0 lo_ref vbn vbp vdd vss logen_phase
+xphase90 bq_p p90 p0 lo90 ref90 vbn vbp vdd vss logen_phase
+xphase180 bi_n p180 p90 lo180 ref180 vbn vbp vdd vss logen_phase
+xphase270 bq_n p270 p180 lo270 ref270 vbn vbp vdd vss logen_phase
 Cwire_lo0 lo0 vss 20f $ wire estimate
-
-XMg90pf_1 n90 p0b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMg90pf_2 n90 p0b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg90pf_1
-XMg90pf_3 n90 p0b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg90pf_1
-XMg90pf_4 n90 p0b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg90pf_1
-XMg90pr_1 lo90 p90b n90 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMg90pr_2 lo90 p90b n90 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg90pr_1
-XMg90pr_3 lo90 p90b n90 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg90pr_1
-XMg90pr_4 lo90 p90b n90 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg90pr_1
-XMg90nr_1 lo90 p90b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as the phase 0 copy
-XMg90nr_2 lo90 p90b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg90nr_1
-XMg90nr_3 lo90 p90b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg90nr_1
-XMg90nr_4 lo90 p90b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg90nr_1
-XMg90nf_1 lo90 p0b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as the phase 0 copy
-XMg90nf_2 lo90 p0b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg90nf_1
-XMg90nf_3 lo90 p0b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg90nf_1
-XMg90nf_4 lo90 p0b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg90nf_1
 Cwire_lo90 lo90 vss 20f $ wire estimate
-
-XMg180pf_1 n180 p90b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMg180pf_2 n180 p90b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg180pf_1
-XMg180pf_3 n180 p90b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg180pf_1
-XMg180pf_4 n180 p90b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg180pf_1
-XMg180pr_1 lo180 p180b n180 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMg180pr_2 lo180 p180b n180 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg180pr_1
-XMg180pr_3 lo180 p180b n180 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg180pr_1
-XMg180pr_4 lo180 p180b n180 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg180pr_1
-XMg180nr_1 lo180 p180b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as the phase 0 copy
-XMg180nr_2 lo180 p180b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg180nr_1
-XMg180nr_3 lo180 p180b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg180nr_1
-XMg180nr_4 lo180 p180b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg180nr_1
-XMg180nf_1 lo180 p90b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as the phase 0 copy
-XMg180nf_2 lo180 p90b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg180nf_1
-XMg180nf_3 lo180 p90b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg180nf_1
-XMg180nf_4 lo180 p90b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg180nf_1
 Cwire_lo180 lo180 vss 20f $ wire estimate
-
-XMg270pf_1 n270 p180b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMg270pf_2 n270 p180b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg270pf_1
-XMg270pf_3 n270 p180b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg270pf_1
-XMg270pf_4 n270 p180b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg270pf_1
-XMg270pr_1 lo270 p270b n270 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ as the phase 0 copy
-XMg270pr_2 lo270 p270b n270 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg270pr_1
-XMg270pr_3 lo270 p270b n270 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg270pr_1
-XMg270pr_4 lo270 p270b n270 vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ split instance, as XMg270pr_1
-XMg270nr_1 lo270 p270b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as the phase 0 copy
-XMg270nr_2 lo270 p270b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg270nr_1
-XMg270nr_3 lo270 p270b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg270nr_1
-XMg270nr_4 lo270 p270b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg270nr_1
-XMg270nf_1 lo270 p180b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ as the phase 0 copy
-XMg270nf_2 lo270 p180b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg270nf_1
-XMg270nf_3 lo270 p180b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg270nf_1
-XMg270nf_4 lo270 p180b vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ split instance, as XMg270nf_1
 Cwire_lo270 lo270 vss 20f $ wire estimate
 
-* Tap lo_ref from phase 0
-* The other three phases carry the same buffer and stub, so that the tap loads every phase alike.
-XMr0ap r0 p0b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small load on the phase node
-XMr0an r0 p0b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half the PMOS width, balanced edges
-XMr0bp lo_ref r0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ drives the loopback input
-XMr0bn lo_ref r0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half the PMOS width, balanced edges
+* Load the reference taps alike
+* Phase 0 drives lo_ref, and the three other taps are stubs with the loopback input estimate.
 Cwire_ref0 lo_ref vss 30f $ wire estimate
-
-XMr90ap r90 p90b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ as the phase 0 copy
-XMr90an r90 p90b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as the phase 0 copy
-XMr90bp ref90 r90 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ as the phase 0 copy
-XMr90bn ref90 r90 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as the phase 0 copy
 Cwire_ref90 ref90 vss 30f $ wire estimate
-Cload_ref90 ref90 vss 5f $ loopback input estimate
-
-XMr180ap r180 p180b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ as the phase 0 copy
-XMr180an r180 p180b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as the phase 0 copy
-XMr180bp ref180 r180 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ as the phase 0 copy
-XMr180bn ref180 r180 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as the phase 0 copy
 Cwire_ref180 ref180 vss 30f $ wire estimate
-Cload_ref180 ref180 vss 5f $ loopback input estimate
-
-XMr270ap r270 p270b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ as the phase 0 copy
-XMr270an r270 p270b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as the phase 0 copy
-XMr270bp ref270 r270 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ as the phase 0 copy
-XMr270bn ref270 r270 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as the phase 0 copy
 Cwire_ref270 ref270 vss 30f $ wire estimate
-Cload_ref270 ref270 vss 5f $ loopback input estimate
+Cstub_ref90 ref90 vss 5f $ stub estimate, the loopback input
+Cstub_ref180 ref180 vss 5f $ stub estimate, the loopback input
+Cstub_ref270 ref270 vss 5f $ stub estimate, the loopback input
 
 .ends logen
+
+
+* One phase: three AC-coupled converter stages, the phase driver, the pulse gate and the tap
+* Each converter stage has its NMOS and PMOS gates coupled separately and biased one
+* threshold from their own rails, so that neither device works near the trip point of a
+* CMOS inverter. The gates settle in about 0.5 ns (5 kohm), short enough to start quickly
+* and long against half a period at 1.75 GHz.
+.subckt logen_phase in own other lo tap vbn vbp vdd vss
+
+* Convert, first stage
+XCn1 gn1 in cap_cmim w=7u l=7u $ 73 fF, 85% of the swing onto the gate
+XCp1 gp1 in cap_cmim w=7u l=7u $ matches XCn1
+Cplate_n1 in vss 2f $ plate estimate
+Cplate_p1 in vss 2f $ plate estimate
+XRn1 gn1 vbn vss rppd w=0.5u l=10u b=0 $ 5 kohm
+XRp1 gp1 vbp vss rppd w=0.5u l=10u b=0 $ matches XRn1
+XMn1 c1 gn1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ as large as the buffer drives at 3.5 GHz
+XMp1 c1 gp1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS, as the bias diodes
+
+* Convert, second stage
+XCn2 gn2 c1 cap_cmim w=7u l=7u $ as XCn1
+XCp2 gp2 c1 cap_cmim w=7u l=7u $ as XCn1
+Cplate_n2 c1 vss 2f $ plate estimate
+Cplate_p2 c1 vss 2f $ plate estimate
+XRn2 gn2 vbn vss rppd w=0.5u l=10u b=0 $ as XRn1
+XRp2 gp2 vbp vss rppd w=0.5u l=10u b=0 $ as XRn1
+XMn2 c2 gn2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout of two from the first stage
+XMp2 c2 gp2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ twice the NMOS
+
+* Convert, third stage
+XCn3 gn3 c2 cap_cmim w=9u l=9u $ 120 fF, keeps 85% against the larger gates
+XCp3 gp3 c2 cap_cmim w=9u l=9u $ matches XCn3
+Cplate_n3 c2 vss 3f $ plate estimate
+Cplate_p3 c2 vss 3f $ plate estimate
+XRn3 gn3 vbn vss rppd w=0.5u l=10u b=0 $ as XRn1
+XRp3 gp3 vbp vss rppd w=0.5u l=10u b=0 $ as XRn1
+XMn3 c3 gn3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ fanout of three into the phase driver
+XMp3 c3 gp3 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ twice the NMOS
+
+* Drive the phase
+XMdp own c3 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ two pulse gates and a tap, about 150 fF with wire
+XMdn own c3 vss vss sg13_lv_nmos w=13u l=0.13u ng=4 $ a third of the PMOS, so the phases stay above 50% at slow_hot
+Cwire_own own vss 10f $ wire estimate
+
+* Gate the 25% pulse
+* The phase that starts the pulse drives the NMOS next to the output, so that the falling edge sees a discharged stack.
+* XMga only holds the output high while the next pulse is awaited, so it is kept small to unload the phase node.
+XMga nand own vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ holds the output only
+XMgb nand other vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ ends the pulse, output stage at fanout of two
+XMgc nand own mid vss sg13_lv_nmos w=28u l=0.13u ng=7 $ series pair as strong as one PMOS
+XMgd mid other vss vss sg13_lv_nmos w=28u l=0.13u ng=7 $ matches XMgc
+XMop lo nand vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ the gate charge at ss, 1.08 V, -20 C in 30 ps
+XMon lo nand vss vss sg13_lv_nmos w=36u l=0.13u ng=9 $ pulse end as sharp as its start, 25 to 30% at the gates
+
+* Tap the 50% phase
+XMt1p tap_b own vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ fanout of four at ss into the second stage
+XMt1n tap_b own vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ half the PMOS width
+XMt2p tap tap_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ about 50 fF of wire and loopback input, full swing at 3.5 GHz at ss
+XMt2n tap tap_b vss vss sg13_lv_nmos w=5u l=0.13u ng=2 $ about half the PMOS width
+
+.ends logen_phase

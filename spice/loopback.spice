@@ -15,19 +15,19 @@ XMeip enable enable_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small, the enable
 XMein enable enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half the PMOS width
 
 * Buffer lo_ref, held low while disabled
-XMnap drive_b lo_ref vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ NAND, small load on lo_ref
-XMnbp drive_b enable vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ matches XMnap
-XMnan drive_b lo_ref nand_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked pair, sized as the PMOS
-XMnbn nand_mid enable vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ matches XMnan
-XMbp drive drive_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ rail-to-rail into at most 45 fF
-XMbn drive drive_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half the PMOS width
+XMnap drive_b lo_ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ NAND, fanout of three into the buffer
+XMnbp drive_b enable vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ matches XMnap
+XMnan drive_b lo_ref nand_mid vss sg13_lv_nmos w=4u l=0.13u ng=1 $ stacked pair, sized as the PMOS
+XMnbn nand_mid enable vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches XMnan
+XMbp drive drive_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ rail-to-rail into at most 60 fF at ss, 3.5 GHz
+XMbn drive drive_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half the PMOS width
 
 * Couple step 1, -45 dBm at the input
 * Each step is a cmim divider from the switched buffer into the input, because a single cap of a few fF would fall under the kit minimum. The middle node is grounded while the step is off, so that only the 6 fF output cap loads rf_in.
 XMs1ip step1_b step1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ local inverse of the step, static
 XMs1in step1_b step1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half the PMOS width
-XMs1tn top1 step1 drive vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, 1 kohm against a few fF
-XMs1tp top1 step1_b drive vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS, completes the transmission gate
+XMs1tn top1 step1 drive vss sg13_lv_nmos w=4u l=0.13u ng=1 $ switch, about 300 ohm against 41 fF
+XMs1tp top1 step1_b drive vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS, completes the transmission gate
 XMs1pt top1 step1_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds both plates low when off
 XMs1pm mid1 step1_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ grounds the middle node while the step is off
 XCa1 mid1 top1 cap_cmim w=5.2u l=5.2u $ 41 fF from the buffer
@@ -38,8 +38,8 @@ Cplate_b1 mid1 vss 0.3f $ plate estimate
 * Couple step 2, -51 dBm at the input
 XMs2ip step2_b step2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ as step 1
 XMs2in step2_b step2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as step 1
-XMs2tn top2 step2 drive vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as step 1
-XMs2tp top2 step2_b drive vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as step 1
+XMs2tn top2 step2 drive vss sg13_lv_nmos w=2u l=0.13u ng=1 $ half of step 1, for half the cap
+XMs2tp top2 step2_b drive vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ twice the NMOS
 XMs2pt top2 step2_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as step 1
 XMs2pm mid2 step2_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as step 1
 XCa2 mid2 top2 cap_cmim w=3.87u l=3.87u $ 22 fF from the buffer

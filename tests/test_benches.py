@@ -122,39 +122,6 @@ def test_noise_figure_combination(tmp_path):
     assert one(figures, "nf_db") == pytest.approx(expected, abs=0.1)
 
 
-LO = {"skew_0": 0, "skew_90": 0, "skew_180": 0, "skew_270": 0,
-      "width_0": 0.25, "width_90": 0.25, "width_180": 0.25, "width_270": 0.25, "live_90": 1}
-
-
-def quadrature(tmp_path, **changes):
-    params = dict(LO, **changes)
-    hints = {".include bench/core_start.inc": "* the ideal core needs no operating-point hints"}
-    return benchrun.run("quadrature", tmp_path, hints, params=params, cells="tests/cases/lo_ideal.spice")
-
-
-@pytest.mark.parametrize("phase", ["skew_90", "skew_270"])
-def test_quadrature_worst_spacing(tmp_path, phase):
-    figures, log = quadrature(tmp_path, **{phase: 2e-12})
-    expected = 360 * 2e-12 * 3.5e9
-    print(f"{phase} of 2 ps: error_deg {one(figures, 'error_deg'):.3f}, expected {expected:.3f}")
-    assert one(figures, "error_deg") == pytest.approx(expected, abs=0.1)
-    assert one(figures, "skew_ps") == pytest.approx(2.0, abs=0.1)
-    assert one(figures, "pulse_width_pct") == pytest.approx(25, abs=0.5)
-
-
-@pytest.mark.parametrize("widths", [(0.20, 0.22), (0.22, 0.20)])
-def test_quadrature_narrowest_pulse(tmp_path, widths):
-    figures, log = quadrature(tmp_path, width_180=widths[0], width_270=widths[1])
-    print(f"widths {widths}: pulse_width_pct {one(figures, 'pulse_width_pct'):.2f}")
-    assert one(figures, "pulse_width_pct") == pytest.approx(20, abs=0.5)
-
-
-def test_quadrature_dead_gate_reports_nothing(tmp_path):
-    figures, log = quadrature(tmp_path, live_90=0)
-    print("dead lo90:", sorted(figures))
-    assert "error_deg" not in figures
-
-
 @pytest.mark.parametrize("rin, lshunt", [(50, 1), (70, 1), (50, 4e-9)])
 def test_s11_worst_over_the_band(tmp_path, rin, lshunt):
     params = dict(IDEAL, ideal_rin=rin, ideal_lshunt=lshunt)

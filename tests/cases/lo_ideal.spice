@@ -1,7 +1,9 @@
 * Ideal LO path with known answers for the quadrature bench test
 * Written for the tests alone: four 25% pulse trains at the bench's frf with 10 ps edges, each
 * with its own extra delay (skew_N, seconds) and width (width_N, share of the period), straight
-* onto gate nodes g0 to g270 of a stand-in core. The deck that includes it sets the parameters.
+* onto gate nodes g0 to g270 of a stand-in core. Phases 90 and 270 start at place_90 and
+* place_270 of the period, so that swapping them reverses the sense of rotation. The deck that
+* includes it sets the parameters.
 .subckt logen lo2x_p lo2x_n lo0 lo90 lo180 lo270 lo_ref vdd vss ibias
 rbias ibias vss 10k
 ri_p i_p vss 1k $ nodes the deck starts with .ic
@@ -9,9 +11,9 @@ ri_n i_n vss 1k
 rq_p q_p vss 1k
 rq_n q_n vss 1k
 vlo0 lo0 vss pulse(0 {vdd} {1n + skew_0} 10p 10p {width_0/frf - 10p} {1/frf})
-vlo90 lo90 vss pulse(0 {vdd*live_90} {1n + 0.25/frf + skew_90} 10p 10p {width_90/frf - 10p} {1/frf})
+vlo90 lo90 vss pulse(0 {vdd*live_90} {1n + place_90/frf + skew_90} 10p 10p {width_90/frf - 10p} {1/frf})
 vlo180 lo180 vss pulse(0 {vdd} {1n + 0.5/frf + skew_180} 10p 10p {width_180/frf - 10p} {1/frf})
-vlo270 lo270 vss pulse(0 {vdd} {1n + 0.75/frf + skew_270} 10p 10p {width_270/frf - 10p} {1/frf})
+vlo270 lo270 vss pulse(0 {vdd} {1n + place_270/frf + skew_270} 10p 10p {width_270/frf - 10p} {1/frf})
 vref lo_ref vss pulse(0 {vdd} 1n 10p 10p {0.5/frf - 10p} {1/frf})
 .ends logen
 

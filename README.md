@@ -6,12 +6,16 @@ test mode for the production tester, on IHP SG13G2 (sg13_lv MOS, rppd, rsil and 
 a single 1.08 to 1.32 V supply over -20 to 85 C. The transmitter shares the receiver's
 synthesiser, so the echo arrives at exactly the LO frequency and leaves as DC.
 
-A current-reuse inverter LNA with resistive feedback matches the antenna. A common-gate and
-common-source balun turns its output into a balanced RF current, which a 25% double-balanced
-passive I/Q mixer steers into the virtual grounds of two fully differential TIAs. The mixer is
-driven in current mode, so no DC flows through its switches. A CML divide-by-two, fed at twice
-the RF, makes the four LO phases, and each 25% pulse is formed at the switch gate. A switched
-cap_cmim coupler injects a buffered LO phase at the antenna pin for the loopback test.
+A current-reuse inverter LNA with resistive feedback matches the antenna, and a slow loop on
+its NMOS gate holds its output at half the supply. A common-gate and common-source balun turns
+its output into a balanced RF current, which a 25% double-balanced passive I/Q mixer steers into
+the virtual grounds of two fully differential TIAs. The mixer is driven in current mode, so no
+DC flows through its switches. A CML divide-by-two, fed at twice the RF, makes the four LO
+phases. Each phase is converted to full CMOS swing by stages whose NMOS and PMOS gates are
+AC-coupled and biased one threshold from their own rails, and each 25% pulse is formed at the
+output that drives the switch gate. A switched cap_cmim coupler injects a buffered LO phase at
+the antenna pin for the loopback test. The mixer and the TIAs (the core) are drawn in Magic, and
+the receiver benches simulate its extraction.
 
 ```
  antenna 50R -- 0.5 nH -- pad 60 fF -- rf_in --C--[lna]--C--[balun]==C==[mixer]==[tia I]== ip, in
@@ -23,46 +27,60 @@ cap_cmim coupler injects a buffered LO phase at the antenna pin for the loopback
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/jujra.toml` on 2026-12-19, on the
-schematic (no block is drawn yet). The verdict of that run was SIGNOFF FAIL before the open list
-was written, and every miss is now in signoff/pending. Typical is tt, 1.2 V, 27 C. The worst
-corner is the worst of typ, slow_hot, slow_cold and fast_cold.
+Every figure below is from one run, `signoff run signoff/jujra.toml` on 2026-12-20 (the
+sign-off run), with the core drawn and extracted and every other block on its schematic. The
+verdict of that run was SIGNOFF FAIL before the open list was written, and every miss is now in
+signoff/pending. Typical is tt, 1.2 V, 27 C. The other corners are slow_hot (ss, 1.08 V, 85 C,
+wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
 
-| Row | Limit | Typical | Worst corner | Status |
-|---|---|---|---|---|
-| Conversion gain, 3 GHz, typical (function_typ) | at least 30 dB | 32.8 dB | | met |
-| Conversion gain, 3 GHz, every corner | at least 30 dB | 32.8 dB | -29.4 dB (slow_cold) | open |
-| Conversion gain, 1.75 GHz | at least 30 dB | 34.4 dB | 31.5 dB (slow_hot) | met |
-| Conversion gain, 3.5 GHz | at least 30 dB | 31.7 dB | -39.8 dB (slow_cold) | open |
-| Compression at -30 dBm, 3 GHz | at most 1 dB | 0.02 dB | 30.5 dB (slow_cold) | open |
-| S11, 1.75 to 3.5 GHz | at most -10 dB | -11.7 dB | -10.1 dB (slow_hot) | met |
-| DSB noise figure, 3 GHz (estimate) | at most 10 dB | 6.4 dB | 57.5 dB (slow_cold) | open |
-| Quadrature error, 3.5 GHz, worst of 30 samples | at most 3 deg | 4.15 deg | | open |
-| Power, 3 GHz, typical | at most 36 mW | 29.6 mW | | met |
-| Loopback tracking, steps 1 to 4 | at most 3 dB | | 13.9 to 36.7 dB | open |
-| TIA phase margin, differential | at least 45 deg | 69.2 deg | 69.2 deg (typ) | met |
-| TIA phase margin, common mode | at least 45 deg | 65.2 deg | 57.8 deg (fast_cold) | met |
-| LNA phase margin | at least 45 deg | 118.8 deg | 118.6 deg (slow_hot) | met |
-| Start-up from a supply ramp | 1 | 1 | 0 (slow_hot) | open |
-| TIA closed-loop bandwidth (own row) | at least 20 MHz | 35.2 MHz | 25.7 MHz (slow_hot) | met |
-| Narrowest LO pulse, 3.5 GHz (own row) | at least 20% | 24.5% | no pulse (slow_hot, slow_cold) | open |
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, 1.75 GHz (dB) | at least 30 | 34.24 | 32.05 | 31.92 | 35.02 | extracted core | met |
+| Conversion gain, 3 GHz (dB) | at least 30 | 32.70 | 29.65 | 29.92 | 34.06 | extracted core | open |
+| Conversion gain, 3.5 GHz (dB) | at least 30 | 31.97 | 29.03 | 26.66 | 33.61 | extracted core | open |
+| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.17 | 0.47 | 0.13 | 0.02 | extracted core | met |
+| S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.11 | -10.59 | -11.25 | -13.18 | extracted core | met |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.97 | 9.50 | 8.47 | 6.72 | extracted core | met |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.61 worst of 30 samples | 0.27 | 0.08 | 0.09 | extracted core load | met |
+| Narrowest LO pulse, 3.5 GHz (%), own row | at least 20 | 30.5 | 24.6 | 29.8 | 28.7 | extracted core load | met |
+| Power, 3 GHz (mW) | at most 36, typical | 35.87 | 27.43 | 22.39 | 45.61 | extracted core | met |
+| TIA phase margin, differential (deg) | at least 45 | 74.9 | 74.8 | 78.9 | 74.7 | open TIA copies, schematic | met |
+| TIA phase margin, common mode (deg) | at least 45 | 56.9 | 61.2 | 62.1 | 50.8 | open TIA copies, schematic | met |
+| TIA closed-loop bandwidth (MHz), own row | at least 20 | 36.7 | 28.7 | 30.5 | 46.1 | extracted core | met |
+| LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | schematic | met |
+| Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | extracted core | met |
+LOOPBACKROWS
 
-The receiver works at typical and fast_cold over the whole band, and at every corner at
-1.75 GHz. At 3 and 3.5 GHz the LO driver chains are too slow at slow_hot and slow_cold, and
-too few pulses reach the mixer gates (doc/design_notes.md). The model, sequencer and flow rows
-are not built yet. The noise figure is an estimate from .noise and is labelled so by its bench.
+The quadrature error is the I/Q phase error at the mixer gates, from the fundamentals of
+(g0 - g180) and (g90 - g270). Its worst edge spacing (skew_ps) over the 30 samples is 8.7 ps,
+which the mixer sees only where adjacent pulses overlap. The noise figure is an estimate from
+.noise with the switches frozen, and its bench says so.
 
-Power at typical and 3 GHz splits as bias 0.4 mW, LNA 5.9 mW, balun 3.2 mW, core 4.4 mW and
-logen 15.7 mW. The LNA prints its own figures at every corner (bench lna_loop, same run):
+The receiver meets every row at typical and fast_cold. At the slow corners the conversion gain
+falls with frequency, from about 32 dB at 1.75 GHz to 29.7 dB (slow_hot) and 29.9 dB
+(slow_cold) at 3 GHz and 29.0 and 26.7 dB at 3.5 GHz, so function and gain_3g5 are open there
+(doc/design_notes.md). Power at typical is 35.87 mW against 36 mW, with bias 0.42 mW,
+LNA 6.10 mW, balun 3.17 mW, core 4.63 mW and logen 21.54 mW.
 
-| Corner | gm (mS) | Voltage gain | Input capacitance (fF) |
-|---|---|---|---|
-| typ | 65.3 | 1.72 | 498 |
-| slow_hot | 54.7 | 1.49 | 478 |
-| slow_cold | 52.2 | 1.67 | 449 |
-| fast_cold | 75.9 | 1.85 | 543 |
+The LNA prints its own figures at every corner (bench lna_loop, same run, schematic):
 
-The DC levels of every block at every corner are in doc/dc_levels.md.
+| Corner | gm (mS) | Voltage gain | Input capacitance (fF) | Output (V) | NMOS margin (mV) | PMOS margin (mV) |
+|---|---|---|---|---|---|---|
+| typ | 67.8 | 1.70 | 499 | 0.595 | 372 | 299 |
+| slow_hot | 57.1 | 1.52 | 493 | 0.541 | 317 | 221 |
+| slow_cold | 52.0 | 1.59 | 462 | 0.542 | 365 | 305 |
+| fast_cold | 80.8 | 1.85 | 511 | 0.649 | 424 | 374 |
+
+The drawn core passes its own configuration (`signoff run signoff/core.toml`, SIGNOFF PASS on
+2026-12-20): zero DRC errors in the kit's KLayout deck (antenna and density rules are not run),
+an LVS match of 121 devices and 14 ports, 3370 fF of extracted wiring capacitance, and a
+closed-loop TIA bandwidth of at least 28.7 MHz (slow_hot) with no peaking at any corner. It
+measures 274.4 by 312.4 um (84813 um2). doc/core_layout.png is a picture of it, made by
+layout/picture.py.
+
+The DC levels of every block at every corner are in doc/dc_levels.md, and the crossings of
+process, supply, temperature and passives outside the sign-off corners are in
+doc/crossed_corners.md.
 
 ## Setting up and running
 
@@ -75,9 +93,13 @@ make typ    # the whole receiver at typical: gain at 1.75, 3 and 3.5 GHz, compre
 make test   # the short tests, then signoff run on each configuration, then the open list
 ```
 
-`make corners` repeats every bench at every corner with the LO mismatch run. `make core`,
-`make tester` and `make iip3` stop with a message, because the core layout, the sequencer and
-the model are not built yet.
+`make corners` repeats every bench at every corner with the LO mismatch run. `make core` draws
+the mixer-and-TIA core in Magic (layout/core.tcl), extracts it, merges the fingers of each
+device for the receiver benches (layout/merge_fingers.py), and runs `signoff run
+signoff/core.toml` (DRC, LVS, extraction and the core's own bandwidth row). `make test` draws and
+extracts the core first, so that every receiver bench simulates it. `make tester` and `make iip3`
+stop with a message, because the sequencer and the model are not built yet. You also need Magic,
+Netgen and KLayout with its Python module for the core.
 
 ## Blocks
 
@@ -85,7 +107,7 @@ the model are not built yet.
 |---|---|---|
 | lna | spice/lna.spice | in out vdd vss ibias |
 | balun | spice/balun.spice | in outp outn vdd vss ibias |
-| core | spice/core.spice | rfp rfn lo0 lo90 lo180 lo270 ip in qp qn vdd vss ibias_i ibias_q |
+| core (drawn, layout/core.tcl) | spice/core.spice | rfp rfn lo0 lo90 lo180 lo270 ip in qp qn vdd vss ibias_i ibias_q |
 | logen | spice/logen.spice | lo2x_p lo2x_n lo0 lo90 lo180 lo270 lo_ref vdd vss ibias |
 | loopback | spice/loopback.spice | lo_ref step1 step2 step3 step4 out vdd vss |
 | bias | spice/bias.spice | ibias_lna ibias_balun ibias_i ibias_q ibias_logen vdd vss |
@@ -107,10 +129,11 @@ a side (bench/front.inc). The decks start the divider from a defined state (benc
 | loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, six windows: off, RF, then each step; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
 | s11 | s11_db | AC at the antenna port with the mixer switches frozen, lo0 on |
 | noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck |
-| quadrature | error_deg, pulse_width_pct, skew_ps | logen loaded by the core and the loopback block, 3.5 GHz |
-| tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops, switches frozen, the balun in place |
-| lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff | Tian probe in the LNA's Rf loop with the bond wire and pad |
-| startup | started | supply ramp from 0 V; the reference, LNA, balun and both CMFB loops reach their operating points |
+| quadrature | error_deg, pulse_width_pct, skew_ps | logen loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees |
+| tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
+| lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |
+| startup | started | supply ramp from 0 V; the reference, LNA, balun and both CMFB loops reach their operating points, and each TIA's output common mode lies within 50 mV of its own reference |
+| core_ac (core configuration) | bandwidth_mhz, peaking_db | AC transimpedance of each TIA of the drawn core behind the balun, one LO phase frozen |
 | dc | DC levels of every block | operating point; scripts/dc_table.py writes doc/dc_levels.md |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, and its devices are
@@ -143,19 +166,26 @@ transient. The 30 quadrature samples take more than half of the CPU time.
 labelled parasitic estimates, and run the measurement code of the benches on ideal stand-ins
 with known answers (tests/cases/): gain at two frequencies, power by block, compression with
 the vector on one channel at two phases, loopback levels in both orders, the combined noise
-figure, S11 with its worst at either end of the band, the worst quadrature spacing on two
-phases, the narrowest pulse in both orders, a dead receiver, a dead gate and a missing netlist.
+figure, S11 with its worst at either end of the band, the I/Q phase error with one channel or
+one gate late in both senses of rotation, the narrowest pulse in both orders, a dead receiver, a
+dead gate and a missing netlist. The finger merge of the extracted core has tests of its own
+(tests/test_merge_fingers.py): fingers in both orientations, devices that must stay apart, and
+garbled or empty input.
 
-Two planted faults in tests/faults/ are patches that `signoff run` applies to a copy of the
-project. Each must turn a passing row into a failing one:
+Three planted faults in tests/faults/ are patches that `signoff run` applies to a copy of the
+project. Each must turn a passing check into a failing one:
 
-| Fault | Row that must fail |
-|---|---|
-| LNA feedback resistor drawn at twice its length | s11 |
-| one Miller capacitor of the TIA left out | tia_stability |
+| Fault | Configuration | Check that must fail |
+|---|---|---|
+| LNA feedback resistor drawn at twice its length | jujra | s11 |
+| one Miller capacitor of the TIA left out | jujra | tia_stability |
+| feedback capacitor Cf drawn with the Miller capacitor's side | core | lvs |
 
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
 - doc/design_notes.md: each design failure met so far, its cause and its fix.
 - doc/dc_levels.md: the DC level table of every block at every corner (generated).
+- doc/crossed_corners.md: each block's shortest bench at the crossings of process, supply,
+  temperature and passives outside the sign-off corners.
+- doc/core_layout.png: the drawn core (generated by layout/picture.py).

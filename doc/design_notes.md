@@ -94,7 +94,7 @@ restart the latch. At 3.5 GHz the driver chains still fail at slow_hot and slow_
 self-biased first inverter swings only 0.41 to 0.66 V behind the 0.15 to 0.56 V converter
 output, and the pulses never reach the gates. Faster converters and first stages are needed.
 
-Still open: with mismatch the quadrature error reaches 4.15 degrees, worst of 30 samples at
+Still open after the first cut: with mismatch the quadrature error reached 4.15 degrees, worst of 30 samples at
 typical (sign-off run, limit 3). Switching mismatch on one group at a time in scratch runs of two
 seeds puts most of it in the driver chains (1.7 to 2.1 ps), then the converters (0.6 to 1.5 ps), the NOR gates and the latches. Faster
 converter outputs and first stages are the way on, at a cost in the logen power.
@@ -105,3 +105,130 @@ converter outputs and first stages are the way on, at a cost in the logen power.
 - Each analysis opens a plot of its own, and `let` vectors of an earlier plot are out of reach.
   Results that a later analysis needs travel as `set` variables.
 - A one-point noise or AC vector can't be indexed with `[0]`. The decks take `mean()`.
+
+# Closing the corners and drawing the core
+
+The failures below were met while the receiver was brought to every corner and the core was
+drawn. Figures that name a run folder come from `signoff sim` on 2026-12-20 with that folder as
+its output, on the schematic unless they say extracted. Scratch decks are plain ngspice runs
+that are not kept.
+
+## LNA
+
+- **The output followed the PMOS gate-source voltage.** With the PMOS a diode through Rf, the
+  output sat at 0.29 V at slow_hot and 0.61 V at fast_cold, and the NMOS had no saturation
+  margin at the slow corners. Rf now reaches the input through its own 2.4 pF DC block, a
+  replica (1/52 of the PMOS) sets the PMOS current, and a slow loop on the NMOS gate holds the
+  output at half the supply. The output is now 0.54 to 0.65 V, with at least 221 mV of margin on
+  either device at the four corners (lna_loop, run g).
+- **The first level loop drove the PMOS gate.** Its pair's tail sat at 0.07 V with its gates at
+  mid-supply, so its loop gain fell from 2 at typical to 0.01 at slow_hot and the output sat at
+  0.19 V (scratch deck, ss, 1.08 V, 85 C). The loop now drives the NMOS gate, where the output
+  range of its amplifier fits.
+- **The level loop was too fast.** A 6 uA mirrored tail put its crossing at 18 to 31 MHz with
+  43 to 55 degrees of margin (scratch deck). A 200 kohm resistor tail of about 2 uA gives
+  64 to 76 degrees at every corner and crossing.
+- **Gain and noise fell behind the DC block.** The LNA gain fell 4 to 7% and the front noise
+  estimate rose 0.4 dB (noise, run n1). The devices grew to 120 um and 130 um. The block in series
+  with Rf at the PMOS gate instead raised the input capacitance to 600 fF and was dropped.
+- **lna_loop printed no phase margin.** The Rf loop gain now peaks at 0.54 and never crosses
+  unity (run t6), so the bench opens the level loop as well and prints the worst margin of both.
+
+## TIA
+
+- **The CMFB tail was in triode at slow_hot.** The tail and its diode are now wide enough for
+  weak inversion, and the CMFB pair is 40/2 um for a lower threshold.
+- **The TIA latched at slow_hot once the tail was widened.** The 5 um CMFB load diodes left the
+  sense device in triode, and the outputs went to 0.92 V with the input pair off (scratch
+  operating point). The diodes are now 20 um, so the sense side can take the whole tail.
+- **The input common-mode window closed at slow_hot.** The sinks needed more than 0.343 V and the
+  input tail less than 0.327 V. The sinks and their reference are three times wider, the sink
+  degeneration drop is halved to 50 mV, and the input pair is 160 um.
+- **The common-mode margin fell with the wider pair.** It dropped to 37.9 degrees at fast_cold
+  (run t2). A 0.5 pF sense capacitor and 2 kohm of degeneration gave 49.7 degrees, but the
+  degeneration drop then left -40.7 mV of common-mode error at ss with bcs passives, 1.08 V and
+  85 C. The degeneration now sits between two split tails and carries no DC, which gives -25.3 mV
+  there (doc/crossed_corners.md).
+
+## Operating points
+
+- **Fixed node sets were wrong at the slow corners, and a 10 Gohm shunt made typical fail.**
+  The node sets now follow the supply (TIA outputs at 0.46 vdd, inputs 0.15 V below), the shunt
+  is 1 Gohm, and the whole-receiver decks set the block rails and the LNA level node at
+  fast_cold. tia_loop also sets its bias diodes, because an ideal current source into a diode
+  that starts at 0 V sent Newton astray. No bench that these hints serve falls back to a
+  transient operating point at the four corners (runs g, h, k, n3 and n4).
+- **Node sets under the core went missing once it was drawn.** A drawn core is simulated flat,
+  so xrx.xcore.xtia_i.tail becomes xrx.xcore.xtia_i_tail, and ngspice only warns about a node set
+  on a node that is not there. The hints now sit on nets at the top of the core (its inputs and
+  outputs), and tia_loop reads the open copies of the TIA from the core's schematic.
+
+## LO generator
+
+- **The LO chain stopped at the slow corners.** At slow_cold and 3.5 GHz the self-biased first
+  inverter behind each converter swung only 0.3 to 0.75 V and the pulses never reached the
+  gates, because a stage that works around its own trip point is 5 to 10 times slower at ss and
+  -20 C than at typical. The latch outputs now go through a differential buffer to four copies of
+  one phase cell. In each cell three converter stages couple the phase onto their NMOS and PMOS
+  gates through separate cap_cmim, and each gate is biased one threshold from its own rail by a
+  diode that carries the converter's current density. Neither device then sits near an
+  inverter's trip point, and the gates swing rail to rail at every corner. The narrowest pulse at
+  the gates is now 24.6% at slow_hot and the receiver converts at 3.5 GHz at every corner (the
+  sign-off run).
+- **The gain still falls with frequency at the slow corners.** The sign-off run gives 32.05 and
+  31.92 dB at 1.75 GHz but 29.03 and 26.66 dB at 3.5 GHz at slow_hot and slow_cold. Two causes
+  are likely, and no run has separated them yet: the pulses at the gates are 25 to 31% wide at
+  3.5 GHz, so adjacent I and Q switches overlap and share the RF current, and the drawn core puts
+  72 fF on each RF input and 133 to 145 fF on each TIA input against the 30 fF and 15 fF that the
+  schematic estimated. This is the second recorded attempt
+  at gain_3g5 at the slow corners, after the doubled hold pairs of the first cut. The rows stay
+  open in signoff/pending.
+- **A cross-coupled converter driven at the latch levels was too slow.** At typical its output
+  rose 75 ps late and reached only 0.89 V, because the off-side NMOS stays on at the latch low
+  level and fights the PMOS (scratch deck). The old mirror-load converter behind plain inverters
+  spread the duty cycle from 20% to 92% at slow_cold. Both gave way to the split-bias coupled
+  stages.
+- **Coupled stages fed straight from the latches came out 41 to 59% high.** A coupled stage
+  switches at the mean of its input, and the latch outputs carry common-mode ripple. A
+  differential buffer after each latch answers to the difference alone.
+- **The shared converter bias oscillated.** With 150 fF on the bias nodes and twelve gate
+  resistors, vbn and vbp rang with a period of about 5 ns at slow_hot. The bias nodes now carry
+  600 fF and their diodes 150 uA.
+- **Output devices split into four instances lost the pulses at slow_hot.** Their extra
+  diffusion capacitance held the pulse gate's output to 0.48 V. The kit draws the length
+  mismatch once per instance, but the threshold mismatch, which scales with the gate area,
+  dominates, so each device is one multi-finger instance.
+- **The quadrature bench took 218 s a run.** It now starts the latches 0.1 V apart about their
+  mean, runs six LO periods from 6 ns at 128 points a period, and reads the fundamentals from a
+  grid of 1024 points a period, because 128 points let the edge harmonics alias into the
+  fundamental by about 0.06 degrees. A run takes 38 to 56 s in the sign-off run.
+- **The loopback buffer stays stuck at the slow corners.** The tap that drives lo_ref is small,
+  so at slow_hot lo_ref is high about 70% of the time, the loopback's enable gate never opens
+  and its buffer stays high (scratch probe). The sign-off run gives steps 1 to 4 at -68.7 to
+  -95.0 dBV at slow_hot. A larger tap (6/3 um, then 16/8 um) gave -57.6 to -70.1 dBV at slow_hot
+  and -55.7 to -70.1 dBV at typical in runs of the loopback bench alone, but it was not run at
+  slow_cold or fast_cold, nor through the sign-off, and it adds to logen's power, which already
+  leaves the receiver 0.13 mW under its limit. It is not in the design yet.
+- **logen draws more than its budget.** The phase cells' output stages are sized for the gate
+  charge at ss, 1.08 V and -20 C, and logen draws 21.5 mW at typical and 3 GHz against the
+  plan's 15 mW, which leaves the receiver at 35.87 mW against its 36 mW limit.
+
+## Drawn core
+
+- **pSD.i and pSD.j (380 errors).** With gate contacts at one end only, the guard ring's implant
+  came 0.22 um from the far end of every gate. The gates are now contacted at both ends.
+- **M2.b, M2.d, M3.d and M1.b.** The generator's metal2 over the fingers of the 0.5 um PMOS ended
+  0.105 um from the gate pads, the heads of the 0.5 um rppd were too small, and single-finger
+  drain bars were short. Vias over 80% of each finger, 0.5 um head pads and longer bars cleared
+  them, and the new bottom gate contacts were joined by bars.
+- **LVS gave the switches 30 um instead of 35 um.** Tcl divided the total width by the finger
+  count in integers. The script now divides in floating point.
+- **rfp and rfn were loaded unequally.** rfn's track ran beside sum_ip across the whole quad
+  (63.7 fF against 72.3 fF). The lane order is now sum_ip, rfp, rfn, sum_in, which gives 72.5 and
+  72.6 fF.
+- **The receiver ran 2.5 to 5 times slower on the extracted core.** Magic extracts every finger
+  as a device of its own, 560 in all, and each is a PSP instance. A whole-receiver run at
+  slow_hot and 1.75 GHz took 492 s against about 100 s on the schematic. layout/merge_fingers.py
+  now merges the fingers of each device (same gate, bulk, length and diffusion nets) with their
+  junction areas summed, and the receiver simulates that netlist, which signoff holds to the
+  schematic by LVS. The same run took 192 s and its gain moved from 32.07 to 32.05 dB.
