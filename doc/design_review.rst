@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading alone, against the
 specification and the plan. Each fault below comes with the case that shows it, and
 the plan now carries its fix. No limit of the specification was eased. A second
-reading of the plan added finding 10.
+reading of the plan added finding 10, and a review of the first cut on transistors
+added findings 11 to 17.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +103,7 @@ reading of the plan added finding 10.
        point. Buffered latch outputs feed the cells, and each 25% pulse is formed at the
        output from the cell's own phase and the phase before it.
      - lo_pulse_width and gain_3g5 at every corner; quadrature at the crossed corners
-       (Crossed corners). RUN11
+       (Crossed corners). Closed for the pulses: the sign-off run of 2026-12-20 gives a narrowest pulse of 24.6% (slow_hot) and converts at every corner. Still open: gain_3g5 gives 29.03 dB at slow_hot and 26.66 dB at slow_cold, extracted core.
    * - 12
      - The LNA output follows the PMOS gate-source voltage: 0.29 V at slow_hot against
        0.61 V at fast_cold, so the NMOS sits at the edge of saturation and the LNA gain
@@ -110,7 +111,7 @@ reading of the plan added finding 10.
      - major
      - Rf reaches the input through its own DC block, a replica sets the PMOS current, and a
        slow loop on the NMOS gate holds the output at half the supply.
-     - lna_loop prints both saturation margins at every corner. RUN12
+     - lna_loop prints both saturation margins at every corner. Closed: the sign-off run of 2026-12-20 gives at least 317 mV (NMOS) and 221 mV (PMOS) at the four corners, and at least 271 and 182 mV at the crossings.
    * - 13
      - The TIA output common mode settles at 0.42 V against its 0.50 V reference at
        slow_hot, because the CMFB tail nears triode.
@@ -119,7 +120,7 @@ reading of the plan added finding 10.
        halves, a 40/2 um sense pair and 20 um load diodes. Wider sinks with half the
        degeneration drop and a 160 um input pair reopen the input window at slow_hot.
      - startup compares each TIA's output common mode with its own reference node, at
-       most 50 mV, at every corner. RUN13
+       most 50 mV, at every corner. Closed: the sign-off run of 2026-12-20 gives -13.4 to +23.8 mV, extracted core.
    * - 14
      - The quadrature figure was the worst spacing of adjacent rising edges. It counts
        skew between two switches of one channel, which the mixer does not see as I/Q
@@ -129,7 +130,7 @@ reading of the plan added finding 10.
        (g90 - g270), less 90 degrees, over whole LO periods at 3.5 GHz. The worst edge
        spacing stays printed as skew_ps. Short tests hold the measurement to known delays
        in both orders and to a dead gate.
-     - quadrature, 30 samples at typical. RUN14
+     - quadrature, 30 samples at typical. Closed: the sign-off run of 2026-12-20 gives 2.61 degrees worst of 30 samples, with a worst edge spacing of 8.7 ps. The first cut's edge measure gave 4.15 degrees over its own 30 samples.
    * - 15
      - s11, noise and quadrature reached their operating point only through ngspice's
        transient fallback at some corner, which can leave a node or latch unsettled.
@@ -137,7 +138,7 @@ reading of the plan added finding 10.
      - Node sets that follow the supply on the TIA inputs and outputs, the block rails, the
        LNA level node and the bias diodes, with a 1 Gohm shunt. The quadrature bench starts
        its divider from a defined state in the transient.
-     - the notes of the sign-off run. RUN15
+     - the notes of the sign-off run. Closed: the sign-off run of 2026-12-20 notes no transient operating point. The quadrature run at fast_cold still converges by source stepping.
    * - 16
      - 196 CPU minutes leave no room for the extracted core or a 2-core machine, where the
        sign-off would take about 100 of CI's 120 minutes. The quadrature bench alone held
@@ -147,7 +148,7 @@ reading of the plan added finding 10.
        receiver simulates the drawn core with the fingers of each device merged, which
        signoff holds to the schematic by LVS and which runs 2.5 times faster than one
        device a finger.
-     - the CPU table in the README and the CI wall time. RUN16
+     - the CPU table in the README and the CI wall time. Open: the sign-off run of 2026-12-20 took 136 CPU minutes and 30.5 minutes on 8 cores, and the loopback runs take up to 804 s.
    * - 17
      - tia_loop opens its own copies of the TIA, not the instances in the core, so the
        drawn core's loops were not shown stable.
@@ -155,4 +156,4 @@ reading of the plan added finding 10.
      - The core's own configuration runs core_ac on the extracted core at every corner
        and prints each TIA's closed-loop peaking beside its bandwidth. The datasheet
        names the netlist behind each stability figure.
-     - tia_bandwidth and tia_peaking in the core's configuration. RUN17
+     - tia_bandwidth and tia_peaking in the core's configuration. Closed: the core's sign-off run of 2026-12-20 gives 28.7 MHz worst (slow_hot) and 0 dB of peaking at every corner.

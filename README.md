@@ -30,7 +30,8 @@ the receiver benches simulate its extraction.
 Every figure below is from one run, `signoff run signoff/jujra.toml` on 2026-12-20 (the
 sign-off run), with the core drawn and extracted and every other block on its schematic. The
 verdict of that run was SIGNOFF FAIL before the open list was written, and every miss is now in
-signoff/pending. Typical is tt, 1.2 V, 27 C. The other corners are slow_hot (ss, 1.08 V, 85 C,
+signoff/pending. The Miller fault was redrawn into the layout after that run, and the CI run below
+caught both receiver faults. Typical is tt, 1.2 V, 27 C. The other corners are slow_hot (ss, 1.08 V, 85 C,
 wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Netlist | Status |
@@ -49,7 +50,10 @@ wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20
 | TIA closed-loop bandwidth (MHz), own row | at least 20 | 36.7 | 28.7 | 30.5 | 46.1 | extracted core | met |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | schematic | met |
 | Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | extracted core | met |
-LOOPBACKROWS
+| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -56.23 | -68.71 | -70.39 | -53.72 | extracted core | open, 16.7 dB |
+| Loopback step 2 (dBV) | spread at most 3 dB | -58.41 | -78.78 | -82.46 | -58.25 | extracted core | open, 24.2 dB |
+| Loopback step 3 (dBV) | spread at most 3 dB | -64.56 | -87.82 | -92.18 | -65.09 | extracted core | open, 27.6 dB |
+| Loopback step 4 (dBV) | spread at most 3 dB | -70.61 | -95.02 | -97.41 | -70.85 | extracted core | open, 26.8 dB |
 
 The quadrature error is the I/Q phase error at the mixer gates, from the fundamentals of
 (g0 - g180) and (g90 - g270). Its worst edge spacing (skew_ps) over the 30 samples is 8.7 ps,
@@ -59,7 +63,9 @@ which the mixer sees only where adjacent pulses overlap. The noise figure is an 
 The receiver meets every row at typical and fast_cold. At the slow corners the conversion gain
 falls with frequency, from about 32 dB at 1.75 GHz to 29.7 dB (slow_hot) and 29.9 dB
 (slow_cold) at 3 GHz and 29.0 and 26.7 dB at 3.5 GHz, so function and gain_3g5 are open there
-(doc/design_notes.md). Power at typical is 35.87 mW against 36 mW, with bias 0.42 mW,
+(doc/design_notes.md). The loopback steps track at typical and fast_cold but fall by 12 to
+27 dB at the slow corners, where the tap that drives lo_ref is too weak and the loopback buffer
+stays stuck. Power at typical is 35.87 mW against 36 mW, with bias 0.42 mW,
 LNA 6.10 mW, balun 3.17 mW, core 4.63 mW and logen 21.54 mW.
 
 The LNA prints its own figures at every corner (bench lna_loop, same run, schematic):
@@ -143,22 +149,32 @@ through the conversion gain.
 
 ### CPU time
 
-ngspice's analysis time of each bench in the same run, one thread a run. The run took 28 minutes
-on 8 cores, with 203 CPU minutes in all.
+Each run's time in the same sign-off run, from the start of its deck to the end of its log, one
+thread a run on 8 cores. The receiver's sign-off took 30.5 minutes and 136 CPU minutes, and the
+core's configuration (`signoff run signoff/core.toml`, DRC, LVS, extraction, its bandwidth row
+and its fault) 1.6 minutes and 2.6 CPU minutes. That is over the plan's 120 CPU minutes, and the
+item is open in signoff/pending.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| rx | 12 | 218 | 1756 |
-| loopback | 4 | 405 | 1419 |
-| noise | 4 | 87 | 197 |
-| s11 | 4 | 16 | 24 |
-| quadrature | 30 samples and 4 corners | 235 | 7421 |
-| tia_loop | 4 | 23 | 31 |
-| lna_loop | 4 | 1 | 1 |
-| startup | 4 | 2 | 8 |
+| rx | 12 | 641 | 3675 |
+| loopback | 4 | 804 | 2233 |
+| quadrature | 30 samples and 4 corners | 57 | 1499 |
+| noise | 4 | 351 | 949 |
+| lna_loop | 4 | 6 | 22 |
+| s11 | 4 | 9 | 19 |
+| startup | 4 | 5 | 18 |
+| tia_loop | 4 | 6 | 21 |
 
-The loopback run at fast_cold (405 s) is over the plan's 6 CPU minutes for one whole-receiver
-transient. The 30 quadrature samples take more than half of the CPU time.
+The loopback runs (373 to 804 s) and the longest rx runs are over the plan's 6 CPU minutes for
+one whole-receiver transient. The receiver benches simulate the drawn core with the fingers of
+each device merged. Magic's netlist with one device a finger ran the same rx deck 2.5 times
+slower.
+
+`.ci/run` on a fresh clone of the design's commit, with an empty HOME and CI=true, ended green
+(exit 0, SIGNOFF PASS for the core and SIGNOFF OPEN for the receiver, with every failure on the
+open list and both receiver faults caught) in 1844 s on 8 cores, with 145 CPU minutes in all.
+Its figures are the same as the sign-off run's.
 
 ## Tests
 

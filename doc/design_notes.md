@@ -110,7 +110,8 @@ converter outputs and first stages are the way on, at a cost in the logen power.
 
 The failures below were met while the receiver was brought to every corner and the core was
 drawn. Figures that name a run folder come from `signoff sim` on 2026-12-20 with that folder as
-its output, on the schematic unless they say extracted. Scratch decks are plain ngspice runs
+its output, on the schematic unless they say extracted. The sign-off run is `signoff run
+signoff/jujra.toml` of 2026-12-20, with the core extracted. Scratch decks are plain ngspice runs
 that are not kept.
 
 ## LNA
