@@ -51,8 +51,8 @@ Cplate_b2 mid2 vss 0.3f $ plate estimate
 * Couple step 3, -57 dBm at the input
 XMs3ip step3_b step3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ as step 1
 XMs3in step3_b step3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as step 1
-XMs3tn top3 step3 drive vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as step 1
-XMs3tp top3 step3_b drive vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as step 1
+XMs3tn top3 step3 drive vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, 1 kohm against 10 fF
+XMs3tp top3 step3_b drive vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS
 XMs3pt top3 step3_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as step 1
 XMs3pm mid3 step3_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as step 1
 XCa3 mid3 top3 cap_cmim w=2.58u l=2.58u $ 10 fF from the buffer
@@ -64,8 +64,8 @@ Cplate_b3 mid3 vss 0.3f $ plate estimate
 * Couple step 4, -63 dBm at the input
 XMs4ip step4_b step4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ as step 1
 XMs4in step4_b step4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as step 1
-XMs4tn top4 step4 drive vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as step 1
-XMs4tp top4 step4_b drive vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as step 1
+XMs4tn top4 step4 drive vss sg13_lv_nmos w=1u l=0.13u ng=1 $ switch, 1 kohm against 5 fF
+XMs4tp top4 step4_b drive vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the NMOS
 XMs4pt top4 step4_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as step 1
 XMs4pm mid4 step4_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as step 1
 XCa4 mid4 top4 cap_cmim w=1.83u l=1.83u $ 5 fF from the buffer
