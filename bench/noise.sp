@@ -5,11 +5,14 @@
 .param frf=3e9
 .param tsettle=20n
 .param twin=25n
+* The tone window is the rx bench's, long enough for the receiver's settling.
+.param ton=100n
 .param pss=-50
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
 .csparam frf={frf}
 .csparam tsettle={tsettle}
 .csparam twin={twin}
+.csparam ton={ton}
 .csparam vpk={vpk}
 
 .include bench/front.inc
@@ -47,7 +50,7 @@ save v(ip) v(in) v(qp) v(qn) v(xrx.xcore.g0) v(temper_c)
 let period = 1/frf
 let tavg = floor(4e-9*frf)*period
 let t1 = tsettle + twin
-let t2 = tsettle + 2*twin
+let t2 = tsettle + twin + ton
 let a1 = t1 - tavg
 let a2 = t2 - tavg
 let tmax = 1/(30*frf)

@@ -5,6 +5,10 @@
 .param frf=3e9
 .param tsettle=20n
 .param twin=25n
+* The tone window covers the receiver's settling: at slow_hot the outputs approach their final
+* value with a tail of about 17 ns after a tone starts, so 25 ns read the gain 2.8 dB low at 3.5 GHz
+* and 100 ns leave less than 0.1 dB.
+.param ton=100n
 .param pss=-50
 .param pbig=-30
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
@@ -12,6 +16,7 @@
 .csparam frf={frf}
 .csparam tsettle={tsettle}
 .csparam twin={twin}
+.csparam ton={ton}
 .csparam pss={pss}
 .csparam pbig={pbig}
 
@@ -34,7 +39,7 @@ let period = 1/frf
 let navg = floor(4e-9*frf)
 let tavg = navg*period
 let t1 = tsettle + twin
-let t2 = tsettle + 2*twin
+let t2 = tsettle + twin + ton
 let tmax = 1/(30*frf)
 tran $&tmax $&t2 0 $&tmax
 
@@ -85,7 +90,7 @@ if (frf gt 2.9e9) and (frf lt 3.1e9)
   let shift = shift - period*floor(shift/period)
   let tbig = tsettle + shift
   let vbig = 2*sqrt(2*50*1e-3*10^(pbig/10))
-  let t3 = tbig + twin
+  let t3 = tbig + ton
   let a3 = t3 - tavg
   set keep_i_off = "$&i_off"
   set keep_q_off = "$&q_off"

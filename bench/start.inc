@@ -11,7 +11,7 @@
 * the 1 Gohm shunt gives every node a path to ground. Without them gmin and source stepping
 * can both fail on the core with the balun, and ngspice falls back to a transient operating point.
 .option rshunt=1e9
-.nodeset v(xrx.xcore.sum_ip)={0.46*vdd-0.15} v(xrx.xcore.sum_in)={0.46*vdd-0.15} v(xrx.xcore.sum_qp)={0.46*vdd-0.15} v(xrx.xcore.sum_qn)={0.46*vdd-0.15}
+.nodeset v(xrx.xcore.sum_ip)={0.46*vdd-0.2} v(xrx.xcore.sum_in)={0.46*vdd-0.2} v(xrx.xcore.sum_qp)={0.46*vdd-0.2} v(xrx.xcore.sum_qn)={0.46*vdd-0.2}
 .nodeset v(ip)={0.46*vdd} v(in)={0.46*vdd} v(qp)={0.46*vdd} v(qn)={0.46*vdd}
 
 * Operating-point hints for the rails, the bias core and the LNA level loop

@@ -57,8 +57,8 @@ cload_qn_open qn_open 0 1p
 .nodeset v(balun_bias)=0.55 v(balun_bias_open)=0.55 v(core_bias_i)=0.45 v(core_bias_q)=0.45 v(tia_bias_i)=0.45 v(tia_bias_q)=0.45
 .nodeset v(out_p_i)={0.46*vdd} v(out_n_i)={0.46*vdd} v(out_p_q)={0.46*vdd} v(out_n_q)={0.46*vdd}
 .nodeset v(ip_open)={0.46*vdd} v(in_open)={0.46*vdd} v(qp_open)={0.46*vdd} v(qn_open)={0.46*vdd}
-.nodeset v(xcore.sum_ip)={0.46*vdd-0.15} v(xcore.sum_in)={0.46*vdd-0.15} v(xcore.sum_qp)={0.46*vdd-0.15} v(xcore.sum_qn)={0.46*vdd-0.15}
-.nodeset v(sum_ip)={0.46*vdd-0.15} v(sum_in)={0.46*vdd-0.15} v(sum_qp)={0.46*vdd-0.15} v(sum_qn)={0.46*vdd-0.15}
+.nodeset v(xcore.sum_ip)={0.46*vdd-0.2} v(xcore.sum_in)={0.46*vdd-0.2} v(xcore.sum_qp)={0.46*vdd-0.2} v(xcore.sum_qn)={0.46*vdd-0.2}
+.nodeset v(sum_ip)={0.46*vdd-0.2} v(sum_in)={0.46*vdd-0.2} v(sum_qp)={0.46*vdd-0.2} v(sum_qn)={0.46*vdd-0.2}
 
 * Place the Tian probes, drive side to feedback side
 vprobe_p_i drive_p_i ip_open dc 0 ac 0

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading alone, against the
 specification and the plan. Each fault below comes with the case that shows it, and
 the plan now carries its fix. No limit of the specification was eased. A second
-reading of the plan added finding 10, and a review of the first cut on transistors
-added findings 11 to 17.
+reading of the plan added finding 10, a review of the first cut on transistors
+added findings 11 to 17, and the second pass over the corners added finding 18.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +103,7 @@ added findings 11 to 17.
        point. Buffered latch outputs feed the cells, and each 25% pulse is formed at the
        output from the cell's own phase and the phase before it.
      - lo_pulse_width and gain_3g5 at every corner; quadrature at the crossed corners
-       (Crossed corners). Closed for the pulses: the sign-off run of 2026-12-20 gives a narrowest pulse of 24.6% (slow_hot) and converts at every corner. Still open: gain_3g5 gives 29.03 dB at slow_hot and 26.66 dB at slow_cold, extracted core.
+       (Crossed corners). Closed: the sign-off run of 2026-12-20 on the design with the 3.1 kohm Rf gives a narrowest pulse of 24.3% (slow_hot) and a gain at 3.5 GHz of 32.63 dB at slow_hot and 30.44 dB at slow_cold, extracted core, read on settled windows (finding 18). At the crossed corners the pulse is 19.95% and the gain 28.09 dB at ss_bcs_hot, and the gain 29.86 dB at ff_low_hot; both are open in signoff/pending.
    * - 12
      - The LNA output follows the PMOS gate-source voltage: 0.29 V at slow_hot against
        0.61 V at fast_cold, so the NMOS sits at the edge of saturation and the LNA gain
@@ -148,7 +148,7 @@ added findings 11 to 17.
        receiver simulates the drawn core with the fingers of each device merged, which
        signoff holds to the schematic by LVS and which runs 2.5 times faster than one
        device a finger.
-     - the CPU table in the README and the CI wall time. Open: the sign-off run of 2026-12-20 took 136 CPU minutes and 30.5 minutes on 8 cores, and the loopback runs take up to 804 s.
+     - the CPU table in the README and the CI wall time. Closed with the record of the later sign-off run of 2026-12-20 in the README's CPU table: the whole sign-off under 120 CPU minutes, and every whole-receiver transient under 170 ns of simulated time; see finding 18 for the longer windows.
    * - 17
      - tia_loop opens its own copies of the TIA, not the instances in the core, so the
        drawn core's loops were not shown stable.
@@ -157,3 +157,18 @@ added findings 11 to 17.
        and prints each TIA's closed-loop peaking beside its bandwidth. The datasheet
        names the netlist behind each stability figure.
      - tia_bandwidth and tia_peaking in the core's configuration. Closed: the core's sign-off run of 2026-12-20 gives 28.7 MHz worst (slow_hot) and 0 dB of peaking at every corner.
+   * - 18
+     - The rx, noise and loopback benches read the outputs 25 ns after each change, but the
+       receiver settles with a tail of about 17 ns at slow_hot (8 ns at typical), so the gain at
+       slow_hot and 3.5 GHz read 2.8 dB low (29.46 against 32.24 dB with 75 ns) and every
+       loopback step carried part of the step before.
+     - major
+     - The tone windows of rx and noise are 100 ns. The loopback deck runs three transients,
+       each under 170 ns: offset and tone, then steps 1 and 2, then steps 3 and 4, with 90 ns
+       for a step from the loopback off and 60 ns for a step from twice its level. The tail
+       itself comes with the balun's output resistance seen through the mixer where the TIA's
+       loop gain is low; a TIA with half the Miller capacitance shortened it but left the
+       common-mode loop 16.7 degrees of margin, so the design keeps it and the tester's hold
+       time must cover it.
+     - gain_1g75, function, gain_3g5, compression, noise_figure and the loopback rows at every
+       corner. Closed: the sign-off run of 2026-12-20 reads every gain row met at every corner.

@@ -227,7 +227,7 @@ mos cm_load pmos 20 0.5 4          ;# XMcm_left, XMcm_right, XMcm_mirror
 
 # TIA resistors
 # Long ones are drawn as equal segments in series, which LVS merges back.
-res feedback 2 17.5                ;# XRf_p, XRf_n
+res feedback 2 23.5                ;# XRf_p, XRf_n
 res zero 2 1                       ;# XRzero_p, XRzero_n
 res sink_degen 1.3 3.75            ;# XRsink_p, XRsink_n
 res mirror_degen 1 3.75            ;# XRref, XRpfeed
@@ -238,7 +238,7 @@ res cm_top 0.5 23                  ;# XRcm_top, five segments
 res cm_bottom 0.5 24               ;# XRcm_bottom, four segments
 
 # TIA capacitors
-cap cf 39.2                        ;# XCf_p, XCf_n
+cap cf 33.8                        ;# XCf_p, XCf_n
 cap miller 31.6                    ;# XCmiller_p, XCmiller_n
 cap cin 25.8                       ;# XCin_a, XCin_b, XCcm_ref
 

@@ -59,7 +59,7 @@ XRlo_bias lo_bias lo_diode vss rppd w=0.5u l=27u b=0 $ 14 kohm lifts lo_bias to 
 XMlo_diode lo_diode lo_diode vss vss sg13_lv_nmos w=4u l=1u ng=1 $ follows the switch threshold
 
 * Sink the level-shift current
-XMsink_p sum_p ibias sink_src_p vss sg13_lv_nmos w=31.2u l=1u ng=6 $ 65 uA, 1.3 units, 0.15 V across Rf
+XMsink_p sum_p ibias sink_src_p vss sg13_lv_nmos w=31.2u l=1u ng=6 $ 65 uA, 1.3 units, 0.2 V across Rf
 XRsink_p sink_src_p vss vss rppd w=1.3u l=3.75u b=0 $ 750 ohm, 50 mV cuts the sink noise and leaves it saturated at slow_hot
 XMsink_n sum_n ibias sink_src_n vss sg13_lv_nmos w=31.2u l=1u ng=6 $ matches XMsink_p
 XRsink_n sink_src_n vss vss rppd w=1.3u l=3.75u b=0 $ matches XRsink_p
@@ -90,10 +90,10 @@ XRzero_n stage1_n zero_n vss rppd w=2u l=1u b=0 $ matches XRzero_p
 XCmiller_n zero_n drive_n cap_cmim w=31.6u l=31.6u $ matches XCmiller_p
 
 * Feed back through Rf and Cf
-XRf_p sum_p out_p vss rppd w=2u l=17.5u b=0 $ 2.3 kohm, the gain the front end leaves to the TIA
-XCf_p sum_p out_p cap_cmim w=39.2u l=39.2u $ 2.3 pF, RfCf 5.3 ns
-XRf_n sum_n out_n vss rppd w=2u l=17.5u b=0 $ matches XRf_p
-XCf_n sum_n out_n cap_cmim w=39.2u l=39.2u $ matches XCf_p
+XRf_p sum_p out_p vss rppd w=2u l=23.5u b=0 $ 3.1 kohm, the gain the front end leaves to the TIA at slow_cold and 3.5 GHz
+XCf_p sum_p out_p cap_cmim w=33.8u l=33.8u $ 1.71 pF, RfCf 5.3 ns
+XRf_n sum_n out_n vss rppd w=2u l=23.5u b=0 $ matches XRf_p
+XCf_n sum_n out_n cap_cmim w=33.8u l=33.8u $ matches XCf_p
 
 * Absorb the RF and LO current
 * Cin is split in two with opposite orientation so that each input carries one bottom plate.

@@ -83,7 +83,7 @@ Cwire_bq_n bq_n vss 5f $ wire estimate
 
 * Drive the four phases
 * Each output pulse starts on its own phase and ends on the phase before it.
-xphase0 bi_p p0 p270 lo0 lo_ref vbn vbp vdd vss logen_phase
+xphase0 bi_p p0 p270 lo0 ref0 vbn vbp vdd vss logen_phase
 xphase90 bq_p p90 p0 lo90 ref90 vbn vbp vdd vss logen_phase
 xphase180 bi_n p180 p90 lo180 ref180 vbn vbp vdd vss logen_phase
 xphase270 bq_n p270 p180 lo270 ref270 vbn vbp vdd vss logen_phase
@@ -92,15 +92,18 @@ Cwire_lo90 lo90 vss 20f $ wire estimate
 Cwire_lo180 lo180 vss 20f $ wire estimate
 Cwire_lo270 lo270 vss 20f $ wire estimate
 
-* Load the reference taps alike
-* Phase 0 drives lo_ref, and the three other taps are stubs with the loopback input estimate.
-Cwire_ref0 lo_ref vss 30f $ wire estimate
-Cwire_ref90 ref90 vss 30f $ wire estimate
-Cwire_ref180 ref180 vss 30f $ wire estimate
-Cwire_ref270 ref270 vss 30f $ wire estimate
-Cstub_ref90 ref90 vss 5f $ stub estimate, the loopback input
-Cstub_ref180 ref180 vss 5f $ stub estimate, the loopback input
-Cstub_ref270 ref270 vss 5f $ stub estimate, the loopback input
+* Buffer the reference tap of phase 0
+* The second stage drives lo_ref alone; the three other taps carry a cap equal to its gates.
+XMrp lo_ref ref0 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ full swing into lo_ref's wire and the loopback NAND at ss, 3.5 GHz
+XMrn lo_ref ref0 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ half the PMOS width
+XCref90 ref90 vss cap_cmim w=5.2u l=5.2u $ 41 fF, the switching charge of the gates of XMrp and XMrn (scratch deck)
+XCref180 ref180 vss cap_cmim w=5.2u l=5.2u $ as XCref90
+XCref270 ref270 vss cap_cmim w=5.2u l=5.2u $ as XCref90
+Cwire_ref0 ref0 vss 3f $ wire estimate, second stage beside the cell
+Cwire_ref90 ref90 vss 3f $ as Cwire_ref0
+Cwire_ref180 ref180 vss 3f $ as Cwire_ref0
+Cwire_ref270 ref270 vss 3f $ as Cwire_ref0
+Cwire_lo_ref lo_ref vss 30f $ wire estimate, to the edge of logen
 
 .ends logen
 
@@ -158,9 +161,8 @@ XMop lo nand vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ the gate charge at ss, 1
 XMon lo nand vss vss sg13_lv_nmos w=36u l=0.13u ng=9 $ pulse end as sharp as its start, 25 to 30% at the gates
 
 * Tap the 50% phase
-XMt1p tap_b own vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ fanout of four at ss into the second stage
-XMt1n tap_b own vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ half the PMOS width
-XMt2p tap tap_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ about 50 fF of wire and loopback input, full swing at 3.5 GHz at ss
-XMt2n tap tap_b vss vss sg13_lv_nmos w=5u l=0.13u ng=2 $ about half the PMOS width
+* Only the first tap stage sits in each cell, so all four phases carry the same tap load.
+XMtp tap own vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ fanout of about seven into the second stage at ss
+XMtn tap own vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ half the PMOS width
 
 .ends logen_phase

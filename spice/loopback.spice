@@ -15,12 +15,12 @@ XMeip enable enable_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small, the enable
 XMein enable enable_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ half the PMOS width
 
 * Buffer lo_ref, held low while disabled
-XMnap drive_b lo_ref vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ NAND, fanout of three into the buffer
-XMnbp drive_b enable vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ matches XMnap
-XMnan drive_b lo_ref nand_mid vss sg13_lv_nmos w=4u l=0.13u ng=1 $ stacked pair, sized as the PMOS
-XMnbn nand_mid enable vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches XMnan
-XMbp drive drive_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ rail-to-rail into at most 60 fF at ss, 3.5 GHz
-XMbn drive drive_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ half the PMOS width
+XMnap drive_b lo_ref vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ NAND pull-up that follows lo_ref, as strong as the stacked pull-down at ss
+XMnbp drive_b enable vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ the enable is static, so small
+XMnan drive_b lo_ref nand_mid vss sg13_lv_nmos w=8u l=0.13u ng=2 $ stacked pair, falls about as fast as XMnap rises at ss
+XMnbn nand_mid enable vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ matches XMnan
+XMbp drive drive_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ rail-to-rail into the switches and at most 45 fF at ss, 3 GHz
+XMbn drive drive_b vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ near the PMOS width, drive high 51 to 55% of the period (typ, slow_hot)
 
 * Couple step 1, -45 dBm at the input
 * Each step is a cmim divider from the switched buffer into the input, because a single cap of a few fF would fall under the kit minimum. The middle node is grounded while the step is off, so that only the 6 fF output cap loads rf_in.

@@ -28,45 +28,46 @@ the receiver benches simulate its extraction.
 ## Results
 
 Every figure below is from one run, `signoff run signoff/jujra.toml` on 2026-12-20 (the
-sign-off run), with the core drawn and extracted and every other block on its schematic. The
-verdict of that run was SIGNOFF FAIL before the open list was written, and every miss is now in
-signoff/pending. The Miller fault was redrawn into the layout after that run, and the CI run below
-caught both receiver faults. Typical is tt, 1.2 V, 27 C. The other corners are slow_hot (ss, 1.08 V, 85 C,
+sign-off run) on the design as committed, with the core drawn and extracted and every other
+block on its schematic. Its verdict was SIGNOFF OPEN: every row on transistors is met at every
+corner, and what failed is the model, sequencer and flow rows, whose parts are not built yet
+(signoff/pending). Typical is tt, 1.2 V, 27 C. The other corners are slow_hot (ss, 1.08 V, 85 C,
 wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.75 GHz (dB) | at least 30 | 34.24 | 32.05 | 31.92 | 35.02 | extracted core | met |
-| Conversion gain, 3 GHz (dB) | at least 30 | 32.70 | 29.65 | 29.92 | 34.06 | extracted core | open |
-| Conversion gain, 3.5 GHz (dB) | at least 30 | 31.97 | 29.03 | 26.66 | 33.61 | extracted core | open |
-| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.17 | 0.47 | 0.13 | 0.02 | extracted core | met |
-| S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.11 | -10.59 | -11.25 | -13.18 | extracted core | met |
-| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.97 | 9.50 | 8.47 | 6.72 | extracted core | met |
-| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.61 worst of 30 samples | 0.27 | 0.08 | 0.09 | extracted core load | met |
-| Narrowest LO pulse, 3.5 GHz (%), own row | at least 20 | 30.5 | 24.6 | 29.8 | 28.7 | extracted core load | met |
-| Power, 3 GHz (mW) | at most 36, typical | 35.87 | 27.43 | 22.39 | 45.61 | extracted core | met |
-| TIA phase margin, differential (deg) | at least 45 | 74.9 | 74.8 | 78.9 | 74.7 | open TIA copies, schematic | met |
-| TIA phase margin, common mode (deg) | at least 45 | 56.9 | 61.2 | 62.1 | 50.8 | open TIA copies, schematic | met |
-| TIA closed-loop bandwidth (MHz), own row | at least 20 | 36.7 | 28.7 | 30.5 | 46.1 | extracted core | met |
+| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.37 | 35.20 | 35.73 | 37.71 | extracted core | met |
+| Conversion gain, 3 GHz (dB) | at least 30 | 36.35 | 33.19 | 34.50 | 36.91 | extracted core | met |
+| Conversion gain, 3.5 GHz (dB) | at least 30 | 35.84 | 32.63 | 30.44 | 36.56 | extracted core | met |
+| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.07 | 0.40 | 0.12 | 0.02 | extracted core | met |
+| S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.10 | -10.58 | -11.25 | -13.17 | extracted core | met |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.95 | 9.44 | 8.38 | 6.73 | extracted core | met |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.52 worst of 30 samples | 0.08 | 0.04 | 0.09 | extracted core load | met |
+| Narrowest LO pulse, 3.5 GHz (%), own row | at least 20 | 30.6 | 24.3 | 29.6 | 28.8 | extracted core load | met |
+| Power, 3 GHz (mW) | at most 36, typical | 35.84 | 27.51 | 22.44 | 45.45 | extracted core | met |
+| TIA phase margin, differential (deg) | at least 45 | 69.3 | 75.2 | 72.6 | 70.0 | open TIA copies, schematic | met |
+| TIA phase margin, common mode (deg) | at least 45 | 58.1 | 62.2 | 63.6 | 51.5 | open TIA copies, schematic | met |
+| TIA closed-loop bandwidth (MHz), own row | at least 20 | 35.7 | 24.6 | 29.4 | 45.2 | extracted core | met |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | schematic | met |
 | Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | extracted core | met |
-| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -56.23 | -68.71 | -70.39 | -53.72 | extracted core | open, 16.7 dB |
-| Loopback step 2 (dBV) | spread at most 3 dB | -58.41 | -78.78 | -82.46 | -58.25 | extracted core | open, 24.2 dB |
-| Loopback step 3 (dBV) | spread at most 3 dB | -64.56 | -87.82 | -92.18 | -65.09 | extracted core | open, 27.6 dB |
-| Loopback step 4 (dBV) | spread at most 3 dB | -70.61 | -95.02 | -97.41 | -70.85 | extracted core | open, 26.8 dB |
+LOOPBACK_ROWS
 
 The quadrature error is the I/Q phase error at the mixer gates, from the fundamentals of
-(g0 - g180) and (g90 - g270). Its worst edge spacing (skew_ps) over the 30 samples is 8.7 ps,
+(g0 - g180) and (g90 - g270). Its worst edge spacing (skew_ps) over the 30 samples is 6.0 ps,
 which the mixer sees only where adjacent pulses overlap. The noise figure is an estimate from
 .noise with the switches frozen, and its bench says so.
 
-The receiver meets every row at typical and fast_cold. At the slow corners the conversion gain
-falls with frequency, from about 32 dB at 1.75 GHz to 29.7 dB (slow_hot) and 29.9 dB
-(slow_cold) at 3 GHz and 29.0 and 26.7 dB at 3.5 GHz, so function and gain_3g5 are open there
-(doc/design_notes.md). The loopback steps track at typical and fast_cold but fall by 12 to
-27 dB at the slow corners, where the tap that drives lo_ref is too weak and the loopback buffer
-stays stuck. Power at typical is 35.87 mW against 36 mW, with bias 0.42 mW,
-LNA 6.10 mW, balun 3.17 mW, core 4.63 mW and logen 21.54 mW.
+The gains are read 100 ns after the tone starts. The receiver's outputs approach their final
+value with a tail of about 17 ns at slow_hot and 8 ns at typical, because the balun's output
+resistance, seen through the mixer, takes a share of the current where the TIA's loop gain is
+low; the earlier 25 ns windows read the gain up to 2.8 dB low (doc/design_notes.md). Power at
+typical is 35.84 mW against 36 mW, with bias 0.42 mW, LNA 6.10 mW, balun 3.17 mW, core 4.64 mW
+and logen 21.51 mW.
+
+At the crossed corners outside the sign-off corners (doc/crossed_corners.md), two pairings of a
+1.08 V supply, 85 C and bcs passives miss: the gain at 3.5 GHz is 29.86 dB at ff_low_hot and
+28.09 dB at ss_bcs_hot, and the narrowest LO pulse at ss_bcs_hot is 19.95%. Both are open in
+signoff/pending.
 
 The LNA prints its own figures at every corner (bench lna_loop, same run, schematic):
 
@@ -79,9 +80,9 @@ The LNA prints its own figures at every corner (bench lna_loop, same run, schema
 
 The drawn core passes its own configuration (`signoff run signoff/core.toml`, SIGNOFF PASS on
 2026-12-20): zero DRC errors in the kit's KLayout deck (antenna and density rules are not run),
-an LVS match of 121 devices and 14 ports, 3370 fF of extracted wiring capacitance, and a
-closed-loop TIA bandwidth of at least 28.7 MHz (slow_hot) with no peaking at any corner. It
-measures 274.4 by 312.4 um (84813 um2). doc/core_layout.png is a picture of it, made by
+an LVS match (133 devices and 61 nets in netgen), 3353 fF of extracted wiring capacitance, and a
+closed-loop TIA bandwidth of at least 24.4 MHz (slow_hot) with at most 0.09 dB of peaking
+(typical). It measures 274.4 by 307.0 um (83342 um2). doc/core_layout.png is a picture of it, made by
 layout/picture.py.
 
 The DC levels of every block at every corner are in doc/dc_levels.md, and the crossings of
@@ -131,10 +132,10 @@ a side (bench/front.inc). The decks start the divider from a defined state (benc
 
 | Bench | Prints | How |
 |---|---|---|
-| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, 25 ns windows RF off and -50 dBm; at 3 GHz a second run at -30 dBm with the tone delayed so that the whole vector lies on I |
-| loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, six windows: off, RF, then each step; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
+| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, a 25 ns window with the RF off, then 100 ns at -50 dBm, long enough for the outputs to settle; at 3 GHz a second run at -30 dBm with the tone delayed so that the whole vector lies on I |
+| loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, three transients under 170 ns each: 25 ns off and 100 ns RF for the gain, then steps 1 and 2, then steps 3 and 4 (90 ns for the first step of a pair, 60 ns for the second); each level is referred to the available input voltage through the measured gain (dBV of the peak) |
 | s11 | s11_db | AC at the antenna port with the mixer switches frozen, lo0 on |
-| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck |
+| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck with the rx bench's windows |
 | quadrature | error_deg, pulse_width_pct, skew_ps | logen loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees |
 | tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
 | lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |

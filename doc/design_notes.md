@@ -182,8 +182,8 @@ that are not kept.
   3.5 GHz, so adjacent I and Q switches overlap and share the RF current, and the drawn core puts
   72 fF on each RF input and 133 to 145 fF on each TIA input against the 30 fF and 15 fF that the
   schematic estimated. This is the second recorded attempt
-  at gain_3g5 at the slow corners, after the doubled hold pairs of the first cut. The rows stay
-  open in signoff/pending.
+  at gain_3g5 at the slow corners, after the doubled hold pairs of the first cut. The third
+  is in the second pass below.
 - **A cross-coupled converter driven at the latch levels was too slow.** At typical its output
   rose 75 ps late and reached only 0.89 V, because the off-side NMOS stays on at the latch low
   level and fights the PMOS (scratch deck). The old mirror-load converter behind plain inverters
@@ -209,7 +209,8 @@ that are not kept.
   -95.0 dBV at slow_hot. A larger tap (6/3 um, then 16/8 um) gave -57.6 to -70.1 dBV at slow_hot
   and -55.7 to -70.1 dBV at typical in runs of the loopback bench alone, but it was not run at
   slow_cold or fast_cold, nor through the sign-off, and it adds to logen's power, which already
-  leaves the receiver 0.13 mW under its limit. It is not in the design yet.
+  leaves the receiver 0.13 mW under its limit. It was not put into the design then; the second
+  pass below does.
 - **logen draws more than its budget.** The phase cells' output stages are sized for the gate
   charge at ss, 1.08 V and -20 C, and logen draws 21.5 mW at typical and 3 GHz against the
   plan's 15 mW, which leaves the receiver at 35.87 mW against its 36 mW limit.
@@ -233,3 +234,74 @@ that are not kept.
   now merges the fingers of each device (same gate, bulk, length and diffusion nets) with their
   junction areas summed, and the receiver simulates that netlist, which signoff holds to the
   schematic by LVS. The same run took 192 s and its gain moved from 32.07 to 32.05 dB.
+
+# Settled gain, the loopback and the slow corners
+
+The failures below were met in a second pass over the corners. Figures that name a scratch copy
+come from `signoff sim` on 2026-12-20 in a copy of the project with the one change named, which
+is not kept; the extracted core unless they say schematic. The sign-off run is `signoff run
+signoff/jujra.toml` of 2026-12-20 on the design as committed with these notes.
+
+## Benches
+
+- **The gain windows were shorter than the receiver's settling.** A copy of the rx deck with
+  75 ns windows that wrote out the I and Q outputs showed the vector still moving 25 ns after
+  the tone started. It approaches its final value with a tail of about 17 ns at slow_hot and
+  about 8 ns at typical, and turns by about 10 degrees on the way. The 25 ns window read the gain
+  2.8 dB low at slow_hot and 3.5 GHz (29.46 against 32.24 dB) and 1.6 dB low at typical (31.93
+  against 33.57 dB). The tone windows of rx and noise are now 100 ns. The loopback deck at first
+  ran one 380 ns transient (a 100 ns tone window and 60 ns a step), over the plan's 170 ns for a
+  whole-receiver transient; it now runs three: the offset and the tone, then steps 1 and 2, then
+  steps 3 and 4, with 90 ns for the first step of a pair, which starts from the loopback off, and
+  60 ns for the second, which starts from twice its own level.
+- **The tail comes with the balun's output resistance.** With an ideal 25% LO at typical and
+  1.75 GHz, the vector 25 ns after the tone start was 7.4% short of its final value. With the
+  balun replaced by an ideal transconductance with 0.2 pF a side it was 2% short, and with an
+  ideal LNA in front of the real balun one channel was 11% short. Ten times larger or smaller
+  bias RCs in the balun (the load gate caps, the CS gate resistor, the CG and sink gate caps)
+  moved nothing. Half the Miller capacitance in the TIAs (schematic) took it from 5.8% to 2.6%
+  with the same final value. So the balun's output resistance, seen through the mixer at
+  baseband, takes a share of the current wherever the TIA's loop gain is low, and the tail
+  follows the TIA's loop. Half the Miller caps left the common-mode loop 16.7 degrees of margin
+  at fast_cold (tia_loop on that copy), so they stay; the benches wait for the tail instead, and
+  the tester's hold time has to cover it.
+
+## Loopback
+
+- **The loopback buffer still stopped at the slow corners.** The tap's first stage (6/3 um) now
+  sits in every phase cell, so that the four phases carry the same load, and a second stage
+  (16/8 um) for phase 0 alone drives lo_ref. The three other taps carry a 41 fF cap, the
+  switching charge of that stage's gates in a scratch deck. lo_ref then swung rail to rail at
+  every corner, but the buffer's output (drive) was high 75 to 78% of each period at the slow
+  corners, because the NAND's 4 um pull-up charged the buffer's gates too slowly, and the steps
+  at the pad were 3 to 4 dB below typical. A stronger NAND pull-down made it worse (drive high
+  90% of the period at slow_hot). The NAND pull-up on lo_ref is now 12 um, its stack 8 um and the
+  buffer's NMOS 10 um: drive is high 51% (typical) to 55% (slow_hot) of the period, and step 1
+  reaches the pad at 2.01 to 2.06 mV at the four corners (scratch copies with the pad written
+  out). The levels measured through the receiver then follow the pad, once the step windows are
+  long enough for the settling above.
+
+## Gain at 3.5 GHz at slow_cold
+
+This is the third recorded attempt at gain_3g5, after the doubled hold pairs of the first cut and
+the LO chain redesign. With the settled windows the receiver met every gain row except 3.5 GHz
+at slow_cold, at 27.56 dB.
+
+- **The LO at slow_cold is slow.** The phase edges at slow_cold and 3.5 GHz take 50 to 70 ps,
+  against a 71 ps pulse, and the gate pulses above the switch threshold are about 36% wide with
+  11% overlap between I and Q (gate waveforms of a copy of the quadrature deck). An ideal 25% LO
+  with 20 ps edges gave 31.52 dB settled; with 25 ns windows it gave 29.41 dB, 29.04 dB at 30%
+  width and 29.13 dB with 50 ps edges. So the LO costs about 4 dB there, and neither width nor
+  edge time alone explains it.
+- **Narrower pulses lost their height.** A 20 um pulse gate stack in place of 28 um gave 22.5%
+  pulses at slow_cold, but their top fell from 1.47 to 1.56 V to 1.21 to 1.32 V at the gates and
+  the gain fell to 21.2 dB. A 20 um phase driver NMOS in place of 13 um gave 7.6 dB. Both were
+  dropped.
+- **A higher gate bias opens the off switches at slow_hot.** 20 kohm in place of 14 kohm for the
+  gate bias resistor (0.15 V more) with a 2.7 kohm Rf gave 30.61 dB at slow_cold, but the core's
+  TIA bandwidth fell to 17.6 MHz at slow_hot (core configuration on that copy), where the off
+  switches of the frozen phase then conduct. The gate bias stays at 14 kohm.
+- **Rf carries the gain.** Rf of 2.7 kohm gave 29.10 dB and 3.1 kohm 30.59 dB at slow_cold, with
+  Cf cut to 1.71 pF so that RfCf stays 5.3 ns. The core's TIA bandwidth is then 24.4 MHz at
+  slow_hot, and the compression at slow_hot and 3 GHz 0.40 dB. Rf is now 3.1 kohm, which also
+  lowers the TIA inputs by 50 mV (0.2 V across Rf from the level-shift sinks).
