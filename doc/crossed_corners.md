@@ -64,6 +64,6 @@ Two crossings miss: the gain at 3.5 GHz is 29.86 dB at ff_low_hot and 28.09 dB a
 against the specification's 30 dB, and the narrowest pulse at ss_bcs_hot is 19.95% against the
 project's own 20%, with the pulses reaching only 0.98 to 1.18 V at the gates there. Both misses
 pair a 1.08 V supply and 85 C with bcs passives, the pairing that the sign-off corners leave out:
-slow_hot (ss, wcs) gives 34.5 dB at 3.5 GHz in the sign-off run. They are not mended. The locked
+slow_hot (ss, wcs) gives 32.63 dB at 3.5 GHz in the sign-off run. They are not mended. The locked
 corners cannot hold a crossing as a row of the project's own, so both stand in signoff/pending as
 open items under keys of their own, with these figures.

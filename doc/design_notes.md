@@ -302,6 +302,10 @@ at slow_cold, at 27.56 dB.
   TIA bandwidth fell to 17.6 MHz at slow_hot (core configuration on that copy), where the off
   switches of the frozen phase then conduct. The gate bias stays at 14 kohm.
 - **Rf carries the gain.** Rf of 2.7 kohm gave 29.10 dB and 3.1 kohm 30.59 dB at slow_cold, with
-  Cf cut to 1.71 pF so that RfCf stays 5.3 ns. The core's TIA bandwidth is then 24.4 MHz at
-  slow_hot, and the compression at slow_hot and 3 GHz 0.40 dB. Rf is now 3.1 kohm, which also
-  lowers the TIA inputs by 50 mV (0.2 V across Rf from the level-shift sinks).
+  Cf cut to 1.71 pF so that RfCf stays 5.3 ns. Rf is now 3.1 kohm. The sign-off run gives
+  30.44 dB at slow_cold and 3.5 GHz, 24.6 MHz of TIA bandwidth and 0.40 dB of compression at
+  slow_hot. The TIA inputs sit 50 mV lower than before (0.2 V across Rf from the level-shift
+  sinks), 0.255 V at slow_hot (doc/dc_levels.md).
+- **The crossings with bcs passives miss.** At 1.08 V and 85 C with bcs passives the gain at
+  3.5 GHz is 29.86 dB (ff) and 28.09 dB (ss), and the pulses at ss reach only 0.98 to 1.18 V at
+  the gates, 19.95% wide (doc/crossed_corners.md). These are open.
