@@ -178,6 +178,12 @@ holds two or three transients and takes up to 791 s. The receiver benches simula
 core with the fingers of each device merged; Magic's netlist with one device a finger ran the
 same rx deck 2.5 times slower.
 
+`.ci/run` on a fresh clone of commit b558213, with shared/ beside it, an empty HOME and CI=true,
+ended green (exit 0, 34 short tests passed, SIGNOFF PASS for the core and SIGNOFF OPEN for the
+receiver, with every failure on the open list and every planted fault caught) in 1381 s on
+8 cores, with 104.2 CPU minutes in all (the shell's user time, core configuration and short tests
+included). Its figures are the same as the sign-off run's.
+
 ## Tests
 
 `make unit` runs the short tests in tests/. They hold every block to the kit's devices and
