@@ -162,7 +162,7 @@ XMon lo nand vss vss sg13_lv_nmos w=36u l=0.13u ng=9 $ pulse end as sharp as its
 
 * Tap the 50% phase
 * Only the first tap stage sits in each cell, so all four phases carry the same tap load.
-XMtp tap own vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ fanout of about seven into the second stage at ss
+XMtp tap own vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ fanout of about three into the second stage (16/8 um) or its 41 fF stand-in
 XMtn tap own vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ half the PMOS width
 
 .ends logen_phase
