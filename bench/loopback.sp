@@ -7,9 +7,9 @@
 .param twin=25n
 * The deck runs three transients, each under the plan's 170 ns of simulated time: the offset and
 * the gain (25 ns off, then the tone for the rx bench's 100 ns), then steps 1 and 2, then steps 3
-* and 4. The first step of a pair starts from the loopback off and has 90 ns, which leave less
-* than 0.1 dB of the receiver's settling tail at slow_hot; the second starts from a level twice
-* its own and has 60 ns. The three runs are alike until their first stimulus, so the offset
+* and 4. The first step of a pair starts from the loopback off and has 90 ns, more than the 75 ns
+* over which the receiver's settling tail at slow_hot was seen to fade (scratch runs); the second
+* starts from a level twice its own and has 60 ns. The three runs are alike until their first stimulus, so the offset
 * that the first run reads with the tone and the loopback off serves all three.
 .param ton=100n
 .param tfirst=90n

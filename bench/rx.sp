@@ -7,7 +7,8 @@
 .param twin=25n
 * The tone window covers the receiver's settling: at slow_hot the outputs approach their final
 * value with a tail of about 17 ns after a tone starts, so 25 ns read the gain 2.8 dB low at 3.5 GHz
-* and 100 ns leave less than 0.1 dB.
+* against a 75 ns window (scratch runs). 100 ns is 75 ns plus about one and a half time constants
+* of that tail; no run longer than 75 ns was made.
 .param ton=100n
 .param pss=-50
 .param pbig=-30

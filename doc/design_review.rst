@@ -148,7 +148,7 @@ added findings 11 to 17, and the second pass over the corners added finding 18.
        receiver simulates the drawn core with the fingers of each device merged, which
        signoff holds to the schematic by LVS and which runs 2.5 times faster than one
        device a finger.
-     - the CPU table in the README and the CI wall time. Closed with the record of the later sign-off run of 2026-12-20 in the README's CPU table: the whole sign-off under 120 CPU minutes, and every whole-receiver transient under 170 ns of simulated time; see finding 18 for the longer windows.
+     - the CPU table in the README and the CI wall time. The later sign-off run of 2026-12-20 took 102.1 CPU minutes, within 120, and every whole-receiver transient is under 170 ns of simulated time (finding 18). Open: the 6 CPU minutes a transient is not shown, because run times are measured for whole decks of two or three transients (up to 791 s).
    * - 17
      - tia_loop opens its own copies of the TIA, not the instances in the core, so the
        drawn core's loops were not shown stable.
@@ -160,7 +160,8 @@ added findings 11 to 17, and the second pass over the corners added finding 18.
    * - 18
      - The rx, noise and loopback benches read the outputs 25 ns after each change, but the
        receiver settles with a tail of about 17 ns at slow_hot (8 ns at typical), so the gain at
-       slow_hot and 3.5 GHz read 2.8 dB low (29.46 against 32.24 dB with 75 ns) and every
+       slow_hot and 3.5 GHz read 2.8 dB low (29.46 against 32.24 dB with 75 ns, scratch copies of
+       the rx deck on the extracted core) and every
        loopback step carried part of the step before.
      - major
      - The tone windows of rx and noise are 100 ns. The loopback deck runs three transients,

@@ -60,10 +60,11 @@ The quadrature error is the I/Q phase error at the mixer gates, from the fundame
 which the mixer sees only where adjacent pulses overlap. The noise figure is an estimate from
 .noise with the switches frozen, and its bench says so.
 
-The gains are read 100 ns after the tone starts. The receiver's outputs approach their final
-value with a tail of about 17 ns at slow_hot and 8 ns at typical, because the balun's output
-resistance, seen through the mixer, takes a share of the current where the TIA's loop gain is
-low; the earlier 25 ns windows read the gain up to 2.8 dB low (doc/design_notes.md). Power at
+The gains are read 100 ns after the tone starts. In scratch copies of the rx deck with 75 ns
+windows (extracted core), the receiver's outputs approached their final value with a tail of
+about 17 ns at slow_hot and 8 ns at typical, and the earlier 25 ns windows read the gain up to
+2.8 dB low. Scratch runs with an ideal balun and with half the Miller caps point to the balun's
+output resistance, seen through the mixer where the TIA's loop gain is low (doc/design_notes.md). Power at
 typical is 35.84 mW against 36 mW, with bias 0.42 mW, LNA 6.10 mW, balun 3.17 mW, core 4.64 mW
 and logen 21.51 mW.
 
@@ -172,9 +173,11 @@ extraction, its bandwidth row and its fault) adds about 2 minutes.
 
 Every whole-receiver transient stays under the plan's 170 ns of simulated time: rx runs 145 ns
 (and at 3 GHz a second 145 ns transient for the compression), noise 145 ns, and loopback three
-transients of 140, 165 and 165 ns. ngspice's own analysis time for the last transient of each
-loopback run was 118 to 276 s, within the plan's 6 CPU minutes; a whole loopback or 3 GHz rx run
-holds two or three transients and takes up to 791 s. The receiver benches simulate the drawn
+transients of 140, 165 and 165 ns. The plan's 6 CPU minutes a transient is not shown: a run's time
+is measured for the whole deck, and a 3 GHz rx run (two transients) takes up to 515 s and a
+loopback run (three) up to 791 s. ngspice printed an analysis time of 118 to 276 s at the end of
+each loopback run; which of its transients that covers was not checked. The item is open in
+signoff/pending. The receiver benches simulate the drawn
 core with the fingers of each device merged; Magic's netlist with one device a finger ran the
 same rx deck 2.5 times slower.
 

@@ -260,9 +260,9 @@ signoff/jujra.toml` of 2026-12-20 on the design as committed with these notes.
   ideal LNA in front of the real balun one channel was 11% short. Ten times larger or smaller
   bias RCs in the balun (the load gate caps, the CS gate resistor, the CG and sink gate caps)
   moved nothing. Half the Miller capacitance in the TIAs (schematic) took it from 5.8% to 2.6%
-  with the same final value. So the balun's output resistance, seen through the mixer at
-  baseband, takes a share of the current wherever the TIA's loop gain is low, and the tail
-  follows the TIA's loop. Half the Miller caps left the common-mode loop 16.7 degrees of margin
+  with the same final value. This points to the balun's output resistance, seen through the
+  mixer at baseband, taking a share of the current wherever the TIA's loop gain is low, with the
+  tail following the TIA's loop; no run measured that share directly. Half the Miller caps left the common-mode loop 16.7 degrees of margin
   at fast_cold (tia_loop on that copy), so they stay; the benches wait for the tail instead, and
   the tester's hold time has to cover it.
 
