@@ -181,10 +181,10 @@ signoff/pending. The receiver benches simulate the drawn
 core with the fingers of each device merged; Magic's netlist with one device a finger ran the
 same rx deck 2.5 times slower.
 
-`.ci/run` on a fresh clone of commit b558213, with shared/ beside it, an empty HOME and CI=true,
+`.ci/run` on a fresh clone of commit e7a3ce1, with shared/ beside it, an empty HOME and CI=true,
 ended green (exit 0, 34 short tests passed, SIGNOFF PASS for the core and SIGNOFF OPEN for the
-receiver, with every failure on the open list and every planted fault caught) in 1381 s on
-8 cores, with 104.2 CPU minutes in all (the shell's user time, core configuration and short tests
+receiver, with every failure on the open list and every planted fault caught) in 1403 s on
+8 cores, with 108.2 CPU minutes in all (the shell's user time, core configuration and short tests
 included). Its figures are the same as the sign-off run's.
 
 ## Tests
