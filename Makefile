@@ -6,7 +6,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typ corners core layout draw picture tester iip3 test unit signoff pending
+.PHONY: typ corners core layout draw picture tester iip3 settling plots test unit signoff pending
 
 # Run the whole receiver at typical
 typ: layout
@@ -31,10 +31,22 @@ draw:
 picture: draw
 	$(PYTHON) layout/picture.py build/core/core.gds doc/core_layout.png
 
-# Parts that are not built yet
-tester iip3:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+# Step the loopback from the co-simulated sequencer at typical; writes runs/tester_typ.md
+tester: layout
+	$(PYTHON) scripts/tester.py
+
+# Two-tone record on the model at typical; writes runs/iip3_typ.md
+iip3:
+	$(PYTHON) model/iip3.py
+
+# Receiver settling after a loopback step at every corner; writes runs/settling.md
+settling: layout
+	$(PYTHON) scripts/settling.py
+
+# Datasheet plots from the last sign-off run (needs matplotlib)
+RUN ?= sign-off run of $(shell date +%F)
+plots:
+	$(PYTHON) scripts/datasheet_plots.py "$(RUN)"
 
 # Run the short tests, then sign-off on each configuration
 test: unit layout signoff pending

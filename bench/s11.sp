@@ -44,6 +44,7 @@ echo "Gates frozen at $keep_on V on and $keep_off V off"
 ac lin 141 1.75e9 3.5e9
 let gamma = 2*v(ant_r)/v(antenna) - 1
 let s11 = db(gamma)
+wrdata s11_sweep.txt s11
 let worst = vecmax(s11)
 let best = vecmin(s11)
 echo "S11 spans $&best to $&worst dB over the band"

@@ -80,8 +80,11 @@ added findings 11 to 17, and the second pass over the corners added finding 18.
      - major
      - Holds of at least 2 cycles, the least hold_count per reference clock in the
        datasheet, and the TIA time constant in the model.
-     - sequencer bench cases for hold_count 0, 1, 2 and 255, test_en falling mid-step and
-       reset mid-step (not built yet; on the pending list)
+     - the sequencer bench (row sequencer_bench) around the model, which carries the TIA's
+       time constant: hold_count 0, 1, 2, 3, 5 and 255, a test_en glitch, test_en falling in
+       step 2 and reset in step 3, with each strobed level checked where the strobe comes
+       40 ns or more after the step change; the planted early strobe must fail it. The least
+       hold_count in the datasheet comes from the settling record on transistors (finding 18).
    * - 10
      - No row holds the TIA to its 20 MHz closed-loop bandwidth. At 15 MHz a 25 ns window
        still settles to 91%, so every gain, compression and loopback row passes while the
@@ -173,3 +176,8 @@ added findings 11 to 17, and the second pass over the corners added finding 18.
        time must cover it.
      - gain_1g75, function, gain_3g5, compression, noise_figure and the loopback rows at every
        corner. Closed: the sign-off run of 2026-12-20 reads every gain row met at every corner.
+       The settling record (make settling, runs/settling.md) later held step 1 for 240 ns at
+       every corner: it settles to 0.1 dB in 110 ns at slow_hot, 70 ns at typical and
+       slow_cold, and 40 ns at fast_cold, so the tail is longer than the 17 ns first seen. The
+       loopback bench's 90 ns windows read step 1 about 0.26 dB short at slow_hot, and the
+       datasheet's least hold_count covers 110 ns.

@@ -8,7 +8,7 @@ import benchrun
 
 IDEAL_RX = {".include spice/rx.spice": ".include tests/cases/rx_ideal.spice",
             ".include bench/start.inc": "* the ideal receiver has no divider to start"}
-IDEAL = {"ideal_gain": 40, "ideal_rnoise": 1e-3, "ideal_rin": 50, "ideal_lshunt": 1, "ideal_phase": 30, "ideal_sat": 1e3,
+IDEAL = {"ideal_clp": 1e-12, "ideal_gain": 40, "ideal_rnoise": 1e-3, "ideal_rin": 50, "ideal_lshunt": 1, "ideal_phase": 30, "ideal_sat": 1e3,
          "ideal_step1": 70e-6, "ideal_step2": 35e-6, "ideal_step3": 17.5e-6, "ideal_step4": 8.75e-6}
 
 
@@ -93,6 +93,24 @@ def test_loopback_steps_in_either_order(tmp_path):
     params = dict(IDEAL, ideal_step1=8.75e-6, ideal_step4=70e-6)
     figures, log = benchrun.run("loopback", tmp_path, IDEAL_RX, params)
     assert one(figures, "step4_dbv") - one(figures, "step1_dbv") == pytest.approx(20 * math.log10(8), abs=0.1)
+
+
+@pytest.mark.parametrize("clp, expected", [(1e-12, 10), (5e-12, 30), (10e-12, 50)])
+def test_settling_time(tmp_path, clp, expected):
+    # 0.1 dB is 1.14% of the level, reached after 4.47 time constants; reads fall every 10 ns
+    figures, log = benchrun.run("settling", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=clp))
+    print(f"time constant {clp * 1e12:.0f} ns: settle_ns {one(figures, 'settle_ns'):g}, expected {expected}")
+    assert one(figures, "settle_ns") == expected
+    source, load = front_impedances(3e9)
+    node = 1 / (1 / source + 1 / load)
+    ratio = 2 * abs(load / (source + load))
+    assert one(figures, "step1_dbv") == pytest.approx(20 * math.log10(IDEAL["ideal_step1"] * abs(node) / ratio), abs=0.1)
+
+
+def test_settling_never_settled(tmp_path):
+    # a time constant longer than the hold leaves no settled read before the last
+    figures, log = benchrun.run("settling", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=200e-12))
+    assert one(figures, "settle_ns") == 240
 
 
 def test_noise_figure_combination(tmp_path):

@@ -1,6 +1,6 @@
 * Ideal receiver with known answers for the bench tests
 * Written for the tests alone: a matched 50 ohm input, an ideal I/Q mixer at the bench's
-* frf with gain ideal_gain and phase ideal_phase, tanh limiting at ideal_sat, fixed rail
+* frf with gain ideal_gain and phase ideal_phase, a first-order low-pass, tanh limiting at ideal_sat, fixed rail
 * loads and ideal loopback currents. The deck that includes it sets those parameters.
 .subckt rx rf_in lo2x_p lo2x_n lb_step1 lb_step2 lb_step3 lb_step4 ip in qp qn vdd vss
 
@@ -22,13 +22,13 @@ rload_core vdd_core vss 320
 rload_logen vdd_logen vss 96
 rload_loopback vdd_loopback vss 14400
 
-* Ideal mixer, 1 ns low-pass and limiting
+* Ideal mixer, low-pass of 1 kohm and ideal_clp, and limiting
 bmix_i mix_i vss v = {ideal_gain}*v(rf_in)*2*cos(2*pi*{frf}*time + {ideal_phase}*pi/180)
 bmix_q mix_q vss v = {ideal_gain}*v(rf_in)*2*sin(2*pi*{frf}*time + {ideal_phase}*pi/180)
 rlp_i mix_i lp_i 1k noisy=0
-clp_i lp_i vss 1p
+clp_i lp_i vss {ideal_clp}
 rlp_q mix_q lp_q 1k noisy=0
-clp_q lp_q vss 1p
+clp_q lp_q vss {ideal_clp}
 bip ip_drive vss v = 0.55 + {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2
 bin in_drive vss v = 0.55 - {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2
 rnoise_ip ip_drive ip {ideal_rnoise}

@@ -1,0 +1,61 @@
+* Jujra model check, whole receiver at 3 GHz and -50 dBm
+* corner.inc is written beside this deck by the model bench; the search path holds the project root.
+.include corner.inc
+.include spice/rx.spice
+
+* Stimulus settings of the rx bench's first transient, less its 20 ns lead-in
+* The divider starts from a defined state. In the core's block run at typical the offsets moved by
+* about 0.1% of the -50 dBm vector between 10 and 15 ns, so the lead-in is left out to save CPU time.
+.param frf=3e9
+.param tsettle=0
+.param twin=25n
+.param ton=100n
+.param pss=-50
+.param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
+.param tdon={tsettle+twin}
+.csparam frf={frf}
+.csparam tsettle={tsettle}
+.csparam twin={twin}
+.csparam ton={ton}
+.csparam pss={pss}
+
+.include bench/front.inc
+
+* Antenna tone from the second window, loopback off
+vrf antenna 0 dc 0 sin(0 {vpk} {frf} {tdon} 0 0)
+vstep lb_off 0 0
+
+xrx pad lo2x_p lo2x_n lb_off lb_off lb_off lb_off ip in qp qn vdd 0 rx
+
+.include bench/start.inc
+
+.control
+set noaskquit
+set num_threads=1
+save v(ip) v(in) v(qp) v(qn)
+let period = 1/frf
+let tavg = floor(4e-9*frf)*period
+let t1 = tsettle + twin
+let t2 = tsettle + twin + ton
+let tmax = 1/(30*frf)
+tran $&tmax $&t2 0 $&tmax
+
+* Average each window over whole LO periods at its end
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+let a1 = t1 - tavg
+let a2 = t2 - tavg
+meas tran i_off avg vi from=$&a1 to=$&t1
+meas tran q_off avg vq from=$&a1 to=$&t1
+meas tran i_on avg vi from=$&a2 to=$&t2
+meas tran q_on avg vq from=$&a2 to=$&t2
+let vavail = sqrt(2*50*1e-3*10^(pss/10))
+let gain_db = 20*log10(sqrt((i_on - i_off)^2 + (q_on - q_off)^2)/vavail)
+echo "data receiver_gain_db $&gain_db"
+echo "data receiver_i_off $&i_off"
+echo "data receiver_q_off $&q_off"
+echo "data receiver_i_on $&i_on"
+echo "data receiver_q_on $&q_on"
+rusage time
+.endc
+.end

@@ -1,0 +1,358 @@
+"""Jujra model bench"""
+
+import cmath
+import datetime
+import math
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import simulate
+from extract import (ExtractionError, amplitude, bandwidth, compression_point,
+                     input_noise_density, intercept_from_compression, intercept_from_tones,
+                     noise_factor, phasor, quadrature_error, read_data_lines, read_table,
+                     window_average)
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "bench" / "model"
+FREQUENCY = 3e9
+LEVEL_DBM = -50.0
+TWO_TONE_DBM = -35.0
+TONES = (1.0e6, 1.2e6)
+PRODUCTS = (0.8e6, 1.4e6)
+NOISE_SAMPLES = 65536
+TONE_SAMPLES = 20000
+S11_POINTS = 141
+SETTLE = 10e-9
+TONE_ON = 50e-9
+TAIL_STEP = 10e-9
+ERRORS = re.compile(r"^\s*error|simulation interrupted|timestep too small|aborted", re.IGNORECASE)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def spice(folder, deck, cpu):
+    """Copy a block deck into the run folder and run it, one thread."""
+    shutil.copy(DECKS / deck, folder / deck)
+    log = folder / deck.replace(".sp", ".log")
+    print(f"Running {deck}", flush=True)
+    before = cpu_seconds()
+    result = subprocess.run(["ngspice", "-b", deck, "-o", log.name], cwd=folder,
+                            capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    cpu[deck] = cpu_seconds() - before
+    text = log.read_text(errors="replace") if log.exists() else ""
+    bad = [line for line in text.splitlines() if ERRORS.search(line)]
+    if result.returncode != 0 or bad or not text:
+        raise ExtractionError(f"{deck} failed: " + (bad[0] if bad else result.stderr.strip()[-300:]))
+    return log
+
+
+def prepare(folder, header, netlist):
+    """Write the corner include and an init file that loads the kit's compiled models."""
+    text = pathlib.Path(header).read_text()
+    match = re.search(r"(\S+/libs\.tech/ngspice)/models/", text)
+    if not match:
+        raise ExtractionError("the header names no kit model library")
+    osdi = sorted(pathlib.Path(match.group(1), "osdi").glob("*.osdi"))
+    if not osdi:
+        raise ExtractionError("no compiled models in the kit")
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    init += [f"osdi {path}" for path in osdi]
+    init += [f"setcs sourcepath = ( $sourcepath '{ROOT}' )"]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "corner.inc").write_text(f".include {header}\n.include {netlist}\n")
+
+
+def measure_front(folder, cpu):
+    log = spice(folder, "front.sp", cpu)
+    scalars = read_data_lines(log, ["gate_on", "gate_off", "lna_level", "s_front", "s_third",
+                                    "s_baseband", "h_front", "z_pad_re", "z_pad_im",
+                                    "z_lna_re", "z_lna_im"])
+    rf = read_table(folder / "front_rf.dat", ["frequency", "s11_re", "s11_im", "lna_re", "lna_im",
+                                             "input_re", "input_im", "gm_re", "gm_im"])
+    baseband_i = read_table(folder / "baseband_i.dat", ["frequency", "zt"])
+    baseband_q = read_table(folder / "baseband_q.dat", ["frequency", "zt"])
+    static = read_table(folder / "static_i.dat", ["i-sweep", "vout"])
+    return scalars, rf, baseband_i, baseband_q, static
+
+
+def at_frequency(rf, name, frequency):
+    """Complex value of a swept pair of columns, interpolated."""
+    real = np.interp(frequency, rf["frequency"], rf[name + "_re"])
+    imaginary = np.interp(frequency, rf["frequency"], rf[name + "_im"])
+    return complex(real, imaginary)
+
+
+def measure_core(folder, scalars, rf, cpu):
+    drive = abs(at_frequency(rf, "lna", FREQUENCY)) * amplitude(LEVEL_DBM)
+    (folder / "drive.inc").write_text(
+        f".param frf={FREQUENCY:g}\n.param tsettle={SETTLE:g}\n.param ton={TONE_ON:g}\n"
+        f".param drive_pk={drive:.6e}\n.param drive_dc={scalars['lna_level']:.6f}\n"
+        f".param drive_r={max(scalars['z_lna_re'], 1.0):.3f}\n"
+        ".csparam frf={frf}\n.csparam tsettle={tsettle}\n.csparam ton={ton}\n")
+    spice(folder, "core.sp", cpu)
+    core = read_table(folder / "core_tran.dat",
+                      ["time", "vi", "vq", "vin", "irf", "g0", "g90", "g180", "g270"])
+    spice(folder, "loopback.sp", cpu)
+    loopback = read_table(folder / "loopback_tran.dat", ["time", "step1", "step2", "step3", "step4"])
+    return core, loopback
+
+
+def settled(values):
+    """Final value of a vector read at three equally spaced times of a geometric tail."""
+    first, second, third = values
+    change = third - second
+    ratio = change / (second - first) if second != first else 0.0
+    if abs(ratio) >= 0.8:
+        raise ExtractionError(f"the core's output does not settle (tail ratio {abs(ratio):.2f})")
+    return third + change * ratio / (1.0 - ratio)
+
+
+def measure_receiver(folder, cpu):
+    log = spice(folder, "receiver.sp", cpu)
+    return read_data_lines(log, ["receiver_gain_db", "receiver_i_off", "receiver_q_off",
+                                 "receiver_i_on", "receiver_q_on"])
+
+
+def fit(scalars, rf, baseband_i, baseband_q, static, core, loopback, celsius):
+    """Fit the model's parameters from the block runs."""
+    parameters = {}
+    figures = {}
+
+    # Average whole LO periods at the end of each window, then extrapolate the tail
+    time = core["time"]
+    periods = math.floor(4e-9 * FREQUENCY)
+    average = periods / FREQUENCY
+    stop = SETTLE + TONE_ON
+    offset = complex(window_average(time, core["vi"], SETTLE - average, SETTLE),
+                     window_average(time, core["vq"], SETTLE - average, SETTLE))
+    readings = [complex(window_average(time, core["vi"], end - average, end),
+                        window_average(time, core["vq"], end - average, end)) - offset
+                for end in (stop - 2 * TAIL_STEP, stop - TAIL_STEP, stop)]
+    vector = settled(readings)
+    figures["core_tail_db"] = 20.0 * math.log10(abs(vector) / abs(readings[-1]))
+    drive = phasor(time, core["vin"], FREQUENCY, stop, periods)
+    current = phasor(time, core["irf"], FREQUENCY, stop, periods)
+
+    # Chain the LNA and balun sweep onto the balun and core conversion at 3 GHz
+    # The core's conversion is measured at 3 GHz alone and taken as flat across the band.
+    # The vector turns against the drive's phase, so the gain multiplies the conjugate envelope.
+    conversion = vector / drive.conjugate()
+    gm_3g = at_frequency(rf, "gm", FREQUENCY)
+    for label, frequency in (("1G75", 1.75e9), ("3G", 3e9), ("3G5", 3.5e9)):
+        front = at_frequency(rf, "lna", frequency) * at_frequency(rf, "gm", frequency) / gm_3g
+        gain = front.conjugate() * conversion
+        parameters[f"GAIN_{label}_DB"] = 20.0 * math.log10(abs(gain))
+        parameters[f"PHASE_{label}_DEG"] = math.degrees(cmath.phase(gain))
+    gain_3g = 10.0 ** (parameters["GAIN_3G_DB"] / 20.0)
+    figures["lna_gain"] = abs(at_frequency(rf, "lna", FREQUENCY))
+    figures["balun_gm_ms"] = 1e3 * abs(gm_3g)
+    figures["core_conversion_kohm"] = 1e-3 * abs(vector / current)
+
+    # Take the TIA pole, transimpedance and I/Q gain error
+    parameters["TIA_BANDWIDTH_HZ"] = bandwidth(baseband_i["frequency"], baseband_i["zt"])
+    figures["tia_bandwidth_mhz"] = 1e-6 * parameters["TIA_BANDWIDTH_HZ"]
+    figures["transimpedance_kohm"] = 1e-3 * baseband_i["zt"][0]
+    parameters["IQ_GAIN_ERROR_DB"] = 20.0 * math.log10(baseband_i["zt"][0] / baseband_q["zt"][0])
+    parameters["IQ_PHASE_ERROR_DEG"] = quadrature_error(time, core["g0"], core["g90"], core["g180"],
+                                                        core["g270"], FREQUENCY, stop, periods)
+
+    # Take the offsets before the tone
+    parameters["OFFSET_I_V"] = offset.real
+    parameters["OFFSET_Q_V"] = offset.imag
+
+    # Match the cubic to the 1 dB compression of the TIA's static transfer
+    # The TIA clips hard, so a cubic fitted to the nearly linear part would move with its range.
+    output_1db = compression_point(static["i-sweep"], static["vout"])
+    parameters["IIP3_V"] = intercept_from_compression(output_1db, gain_3g)
+    figures["tia_output_1db_v"] = output_1db
+
+    # Estimate the noise as the noise bench combines it
+    factor = noise_factor(scalars["s_front"], scalars["s_third"], scalars["h_front"],
+                          scalars["s_baseband"], gain_3g / 2.0, celsius)
+    parameters["NOISE_DENSITY"] = input_noise_density(factor)
+    figures["nf_estimate_db"] = 10.0 * math.log10(factor)
+
+    # Refer each coupler's short-circuit current into the input node back to the antenna
+    # The square drive's harmonics are left out. At typical the levels read 0.6 to 0.9 dB below
+    # those of the loopback bench.
+    node = complex(scalars["z_pad_re"], scalars["z_pad_im"])
+    transfer = at_frequency(rf, "input", FREQUENCY)
+    parameters["LOOPBACK"] = []
+    for step in range(1, 5):
+        injected = phasor(loopback["time"], loopback[f"step{step}"], FREQUENCY,
+                         loopback["time"][-1], 4)
+        level = injected * node / transfer
+        parameters["LOOPBACK"].append(level)
+        figures[f"loopback_step{step}_dbv"] = 20.0 * math.log10(abs(level))
+
+    parameters["S11"] = list(zip(rf["frequency"], rf["s11_re"], rf["s11_im"]))
+    return parameters, figures
+
+
+def corner_file(parameters, corner, path, run="no run folder"):
+    """Write the corner's parameters as SystemVerilog."""
+    today = datetime.date.today().isoformat()
+    lines = [
+        f"// Generated by model/model_bench.py (model bench of signoff/jujra.toml) at corner {corner}",
+        f"// on {today}, {run}. Fitted to block benches at the same corner. Do not edit.",
+        "",
+    ]
+    for name in ("GAIN_1G75_DB", "GAIN_3G_DB", "GAIN_3G5_DB", "PHASE_1G75_DEG", "PHASE_3G_DEG",
+                 "PHASE_3G5_DEG", "TIA_BANDWIDTH_HZ", "IIP3_V", "NOISE_DENSITY", "IQ_GAIN_ERROR_DB",
+                 "IQ_PHASE_ERROR_DEG", "OFFSET_I_V", "OFFSET_Q_V"):
+        lines.append(f"localparam real {name} = {parameters[name]:.6e};")
+    for part, attribute in (("re", "real"), ("im", "imag")):
+        lines += ["", f"function automatic real loopback_{part}(input int k);", "  case (k)"]
+        for index, level in enumerate(parameters["LOOPBACK"][:3]):
+            lines.append(f"    {index}: return {getattr(level, attribute):.6e};")
+        lines += [f"    default: return {getattr(parameters['LOOPBACK'][3], attribute):.6e};",
+                  "  endcase", "endfunction"]
+    table = parameters["S11"]
+    lines += ["", f"localparam int S11_POINTS = {len(table)};"]
+    for column, name in ((0, "s11_frequency_hz"), (1, "s11_re"), (2, "s11_im")):
+        lines += ["", f"function automatic real {name}(input int k);", "  case (k)"]
+        for index, row in enumerate(table[:-1]):
+            lines.append(f"    {index}: return {row[column]:.6e};")
+        lines += [f"    default: return {table[-1][column]:.6e};", "  endcase", "endfunction"]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run_model(folder, seed):
+    """Gain, reflection, noise and two tones on the model."""
+    figures = {}
+    noise_path = folder / "model_noise.dat"
+    tone_path = folder / "model_tones.dat"
+    lines = []
+    for frequency in (1.75e9, 3e9, 3.5e9):
+        lines += [line.replace("result off", f"result off{frequency:.0f}")
+                  .replace("result on", f"result on{frequency:.0f}")
+                  for line in simulate.gain_lines(frequency, LEVEL_DBM, 4000)]
+    lines += simulate.reflection_lines(1.75e9, 3.5e9, S11_POINTS)
+    lines += simulate.record_lines(noise_path.name, NOISE_SAMPLES)
+    lines += simulate.record_lines(tone_path.name, TONE_SAMPLES, TONES, TWO_TONE_DBM)
+    print("Running the model in Icarus", flush=True)
+    results = simulate.run(folder, folder, lines, seed)
+
+    for frequency, label in ((1.75e9, "1g75"), (3e9, "3g"), (3.5e9, "3g5")):
+        key = f"{frequency:.0f}"
+        picked = {name.replace(key, ""): value for name, value in results.items() if key in name}
+        if len(picked) != 4:
+            raise ExtractionError(f"model gave no gain at {frequency:g} Hz")
+        figures[f"model_gain_{label}_db"] = simulate.gain_db(picked, LEVEL_DBM)
+        if label == "3g":
+            figures["model_offset_i_mv"] = 1e3 * picked["off_i"]
+            figures["model_offset_q_mv"] = 1e3 * picked["off_q"]
+            figures["model_vector_deg"] = math.degrees(math.atan2(picked["on_q"] - picked["off_q"],
+                                                                  picked["on_i"] - picked["off_i"]))
+    if len([name for name in results if name.startswith("s11_")]) != S11_POINTS:
+        raise ExtractionError("model gave no reflection sweep")
+    figures["s11_db"] = simulate.worst_reflection_db(results, S11_POINTS)
+
+    # Refer the noise floor in 1 MHz to the input through the model's own gain
+    gain = 10.0 ** (figures["model_gain_3g_db"] / 20.0)
+    density = simulate.noise_density(simulate.read_record(noise_path, NOISE_SAMPLES)) / gain ** 2
+    floor_dbm = 10.0 * math.log10(density * 1e6 / (2.0 * 50.0) / 1e-3)
+    figures["noise_floor_dbm"] = floor_dbm
+    figures["dynamic_range_db"] = -30.0 - floor_dbm
+
+    # Compare the two tones with their products either side
+    record = simulate.read_record(tone_path, TONE_SAMPLES)
+    fundamental = np.mean([simulate.tone_amplitude(record, tone) for tone in TONES])
+    product = np.mean([simulate.tone_amplitude(record, tone) for tone in PRODUCTS])
+    figures["iip3_dbm"] = intercept_from_tones(TWO_TONE_DBM, fundamental, product)
+    return figures
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "typ")
+    celsius = float(os.environ["SIGNOFF_TEMP"])
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    cpu = {}
+    prepare(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+    scalars, rf, baseband_i, baseband_q, static = measure_front(folder, cpu)
+    core, loopback = measure_core(folder, scalars, rf, cpu)
+    parameters, figures = fit(scalars, rf, baseband_i, baseband_q, static, core, loopback, celsius)
+    run = (f"run folder {os.path.relpath(folder, ROOT)} ({os.environ.get('SIGNOFF_PROCESS', '')}, "
+           f"{os.environ.get('SIGNOFF_VDD', '')} V, {os.environ['SIGNOFF_TEMP']} C)")
+    corner_file(parameters, corner, folder / "rx_corner.svh", run)
+    print("Wrote rx_corner.svh", flush=True)
+
+    before = cpu_seconds()
+    figures.update(run_model(folder, seed))
+    cpu["model"] = cpu_seconds() - before
+    receiver = measure_receiver(folder, cpu)
+    figures["gain_db"] = figures["model_gain_3g_db"]
+    figures["receiver_gain_db"] = receiver["receiver_gain_db"]
+    figures["agreement_db"] = abs(figures["gain_db"] - receiver["receiver_gain_db"])
+
+    # Compare the vector's direction for the receiver bench's sine, whose envelope is -j
+    # The model turns against the input's phase, so its vector for -j lies 90 degrees above that for 1.
+    receiver_deg = math.degrees(math.atan2(receiver["receiver_q_on"] - receiver["receiver_q_off"],
+                                           receiver["receiver_i_on"] - receiver["receiver_i_off"]))
+    difference = figures.pop("model_vector_deg") + 90.0 - receiver_deg
+    figures["phase_agreement_deg"] = abs((difference + 180.0) % 360.0 - 180.0)
+    for deck, seconds in cpu.items():
+        figures["cpu_" + deck.replace(".sp", "") + "_s"] = seconds
+
+    for name in ("agreement_db", "iip3_dbm", "dynamic_range_db", "gain_db", "s11_db"):
+        print(f"{name} = {figures.pop(name):.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+def reflection_main():
+    """The model's input reflection alone, from the front-end sweep at the corner.
+
+    Every other parameter is left neutral, since the reflection depends on none of them. This
+    short run carries the model_s11 row, so that a fault aimed at it reruns no transient.
+    """
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "typ")
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    cpu = {}
+    prepare(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+    scalars, rf, baseband_i, baseband_q, static = measure_front(folder, cpu)
+    parameters = {name: 0.0 for name in ("GAIN_1G75_DB", "GAIN_3G_DB", "GAIN_3G5_DB",
+                                         "PHASE_1G75_DEG", "PHASE_3G_DEG", "PHASE_3G5_DEG",
+                                         "NOISE_DENSITY", "IQ_GAIN_ERROR_DB", "IQ_PHASE_ERROR_DEG",
+                                         "OFFSET_I_V", "OFFSET_Q_V")}
+    parameters.update(TIA_BANDWIDTH_HZ=1e7, IIP3_V=1.0, LOOPBACK=[0j] * 4)
+    parameters["S11"] = list(zip(rf["frequency"], rf["s11_re"], rf["s11_im"]))
+    run = f"run folder {os.path.relpath(folder, ROOT)}, input reflection alone, other parameters neutral"
+    corner_file(parameters, corner, folder / "rx_corner.svh", run)
+
+    print("Running the model's reflection sweep in Icarus", flush=True)
+    results = simulate.run(folder, folder, simulate.reflection_lines(1.75e9, 3.5e9, S11_POINTS), seed)
+    if len([name for name in results if name.startswith("s11_")]) != S11_POINTS:
+        raise ExtractionError("model gave no reflection sweep")
+    print(f"s11_db = {simulate.worst_reflection_db(results, S11_POINTS):.4f}")
+    print(f"cpu_front_s = {cpu['front.sp']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        if sys.argv[1:] == ["reflection"]:
+            reflection_main()
+        elif sys.argv[1:]:
+            raise ValueError(f"unknown mode {' '.join(sys.argv[1:])}")
+        else:
+            main()
+    except (ExtractionError, OSError, KeyError, ValueError, np.linalg.LinAlgError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

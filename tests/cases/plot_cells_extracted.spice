@@ -1,0 +1,5 @@
+* The cells of bench rx
+* core, extracted by the project
+* core
+.subckt core rfp rfn
+.ends core

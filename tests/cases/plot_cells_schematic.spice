@@ -1,0 +1,4 @@
+* The cells of bench rx
+* core
+.subckt core rfp rfn
+.ends core

@@ -1,0 +1,4 @@
+* The cells of bench tester
+* core
+.subckt core rfp rfn
+.ends core

@@ -15,7 +15,10 @@ phases. Each phase is converted to full CMOS swing by stages whose NMOS and PMOS
 AC-coupled and biased one threshold from their own rails, and each 25% pulse is formed at the
 output that drives the switch gate. A switched cap_cmim coupler injects a buffered LO phase at
 the antenna pin for the loopback test. The mixer and the TIAs (the core) are drawn in Magic, and
-the receiver benches simulate its extraction.
+the receiver benches simulate its extraction. A SystemVerilog sequencer (rtl/sequencer.sv) steps
+the loopback from the tester's reference clock, and a real-number model (model/rx_model.sv)
+stands in for the receiver in the product chip's simulations. doc/datasheet.md is the user
+guide, with the tester procedure.
 
 ```
  antenna 50R -- 0.5 nH -- pad 60 fF -- rf_in --C--[lna]--C--[balun]==C==[mixer]==[tia I]== ip, in
@@ -23,16 +26,20 @@ the receiver benches simulate its extraction.
                                           |                        lo0 ... lo270 (AC-coupled gates)
                             [loopback] <--+-- lo_ref --[logen]<-- lo2x_p, lo2x_n (3.5 to 7 GHz)
                                        [bias] -- constant-gm currents to lna, balun, tia, logen
+ ref_clk, rst_n, test_en, hold_count --[sequencer]-- lb_step[3:0], strobe, done
 ```
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/jujra.toml` on 2026-12-20 (the
-sign-off run) on the design as committed, with the core drawn and extracted and every other
-block on its schematic. Its verdict was SIGNOFF OPEN: every row on transistors is met at every
-corner, and what failed is the model, sequencer and flow rows, whose parts are not built yet
-(signoff/pending). Typical is tt, 1.2 V, 27 C. The other corners are slow_hot (ss, 1.08 V, 85 C,
-wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs).
+Every figure below is from one run, `signoff run signoff/jujra.toml -j 5` on 2026-12-20 (the
+sign-off run) on a copy of the design as committed, with the core drawn and extracted and every
+other block on its schematic. Its verdict was SIGNOFF PASS: every row is met at every corner,
+and every planted fault was caught. The open items in signoff/pending are the project's own
+(the crossed corners, the per-transient CPU budget, the model's band edges and the receiver's settling tail). Typical is tt,
+1.2 V, 27 C. The other corners are slow_hot (ss, 1.08 V, 85 C, wcs passives), slow_cold (ss,
+1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs). The noise bench was later run
+without the rx bench's 20 ns lead-in, which it no longer uses, and gave the same noise figures
+to 0.01 dB at every corner (`signoff sim` of rx and noise on a copy).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -54,16 +61,37 @@ wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20
 | Loopback step 2 (dBV) | spread at most 3 dB | -59.25 | -60.43 | -60.61 | -59.20 | extracted core | met, 1.41 dB |
 | Loopback step 3 (dBV) | spread at most 3 dB | -66.44 | -68.36 | -67.83 | -66.16 | extracted core | met, 2.20 dB |
 | Loopback step 4 (dBV) | spread at most 3 dB | -71.87 | -73.28 | -73.29 | -72.45 | extracted core | met, 1.42 dB |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.05 | 0.25 | 0.16 | 0.03 | model and whole receiver | met |
+| Model gain, 3 GHz (dB), own row | at least 30 | 36.30 | 33.41 | 34.42 | 36.86 | model | met |
+| Model S11, worst of the band (dB), own row | at most -10 | -12.10 | -10.58 | -11.25 | -13.17 | model | met |
+| IIP3, 3 GHz (dBm), stretch | at least -20 | -15.35 | -14.41 | -14.41 | -14.67 | model | met |
+| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.46 | 74.42 | 75.20 | 76.86 | model | met |
+
+The sequencer's rows, from the same run:
+
+| Row | Limit | Result | Bench | Status |
+|---|---|---|---|---|
+| Failed checks of the sequencer bench around the model | 0 | 0 | sequencer, Icarus | met |
+| Unknown outputs after reset | 0 | 0 | sequencer, Icarus | met |
+| Setup slack, slow and fast corners, 5% derate (ns) | at least 0 | 4.76 | flow, stock ORFS on ihp-sg13g2 | met |
+| Hold slack (ns) | at least 0 | 0.13 | flow | met |
+| Routing and antenna violations | 0 | 0 | flow | met |
+
+The routed sequencer has 161 cells with 17 flip-flops. make iip3 gave -15.42 dBm on the model
+at typical (runs/iip3_typ.md). make tester stepped the whole receiver at typical from the
+co-simulated sequencer at 100 MHz with hold_count 12, and each strobed level lay within 0.11 dB
+of the loopback bench (runs/tester_typ.md, PASS). make settling gave 110 ns to settle within
+0.1 dB at slow_hot and 70 ns at typical (runs/settling.md).
 
 The quadrature error is the I/Q phase error at the mixer gates, from the fundamentals of
 (g0 - g180) and (g90 - g270). Its worst edge spacing (skew_ps) over the 30 samples is 6.0 ps,
 which the mixer sees only where adjacent pulses overlap. The noise figure is an estimate from
 .noise with the switches frozen, and its bench says so.
 
-The gains are read 100 ns after the tone starts. In scratch copies of the rx deck with 75 ns
-windows (extracted core), the receiver's outputs approached their final value with a tail of
-about 17 ns at slow_hot and 8 ns at typical, and the earlier 25 ns windows read the gain up to
-2.8 dB low. Scratch runs with an ideal balun and with half the Miller caps point to the balun's
+The gains are read 100 ns after the tone starts. The receiver's outputs approach their final
+value with a slow tail: step 1 of the loopback settles within 0.1 dB in 110 ns at slow_hot and
+70 ns at typical (make settling), so the 100 ns windows read the gain at slow_hot about 0.15 dB
+short, and the earlier 25 ns windows read it up to 2.8 dB low. Scratch runs with an ideal balun and with half the Miller caps point to the balun's
 output resistance, seen through the mixer where the TIA's loop gain is low (doc/design_notes.md). Power at
 typical is 35.84 mW against 36 mW, with bias 0.42 mW, LNA 6.10 mW, balun 3.17 mW, core 4.64 mW
 and logen 21.51 mW.
@@ -96,8 +124,10 @@ doc/crossed_corners.md.
 ## Setting up and running
 
 You need the tools of this machine on the PATH: ngspice 45 with the IHP SG13G2 kit under
-PDK_ROOT, and `signoff`, the project's sign-off command. Only a run that ends with SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that every failure is on the open list in signoff/pending.
+PDK_ROOT, Magic, Netgen, KLayout with its Python module, Icarus Verilog, Verilator 5, Yosys,
+OpenROAD with ORFS at FLOW_HOME, and `signoff`, the project's sign-off command. Only a run that
+ends with SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the open list
+in signoff/pending.
 
 ```
 make typ    # the whole receiver at typical: gain at 1.75, 3 and 3.5 GHz, compression, power
@@ -108,9 +138,18 @@ make test   # the short tests, then signoff run on each configuration, then the 
 the mixer-and-TIA core in Magic (layout/core.tcl), extracts it, merges the fingers of each
 device for the receiver benches (layout/merge_fingers.py), and runs `signoff run
 signoff/core.toml` (DRC, LVS, extraction and the core's own bandwidth row). `make test` draws and
-extracts the core first, so that every receiver bench simulates it. `make tester` and `make iip3`
-stop with a message, because the sequencer and the model are not built yet. You also need Magic,
-Netgen and KLayout with its Python module for the core.
+extracts the core first, so that every receiver bench simulates it.
+
+Three longer records run outside CI and write their result under runs/, pass or fail:
+
+| Target | Writes | What it runs |
+|---|---|---|
+| `make tester` | runs/tester_typ.md | the sequencer, built by `ngspice vlnggen` from Verilator, co-simulated through d_cosim while it steps the loopback of the whole receiver on transistors at typical, beside the loopback bench at typical (scripts/tester.py) |
+| `make iip3` | runs/iip3_typ.md | the two-tone record on the model at typical, six levels from -45 to -30 dBm a tone (model/iip3.py) |
+| `make settling` | runs/settling.md | step 1 of the loopback held for 240 ns at every corner, with the least hold_count for each reference clock (scripts/settling.py) |
+
+`make plots` draws the datasheet's plots from the last sign-off run in build/signoff/jujra
+(scripts/datasheet_plots.py, which needs matplotlib: `pip install matplotlib`).
 
 ## Blocks
 
@@ -123,6 +162,8 @@ Netgen and KLayout with its Python module for the core.
 | loopback | spice/loopback.spice | lo_ref step1 step2 step3 step4 out vdd vss |
 | bias | spice/bias.spice | ibias_lna ibias_balun ibias_i ibias_q ibias_logen vdd vss |
 | rx | spice/rx.spice | rf_in lo2x_p lo2x_n lb_step1 lb_step2 lb_step3 lb_step4 ip in qp qn vdd vss |
+| sequencer | rtl/sequencer.sv | ref_clk rst_n test_en hold_count[7:0] lb_step[3:0] strobe done |
+| model | model/rx_model.sv | clk lo_freq_hz rf_re rf_im lb_step[3:0] i_out q_out refl_re refl_im |
 
 The rx netlist only connects the blocks, with estimated wire loads and a 0.1 ohm estimate of
 each block's supply strap, across which the benches read each block's current.
@@ -139,13 +180,21 @@ a side (bench/front.inc). The decks start the divider from a defined state (benc
 | rx | gain_db, compression_db, power_mw and each block's power | whole receiver, a 25 ns window with the RF off, then 100 ns at -50 dBm, long enough for the outputs to settle; at 3 GHz a second run at -30 dBm with the tone delayed so that the whole vector lies on I |
 | loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, three transients under 170 ns each: 25 ns off and 100 ns RF for the gain, then steps 1 and 2, then steps 3 and 4 (90 ns for the first step of a pair, 60 ns for the second); each level is referred to the available input voltage through the measured gain (dBV of the peak) |
 | s11 | s11_db | AC at the antenna port with the mixer switches frozen, lo0 on |
-| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck with the rx bench's windows |
+| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck with the rx bench's windows, less its 20 ns lead-in |
 | quadrature | error_deg, pulse_width_pct, skew_ps | logen loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees |
 | tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
 | lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |
 | startup | started | supply ramp from 0 V; the reference, LNA, balun and both CMFB loops reach their operating points, and each TIA's output common mode lies within 50 mV of its own reference |
 | core_ac (core configuration) | bandwidth_mhz, peaking_db | AC transimpedance of each TIA of the drawn core behind the balun, one LO phase frozen |
 | dc | DC levels of every block | operating point; scripts/dc_table.py writes doc/dc_levels.md |
+| model | agreement_db, iip3_dbm, dynamic_range_db, gain_db, s11_db | command bench (model/model_bench.py): block runs at the corner in bench/model/ (front end and TIAs by AC, .noise and a DC sweep with the switches frozen; balun, core and logen for 60 ns at 3 GHz; the four couplers), the parameters fitted and written as the corner's include file, the model run in Icarus, then one whole-receiver transient at 3 GHz and -50 dBm (25 ns off, 100 ns on) that the model's gain is compared with |
+| model_input | s11_db | the model's input reflection alone, from the front end's AC sweep at the corner; a short run that carries the model_s11 row and its planted fault |
+| sequencer | failures, unknown_outputs | command bench (bench/sequencer.sh, no corners): the self-checking bench around the model in Icarus, and the reset test, which counts unknown bits of every sequencer signal after reset |
+| flow | setup_slack_ns, hold_slack_ns, violations | command bench (flow/run.sh, no corners): the kit's stock ORFS flow on ihp-sg13g2 with the slow and fast corners, a 5% derate and a 10 ns ref_clk; figures from the flow's own reports |
+
+bench/records.toml holds two decks that run outside the sign-off, for `make tester` (bench/tester.sp)
+and `make settling` (bench/settling.sp). Each runs a whole-receiver transient longer than the plan's
+170 ns (550 and 255 ns).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, and its devices are
 silent in transient. The estimate adds the front end's noise at the RF, its noise at three
@@ -154,38 +203,40 @@ through the conversion gain.
 
 ### CPU time
 
-Each run's time in the same sign-off run, from the start of its deck to the end of its log, one
-thread a run, six runs at a time on 8 cores. The receiver's sign-off took 24.4 minutes and 102.1
-CPU minutes (the sum of the runs below; the shell's user time was 102.5 minutes), within the
-plan's 120 CPU minutes. The core's configuration (`signoff run signoff/core.toml`: DRC, LVS,
-extraction, its bandwidth row and its fault) adds about 2 minutes.
+Each run's time in the sign-off run, from the start of its deck or command to the end of its
+log, one thread a run (the flow two), five runs at a time on 8 cores. Four simulations of the
+tester and settling records shared the machine during its first 25 minutes. The receiver's
+sign-off took 26.2 minutes and 114.9 CPU minutes (the shell's user and system time), within the
+plan's 120 CPU minutes but with little to spare. The core's configuration (`signoff run
+signoff/core.toml`: DRC, LVS, extraction, its bandwidth row and its fault) adds about 2 minutes.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| rx | 12 | 515 | 2799 |
-| loopback | 4 | 791 | 2123 |
-| noise | 4 | 248 | 682 |
-| quadrature | 30 samples and 4 corners | 19 | 494 |
+| rx | 12 | 501 | 2610 |
+| loopback | 4 | 805 | 2217 |
+| model | 4 | 290 | 853 |
+| noise | 4 | 225 | 606 |
+| quadrature | 30 samples and 4 corners | 17 | 465 |
+| flow | 1 (two threads) | 53 | 53 |
+| model_input | 4 | 9 | 23 |
 | s11 | 4 | 4 | 9 |
-| lna_loop | 4 | 2 | 7 |
+| lna_loop | 4 | 2 | 8 |
 | tia_loop | 4 | 2 | 7 |
-| startup | 4 | 2 | 5 |
+| startup | 4 | 2 | 7 |
+| sequencer | 1 | 3 | 3 |
+| the four planted faults of this configuration | 4 | | 36 |
 
-Every whole-receiver transient stays under the plan's 170 ns of simulated time: rx runs 145 ns
-(and at 3 GHz a second 145 ns transient for the compression), noise 145 ns, and loopback three
-transients of 140, 165 and 165 ns. The plan's 6 CPU minutes a transient is not shown: a run's time
-is measured for the whole deck, and a 3 GHz rx run (two transients) takes up to 515 s and a
-loopback run (three) up to 791 s. ngspice printed an analysis time of 118 to 276 s at the end of
-each loopback run; which of its transients that covers was not checked. The item is open in
-signoff/pending. The receiver benches simulate the drawn
-core with the fingers of each device merged; Magic's netlist with one device a finger ran the
-same rx deck 2.5 times slower.
+Every whole-receiver transient of the sign-off stays under the plan's 170 ns of simulated time:
+rx runs 145 ns (and at 3 GHz a second transient of about 120 ns for the compression), noise
+125 ns, loopback three transients of 140, 165 and 165 ns, and the model bench one of 125 ns
+beside a 60 ns run of the balun, core and logen. The plan's 6 CPU minutes a transient is not
+shown: a run's time is measured for the whole deck, and a 3 GHz rx run (two transients) takes
+up to 501 s and a loopback run (three) up to 805 s. The model bench's receiver transient took
+101 to 187 CPU seconds, as the bench itself printed. The item is open in signoff/pending. The
+receiver benches simulate the drawn core with the fingers of each device merged; Magic's netlist
+with one device a finger ran the same rx deck 2.5 times slower.
 
-`.ci/run` on a fresh clone of commit e7a3ce1, with shared/ beside it, an empty HOME and CI=true,
-ended green (exit 0, 34 short tests passed, SIGNOFF PASS for the core and SIGNOFF OPEN for the
-receiver, with every failure on the open list and every planted fault caught) in 1403 s on
-8 cores, with 108.2 CPU minutes in all (the shell's user time, core configuration and short tests
-included). Its figures are the same as the sign-off run's.
+{{CI}}
 
 ## Tests
 
@@ -197,9 +248,19 @@ figure, S11 with its worst at either end of the band, the I/Q phase error with o
 one gate late in both senses of rotation, the narrowest pulse in both orders, a dead receiver, a
 dead gate and a missing netlist. The finger merge of the extracted core has tests of its own
 (tests/test_merge_fingers.py): fingers in both orientations, devices that must stay apart, and
-garbled or empty input.
+garbled or empty input. The settling deck has known answers on the ideal receiver with three
+time constants and one that never settles (tests/test_benches.py).
 
-Three planted faults in tests/faults/ are patches that `signoff run` applies to a copy of the
+The model's fitting and measurement code (tests/test_model.py) is held to known answers: tables
+and data lines, the worst reflection at either end, a first-order bandwidth, phasors, the I/Q
+error in both senses, the compression point on either side, the intercept 9.6 dB above it, the
+noise factor and density, tone amplitudes in both rotations and the tail extrapolation, with
+missing and garbled inputs refused. The model itself runs in Icarus against known gain, phase,
+reflection, loopback and limiting, and in Verilator with the same results as in Icarus. The
+tester record (tests/test_tester.py), the settling record (tests/test_settling.py) and the
+datasheet plots (tests/test_datasheet_plots.py) have their own known answers and refusals.
+
+Five planted faults in tests/faults/ are patches that `signoff run` applies to a copy of the
 project. Each must turn a passing check into a failing one:
 
 | Fault | Configuration | Check that must fail |
@@ -207,12 +268,17 @@ project. Each must turn a passing check into a failing one:
 | LNA feedback resistor drawn at twice its length | jujra | s11 |
 | one Miller capacitor of the TIA left out | jujra | tia_stability |
 | feedback capacitor Cf drawn with the Miller capacitor's side | core | lvs |
+| the same LNA feedback resistor, against the model | jujra | model_s11 |
+| strobe one cycle early | jujra | sequencer_bench |
 
 ## Documents
 
+- doc/datasheet.md: the user guide, with the pins, the results at every corner, the plots, the
+  loopback test procedure and the use of the model.
 - doc/design_review.rst: the faults found in the plan, their fixes and the runs that cover them.
 - doc/design_notes.md: each design failure met so far, its cause and its fix.
 - doc/dc_levels.md: the DC level table of every block at every corner (generated).
 - doc/crossed_corners.md: each block's shortest bench at the crossings of process, supply,
   temperature and passives outside the sign-off corners.
 - doc/core_layout.png: the drawn core (generated by layout/picture.py).
+- runs/: the records of make tester, make iip3 and make settling.

@@ -309,3 +309,36 @@ at slow_cold, at 27.56 dB.
 - **The crossings with bcs passives miss.** At 1.08 V and 85 C with bcs passives the gain at
   3.5 GHz is 29.86 dB (ff) and 28.09 dB (ss), and the pulses at ss reach only 0.98 to 1.18 V at
   the gates, 19.95% wide (doc/crossed_corners.md). These are open.
+
+## Settling, model and test mode
+
+- **The settling tail is longer than first seen.** A deck that holds loopback step 1 for 240 ns
+  and reads it every 10 ns (bench/settling.sp, `make settling`, runs/settling.md) gives 110 ns
+  to settle within 0.1 dB at slow_hot, 70 ns at typical and slow_cold and 40 ns at fast_cold.
+  From the reads at 60 and 100 ns the tail's time constant is about 22 ns at slow_hot and 12 ns
+  at typical, against the 17 ns estimated from the earlier 75 ns windows. The loopback bench's
+  90 ns window therefore reads step 1 about 0.26 dB short at slow_hot, and the rx bench's 100 ns
+  window reads the gain about 0.15 dB short there. The 40 ns that the plan allowed for the
+  tester's holds is not enough: the least hold_count comes from the settling record (12 at
+  100 MHz). The tail is not designed out. The model bench's core run (balun, core and logen)
+  shows it too, so it does not need the LNA, but which loop sets it was not found.
+- **The model's conversion is flat across the band.** The model bench measures the core's
+  conversion at 3 GHz alone and carries it to 1.75 and 3.5 GHz through the front end's AC
+  sweep. Its 3 GHz gain agrees with the whole receiver within 0.25 dB at every corner, but at
+  3.5 GHz and slow_cold it reads 34.03 dB against the receiver's 30.44 dB, where the slow LO
+  edges cost gain that a 3 GHz core run does not see. Two more core runs a corner would mend it,
+  and the CPU budget has no room for them now. It is open in signoff/pending.
+- **A fault on the model bench cost a second model bench.** signoff reruns a fault's row at
+  every corner, and the model bench takes 165 to 290 s a corner, so a model_s11 fault on it
+  would have added about 14 CPU minutes and taken the sign-off over 120. The model's input
+  reflection depends on the front end's AC sweep alone, so the row model_s11 now reads a short
+  bench (model_input) that fits only the reflection and runs it on the model, in 2 to 9 s a
+  corner.
+- **The model's noise swamps a single strobe.** At typical the model gives about 0.8 mV rms on I
+  at the full TIA bandwidth, 0.4 dB rms at step 4, so one sample cannot resolve the sequencer
+  bench's 0.1 dB settling check. The bench subtracts a second copy of the model with the same
+  seed and no step, which carries the same noise. The datasheet asks the tester to filter or
+  average for the same reason.
+- **vlnggen names its library after the last .v source.** With .sv sources it wrote a file
+  named .so, so scripts/tester.py renames it. ngspice also lowers trtol to 1 when XSPICE
+  devices are in a deck, so the tester's transient takes finer steps than the loopback bench.

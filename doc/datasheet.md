@@ -1,0 +1,260 @@
+# Jujra receiver
+
+Jujra is the receive front end of a stepped-frequency microwave imaging radar. It takes 1.75 to
+3.5 GHz from a 50 ohm antenna to DC on I and Q, on IHP SG13G2 from a single 1.08 to 1.32 V
+supply over -20 to 85 C. The transmitter shares the receiver's synthesiser, so the echo arrives
+at exactly the LO frequency and its amplitude and phase leave the receiver as a DC vector on I
+and Q.
+
+The antenna reaches a current-reuse inverter LNA with resistive feedback, which matches it. A
+common-gate and common-source balun turns the LNA's output into a balanced RF current, and a
+25% double-balanced passive mixer steers that current into the virtual grounds of two fully
+differential TIAs (Rf 3.1 kohm, Cf 1.71 pF). No DC flows through the mixer's switches. The LO
+phases come from a CML divide-by-two that you drive at twice the RF. For the production test a
+switched capacitive coupler injects a buffered LO phase at the antenna pin in four steps, and a
+sequencer steps it from the tester's reference clock while the tester reads I and Q.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf_in | input | antenna, 50 ohm, through the bond wire and pad |
+| lo2x_p, lo2x_n | input | differential LO at twice the RF (3.5 to 7 GHz), 0 dBm available a side from 50 ohm |
+| ip, in | output | I channel, differential, common mode 0.47 to 0.62 V over the corners, 0.55 V at typical (doc/dc_levels.md) |
+| qp, qn | output | Q channel, as I |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| ref_clk | input | sequencer clock, up to 100 MHz |
+| rst_n | input | sequencer reset, active low, asynchronous assertion |
+| test_en | input | loopback test enable, asynchronous, synchronised inside |
+| hold_count[7:0] | input | reference-clock cycles a loopback step is held (0 means 256, 1 is taken as 2) |
+| strobe | output | high in the last reference-clock cycle of each step's hold |
+| done | output | high after the fourth step until test_en falls |
+
+The receiver's loopback inputs (lb_step1 to lb_step4) are driven by the sequencer on chip. The
+outputs drive a next stage of about 1 pF a side.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| RF and LO frequency | 1.75 to 3.5 GHz |
+| LO input | 3.5 to 7 GHz, 0 dBm available a side |
+| Input level | up to -30 dBm for at most 1 dB of compression |
+| Reference clock | up to 100 MHz |
+
+## Performance
+
+Every figure below is from one run, `signoff run signoff/jujra.toml` on 2026-12-20 (the
+sign-off run), which ended with SIGNOFF PASS. The core (mixer and TIAs) is its drawn and
+extracted layout with the fingers of each device merged, and every other block is its
+schematic with estimated wire loads. The model's figures come from the model bench, which fits
+the model to block runs at the same corner. Typical is tt, 1.2 V, 27 C. slow_hot is ss, 1.08 V,
+85 C and slow_cold ss, 1.08 V, -20 C, both with wcs passives, and fast_cold is ff, 1.32 V,
+-20 C with bcs passives. The noise bench was later run without the rx bench's 20 ns lead-in,
+which it no longer uses, and gave the same figures to 0.01 dB.
+
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.37 | 35.20 | 35.73 | 37.71 | rx | extracted core |
+| Conversion gain, 3 GHz (dB) | at least 30 | 36.35 | 33.19 | 34.50 | 36.91 | rx | extracted core |
+| Conversion gain, 3.5 GHz (dB) | at least 30 | 35.84 | 32.63 | 30.44 | 36.56 | rx | extracted core |
+| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.07 | 0.40 | 0.12 | 0.02 | rx | extracted core |
+| S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.10 | -10.58 | -11.25 | -13.17 | s11 | extracted core |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.95 | 9.44 | 8.38 | 6.73 | noise | extracted core |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.52, worst of 30 samples | 0.08 | 0.04 | 0.09 | quadrature | logen, extracted core as its load |
+| Narrowest LO pulse, 3.5 GHz (%) | at least 20 | 30.6 | 24.3 | 29.6 | 28.8 | quadrature | logen, extracted core as its load |
+| Power, 3 GHz (mW) | at most 36 at typical | 35.84 | 27.51 | 22.44 | 45.45 | rx | extracted core |
+| Loopback step 1, referred to the input (dBV) | spread at most 3 dB | -53.77 | -55.65 | -55.31 | -54.37 | loopback | extracted core |
+| Loopback step 2 (dBV) | spread at most 3 dB | -59.25 | -60.43 | -60.61 | -59.20 | loopback | extracted core |
+| Loopback step 3 (dBV) | spread at most 3 dB | -66.44 | -68.36 | -67.83 | -66.16 | loopback | extracted core |
+| Loopback step 4 (dBV) | spread at most 3 dB | -71.87 | -73.28 | -73.29 | -72.45 | loopback | extracted core |
+| TIA phase margin, differential (deg) | at least 45 | 69.3 | 75.2 | 72.6 | 70.0 | tia_loop | open TIA copies, schematic |
+| TIA phase margin, common mode (deg) | at least 45 | 58.1 | 62.2 | 63.6 | 51.5 | tia_loop | open TIA copies, schematic |
+| TIA closed-loop bandwidth (MHz) | at least 20 | 35.7 | 24.6 | 29.4 | 45.2 | tia_loop | extracted core |
+| LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | lna_loop | schematic |
+| Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | startup | extracted core |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.05 | 0.25 | 0.16 | 0.03 | model | model, and the whole receiver with the extracted core |
+| Model gain, 3 GHz (dB) | at least 30 | 36.30 | 33.41 | 34.42 | 36.86 | model | model |
+| Model S11, worst of the band (dB) | at most -10 | -12.10 | -10.58 | -11.25 | -13.17 | model_input | model |
+| IIP3, 3 GHz (dBm), stretch | at least -20 | -15.35 | -14.41 | -14.41 | -14.67 | model | model |
+| Dynamic range, -30 dBm to the floor in 1 MHz (dB), stretch | at least 70 | 76.46 | 74.42 | 75.20 | 76.86 | model | model |
+
+The loopback spread across the corners is 1.88, 1.41, 2.20 and 1.42 dB for steps 1 to 4. The
+noise figure is an estimate from .noise with the mixer switches frozen in one phase, scaled by
+the measured conversion gain, because ngspice has no periodic noise analysis. The quadrature
+error at typical is the worst of 30 mismatch samples with fixed seeds. The other corners have
+no mismatch and show the systematic error. Power at typical splits into bias 0.42 mW, LNA
+6.10 mW, balun 3.17 mW, core 4.64 mW and logen 21.51 mW.
+
+The model's gain away from 3 GHz is less exact, because the core's conversion is measured at
+3 GHz alone (model bench, same run):
+
+| Model gain (dB) | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| 1.75 GHz, model | 36.92 | 34.11 | 35.26 | 37.43 |
+| 1.75 GHz, receiver | 37.37 | 35.20 | 35.73 | 37.71 |
+| 3.5 GHz, model | 36.01 | 33.08 | 34.03 | 36.61 |
+| 3.5 GHz, receiver | 35.84 | 32.63 | 30.44 | 36.56 |
+
+The sequencer and its routed layout, from the same run:
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| Failed checks of the sequencer bench around the model | 0 | 0 | sequencer (Icarus) |
+| Unknown outputs after reset | 0 | 0 | sequencer (Icarus) |
+| Setup slack, worst of the slow and fast corners, 5% derate (ns) | at least 0 | 4.76 | flow (stock ORFS flow on ihp-sg13g2) |
+| Hold slack, the same (ns) | at least 0 | 0.13 | flow |
+| Routing and antenna violations | 0 | 0 | flow |
+
+The drawn core passes its own configuration (`signoff run signoff/core.toml`, SIGNOFF PASS):
+zero DRC errors, an LVS match and a closed-loop TIA bandwidth of at least 24.4 MHz.
+
+## Plots
+
+Each plot is drawn by scripts/datasheet_plots.py from the sign-off run's spec/values.csv and
+its run folders (`make plots`).
+
+![Conversion gain against frequency at each corner](gain.png)
+
+![S11 against frequency at each corner](s11.png)
+
+![Loopback steps at each corner](loopback.png)
+
+![Quadrature error of the 30 mismatch samples at 3.5 GHz](quadrature.png)
+
+## Loopback test
+
+The loopback test checks the whole receive path without an RF source. With test_en high, the
+sequencer enables the coupler's buffer and switches in one of four capacitive dividers at a
+time, so that a known share of the LO reaches rf_in. Each step appears at the outputs as a DC
+vector whose size tracks the receiver's conversion gain.
+
+### Sequence
+
+1. Terminate rf_in in 50 ohm and apply the LO at 6 GHz (3 GHz RF), 0 dBm available a side.
+2. Hold rst_n low, then release it with test_en low. Every step, strobe and done are low.
+3. Set hold_count from the table below, and read I and Q with the loopback off. This reading is
+   the offset, which you subtract from every later reading.
+4. Raise test_en. After the two-stage synchroniser the sequencer switches in step 1 and holds it
+   for hold_count cycles of ref_clk, then steps 2, 3 and 4 in turn. strobe is high in the last
+   cycle of each hold and low for at least one cycle between holds.
+5. Read I and Q while strobe is high, and take the vector magnitude of each reading less the
+   offset.
+6. After the fourth hold every step returns to 0 and done rises. Lower test_en to end the test;
+   the sequencer is idle within three cycles. A fall of test_en or rst_n during a hold also
+   returns it to idle within three cycles, with no done.
+
+hold_count is read when the test starts. A value of 0 holds each step for 256 cycles, and a
+value of 1 is taken as 2, so that strobe always falls between steps.
+
+### Hold time
+
+A step changes on a rising edge of ref_clk and strobe rises (hold_count - 1) cycles later, so
+the least hold_count is the one that lets the outputs settle within that time. The receiver
+settles to within 0.1 dB of a new step in 70 ns at typical and in 110 ns at
+slow_hot, the slowest corner (runs/settling.md, from `make settling`, whole receiver on
+transistors with the extracted core). This is slower than the TIA's own pole, because of a
+slower tail whose cause is not yet settled (doc/design_notes.md).
+
+| ref_clk (MHz) | Least hold_count | Strobe after the step change (ns) |
+|---|---|---|
+| 10 | 3 | 200 |
+| 25 | 4 | 120 |
+| 50 | 7 | 120 |
+| 100 | 12 | 110 |
+
+The sequencer is timed for ref_clk up to 100 MHz (flow/constraint.sdc, a 10 ns period with a 5%
+derate at the slow and fast corners). make tester ran the sequence at 100 MHz with hold_count
+12 on the whole receiver at typical, and each strobed level lay within 0.11 dB of the
+loopback bench (runs/tester_typ.md).
+
+A single reading carries the receiver's noise at the TIA's full bandwidth, about 0.8 mV rms on
+each channel at typical in a run of the model with its typical parameters at a 1 ns step (a
+scratch run, not kept), which is 0.4 dB rms at step 4. Filter I and Q to
+1 MHz or average them over 1 us before the strobe, which brings this under 0.05 dB. The hold
+must then cover the settling time plus the averaging window, for example hold_count 128 at
+100 MHz.
+
+### Limits
+
+Each step is judged on its output vector magnitude less the offset, in dBV of the differential
+peak. The limits span the levels of the four sign-off corners (the corner spread) with a guard
+band of 1 dB on each side. The guard band covers the LO and coupler mismatch, which the corner
+runs do not include, the loopback bench's shorter reading at slow_hot (about 0.25 dB below the
+settled level), and the tester's own accuracy. The level of each step relative to step 1
+depends only on the coupler's capacitor ratios and the buffer, so it gets a tighter check with a
+guard band of 0.5 dB.
+
+| Step | Output at the four corners (dBV) | Low limit (dBV) | High limit (dBV) | Low limit (mV) | High limit (mV) |
+|---|---|---|---|---|---|
+| 1 | -22.46 to -17.42 | -23.5 | -16.4 | 67 | 151 |
+| 2 | -27.25 to -22.30 | -28.3 | -21.3 | 38 | 86 |
+| 3 | -35.18 to -29.25 | -36.2 | -28.2 | 15.5 | 38.9 |
+| 4 | -40.10 to -35.53 | -41.1 | -34.5 | 8.8 | 18.8 |
+
+| Ratio | At the four corners (dB) | Low limit (dB) | High limit (dB) |
+|---|---|---|---|
+| step 2 to step 1 | -5.49 to -4.78 | -6.0 | -4.2 |
+| step 3 to step 1 | -12.71 to -11.79 | -13.3 | -11.2 |
+| step 4 to step 1 | -18.11 to -17.64 | -18.7 | -17.1 |
+
+The output levels are the loopback bench's step levels plus its own conversion gain at each
+corner (loopback bench, sign-off run), so they are what the tester reads. Each limit is rounded
+outward to 0.1 dB.
+
+### Failures
+
+| Symptom | Points to |
+|---|---|
+| every step low by about the same amount | the gain chain (LNA, balun, TIAs) or the LO drive; measure the conversion gain with an RF tone |
+| every step near the offset | the loopback buffer or its lo_ref tap, or the sequencer (check strobe and done) |
+| one step outside while the others pass, or its ratio to step 1 outside | that step's switch or divider in the coupler, or its lb_step line |
+| steps inside but the ratios outside | the coupler's capacitor ratios |
+| no strobe, or done never rises | the sequencer, its reset or the synchroniser of test_en |
+
+## Using the model
+
+The real-number model (model/rx_model.sv) stands in for the receiver in the product chip's
+simulations. It is a complex-envelope model at the LO frequency. Its input is the antenna's
+incident wave and its outputs are I, Q and the reflected wave, updated on each rising edge of
+a model clock that you choose (1 ns serves for settling, 5 ns for long records). It compiles in
+Icarus (`iverilog -g2012`) and in Verilator 5 without --timing.
+
+| Port | Direction | Type | Description |
+|---|---|---|---|
+| clk | input | logic | model update on each rising edge; the step is the time since the last edge |
+| lo_freq_hz | input | real | LO and RF frequency, 1.75e9 to 3.5e9 |
+| rf_re, rf_im | input | real | envelope of the incident wave, available voltage in V peak, phase against the LO |
+| lb_step[3:0] | input | logic | loopback steps, one-hot, all low for off |
+| i_out, q_out | output | real | differential I and Q in V, offsets included |
+| refl_re, refl_im | output | real | envelope of the reflected wave, scaled as the incident wave |
+
+The parameter SEED (default 1) seeds the model's noise, so a run repeats exactly.
+
+Each corner's parameters are in model/corners/CORNER/rx_corner.svh, which the model includes.
+You choose a corner with the include path, for example `iverilog -g2012 -I model/corners/slow_hot`
+or `verilator +incdir+model/corners/slow_hot`. The files are written by model/model_bench.py,
+the model bench of the sign-off, from block runs at that corner, and never from the whole
+receiver that the model is compared with:
+
+| Parameter | Meaning | Block run |
+|---|---|---|
+| GAIN_1G75_DB, GAIN_3G_DB, GAIN_3G5_DB | conversion gain, linear in frequency between the points | LNA with the balun as its load (AC sweep), balun into the core (AC), balun, core and logen at 3 GHz (transient) |
+| PHASE_*_DEG | phase of the output vector | the same runs |
+| TIA_BANDWIDTH_HZ | first-order pole of the outputs | AC transimpedance of the closed TIA, switches frozen |
+| IIP3_V | cubic compression, matched at the TIA's 1 dB compression point | static transfer of the TIA (DC sweep) |
+| NOISE_DENSITY | input-referred noise, white | .noise with the switches frozen, as the noise bench combines it |
+| IQ_GAIN_ERROR_DB, IQ_PHASE_ERROR_DEG | I/Q gain and phase error | TIA transimpedances and the gate waveforms of the core run |
+| OFFSET_I_V, OFFSET_Q_V | output offsets | the core run before the tone |
+| loopback_re, loopback_im | the four loopback steps as input-referred waves | the coupler's currents into the input node, referred to the antenna |
+| s11_* | input reflection against frequency, 141 points | AC sweep at the antenna port |
+
+The model leaves out the LO path (it assumes a clean LO at lo_freq_hz, with no phase noise and
+no leakage), harmonic responses at odd multiples of the LO, flicker noise, even-order
+distortion, and supply and temperature changes within a corner. Its conversion at the band
+edges is taken from the 3 GHz core run through the front end's sweep, so away from 3 GHz it is
+less exact than at 3 GHz (see the results). Its settling is the TIA's first-order pole, which
+is faster than the receiver's slow tail, so take hold times from the loopback test below and
+not from the model.
