@@ -5,16 +5,18 @@
 .param frf=3e9
 .param tsettle=0
 .param twin=25n
-* The tone window is the rx bench's, long enough for the receiver's settling. The rx bench's
-* 20 ns lead-in is left out to save CPU time: at 3 GHz the estimate moved by under 0.01 dB at
-* every corner without it.
-.param ton=100n
+* The tone window is half the rx bench's, and the settled vector is extrapolated from three
+* reads 10 ns apart at its end, taking the receiver's slow tail as geometric. The rx bench's
+* 20 ns lead-in is left out too. Both save CPU time.
+.param ton=50n
+.param tread=10n
 .param pss=-50
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
 .csparam frf={frf}
 .csparam tsettle={tsettle}
 .csparam twin={twin}
 .csparam ton={ton}
+.csparam tread={tread}
 .csparam vpk={vpk}
 
 .include bench/front.inc
@@ -61,17 +63,46 @@ let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 meas tran i_off avg vi from=$&a1 to=$&t1
 meas tran q_off avg vq from=$&a1 to=$&t1
-meas tran i_on avg vi from=$&a2 to=$&t2
-meas tran q_on avg vq from=$&a2 to=$&t2
+let tb = t2 - tread
+let ab = tb - tavg
+let ta = t2 - 2*tread
+let aa = ta - tavg
+meas tran i_a avg vi from=$&aa to=$&ta
+meas tran q_a avg vq from=$&aa to=$&ta
+meas tran i_b avg vi from=$&ab to=$&tb
+meas tran q_b avg vq from=$&ab to=$&tb
+meas tran i_c avg vi from=$&a2 to=$&t2
+meas tran q_c avg vq from=$&a2 to=$&t2
+
+* Extrapolate the settled vector from the three reads
+let size_a = sqrt((i_a - i_off)^2 + (q_a - q_off)^2)
+let size_b = sqrt((i_b - i_off)^2 + (q_b - q_off)^2)
+let size_c = sqrt((i_c - i_off)^2 + (q_c - q_off)^2)
+let ratio = 0
+if abs(size_b - size_a) gt 1e-6*size_c
+  let ratio = (size_c - size_b)/(size_b - size_a)
+end
+let tail_ok = abs(ratio) lt 0.8
+let share = ratio/(1 - ratio)
+let i_on = i_c + (i_c - i_b)*share
+let q_on = q_c + (q_c - q_b)*share
+echo "tail_ratio = $&ratio"
 let g0 = v(xrx.xcore.g0)
 meas tran g_high max g0 from=$&a2 to=$&t2
 meas tran g_low min g0 from=$&a2 to=$&t2
 meas tran celsius avg v(temper_c) from=0 to=$&t1
 
 * Per-sideband voltage gain from the open-circuit source to the I channel
+* A tail that shrinks by less than a fifth in 10 ns is too slow to extrapolate, and then the
+* bench prints no figure.
 let gain_oc = sqrt((i_on - i_off)^2 + (q_on - q_off)^2)/vpk
 let conversion_gain_db = 20*log10(gain_oc)
-echo "conversion_gain_db = $&conversion_gain_db"
+if tail_ok
+  echo "conversion_gain_db = $&conversion_gain_db"
+else
+  echo "The conversion vector does not settle in the window (tail ratio $&ratio)"
+end
+set keep_tail_ok = "$&tail_ok"
 set keep_gain_oc = "$&gain_oc"
 set keep_celsius = "$&celsius"
 set keep_frf = "$&frf"
@@ -112,9 +143,11 @@ let nf_db = 10*log10(factor)
 let nf_front_db = 10*log10(1 + ($keep_s_front - s_source)/s_reference)
 let nf_fold_db = 10*log10(1 + ($keep_s_front + s_fold - s_source)/s_reference) - nf_front_db
 echo "Estimate from .noise with the switches frozen in one phase, scaled by the conversion gain"
-echo "nf_db = $&nf_db"
-echo "nf_front_db = $&nf_front_db"
-echo "nf_fold_db = $&nf_fold_db"
+if $keep_tail_ok
+  echo "nf_db = $&nf_db"
+  echo "nf_front_db = $&nf_front_db"
+  echo "nf_fold_db = $&nf_fold_db"
+end
 * Report the analysis time for the CPU budget
 rusage time
 .endc

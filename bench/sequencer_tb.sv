@@ -342,17 +342,22 @@ module sequencer_tb;
         $display("%s: %s", test_case, stepped ? "step 1 for one cycle, no strobe" : "no step");
     endtask
 
-    // Drop test_en in the middle of step 2
-    task automatic stop_mid_step();
-        test_case = "test_en falls in step 2";
+    // Start a run of 10-cycle holds and stop a little past a clock edge inside one step
+    task automatic run_into_step(input logic [3:0] step, input int cycles);
         $display("%s", test_case);
         hold_count = 8'd10;
         #(IDLE_NS);
         @(negedge ref_clk);
         test_en = 1'b1;
-        wait (lb_step == 4'b0010);
-        repeat (4) @(negedge ref_clk);
+        wait (lb_step == step);
+        repeat (cycles) @(negedge ref_clk);
         #(REF_PERIOD_NS * 0.2);
+    endtask
+
+    // Drop test_en in the middle of step 2
+    task automatic stop_mid_step();
+        test_case = "test_en falls in step 2";
+        run_into_step(4'b0010, 4);
         test_en = 1'b0;
         check_stop();
     endtask
@@ -360,14 +365,7 @@ module sequencer_tb;
     // Assert rst_n in the middle of step 3, then release it with test_en still high
     task automatic reset_mid_step();
         test_case = "reset in step 3";
-        $display("%s", test_case);
-        hold_count = 8'd10;
-        #(IDLE_NS);
-        @(negedge ref_clk);
-        test_en = 1'b1;
-        wait (lb_step == 4'b0100);
-        repeat (5) @(negedge ref_clk);
-        #(REF_PERIOD_NS * 0.2);
+        run_into_step(4'b0100, 5);
         rst_n = 1'b0;
         #(REF_PERIOD_NS * 0.1);
         if (!idle())

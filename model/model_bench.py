@@ -122,8 +122,11 @@ def settled(values):
 
 def measure_receiver(folder, cpu):
     log = spice(folder, "receiver.sp", cpu)
-    return read_data_lines(log, ["receiver_gain_db", "receiver_i_off", "receiver_q_off",
-                                 "receiver_i_on", "receiver_q_on"])
+    found = read_data_lines(log, ["receiver_gain_db", "receiver_i_off", "receiver_q_off",
+                                  "receiver_i_on", "receiver_q_on", "receiver_tail_ratio"])
+    if abs(found["receiver_tail_ratio"]) >= 0.8:
+        raise ExtractionError(f"the receiver's output does not settle (tail ratio {found['receiver_tail_ratio']:.2f})")
+    return found
 
 
 def fit(scalars, rf, baseband_i, baseband_q, static, core, loopback, celsius):
@@ -298,6 +301,7 @@ def main():
     receiver = measure_receiver(folder, cpu)
     figures["gain_db"] = figures["model_gain_3g_db"]
     figures["receiver_gain_db"] = receiver["receiver_gain_db"]
+    figures["receiver_tail_ratio"] = receiver["receiver_tail_ratio"]
     figures["agreement_db"] = abs(figures["gain_db"] - receiver["receiver_gain_db"])
 
     # Compare the vector's direction for the receiver bench's sine, whose envelope is -j

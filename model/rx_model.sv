@@ -31,24 +31,13 @@ module rx_model #(
     return imaginary ? s11_im(S11_POINTS - 1) : s11_re(S11_POINTS - 1);
   endfunction
 
-  function automatic real between(input real frequency, input real f1, input real f2,
-                                  input real v1, input real v2);
-    return v1 + (frequency - f1) / (f2 - f1) * (v2 - v1);
-  endfunction
-
-  // Interpolate the conversion gain and its phase through 1.75, 3 and 3.5 GHz
-  function automatic real gain_db_at(input real frequency);
-    if (frequency <= 1.75e9) return GAIN_1G75_DB;
-    if (frequency <= 3.0e9) return between(frequency, 1.75e9, 3.0e9, GAIN_1G75_DB, GAIN_3G_DB);
-    if (frequency <= 3.5e9) return between(frequency, 3.0e9, 3.5e9, GAIN_3G_DB, GAIN_3G5_DB);
-    return GAIN_3G5_DB;
-  endfunction
-
-  function automatic real gain_phase_deg_at(input real frequency);
-    if (frequency <= 1.75e9) return PHASE_1G75_DEG;
-    if (frequency <= 3.0e9) return between(frequency, 1.75e9, 3.0e9, PHASE_1G75_DEG, PHASE_3G_DEG);
-    if (frequency <= 3.5e9) return between(frequency, 3.0e9, 3.5e9, PHASE_3G_DEG, PHASE_3G5_DEG);
-    return PHASE_3G5_DEG;
+  // Interpolate a figure linearly through 1.75, 3 and 3.5 GHz, held beyond the ends
+  function automatic real across_band(input real frequency, input real at_1g75, input real at_3g,
+                                      input real at_3g5);
+    if (frequency <= 1.75e9) return at_1g75;
+    if (frequency <= 3.0e9) return at_1g75 + (frequency - 1.75e9) / 1.25e9 * (at_3g - at_1g75);
+    if (frequency <= 3.5e9) return at_3g + (frequency - 3.0e9) / 0.5e9 * (at_3g5 - at_3g);
+    return at_3g5;
   endfunction
 
   // Uniform and Gaussian numbers from a 32-bit xorshift, alike in every simulator
@@ -82,8 +71,8 @@ module rx_model #(
     // Look up the gain and reflection when the LO moves
     if (lo_freq_hz != table_freq) begin
       table_freq = lo_freq_hz;
-      gain = 10.0 ** (gain_db_at(lo_freq_hz) / 20.0);
-      phase = gain_phase_deg_at(lo_freq_hz) * PI / 180.0;
+      gain = 10.0 ** (across_band(lo_freq_hz, GAIN_1G75_DB, GAIN_3G_DB, GAIN_3G5_DB) / 20.0);
+      phase = across_band(lo_freq_hz, PHASE_1G75_DEG, PHASE_3G_DEG, PHASE_3G5_DEG) * PI / 180.0;
       g_re = gain * $cos(phase);
       g_im = gain * $sin(phase);
       r_re = s11_at(lo_freq_hz, 0);

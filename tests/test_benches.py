@@ -113,6 +113,23 @@ def test_settling_never_settled(tmp_path):
     assert one(figures, "settle_ns") == 240
 
 
+def test_noise_gain_extrapolates_a_slow_tail(tmp_path):
+    # a 10 ns pole leaves 1.8% of the vector at the last read; the three reads recover it
+    fast, log = benchrun.run("noise", tmp_path, IDEAL_RX, IDEAL)
+    slow, log = benchrun.run("noise", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=10e-12))
+    print(f"conversion gain {one(fast, 'conversion_gain_db'):.3f} dB with a 1 ns pole, "
+          f"{one(slow, 'conversion_gain_db'):.3f} dB with 10 ns, tail ratio {one(slow, 'tail_ratio'):.3f}")
+    assert one(slow, "tail_ratio") == pytest.approx(math.exp(-1), abs=0.01)
+    assert one(slow, "conversion_gain_db") == pytest.approx(one(fast, "conversion_gain_db"), abs=0.02)
+    assert one(slow, "nf_db") == pytest.approx(one(fast, "nf_db"), abs=0.02)
+
+
+def test_noise_refuses_an_unsettled_tail(tmp_path):
+    # a 100 ns pole shrinks by only 10% in 10 ns, too slow to extrapolate
+    figures, log = benchrun.run("noise", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=100e-12))
+    assert "conversion_gain_db" not in figures and "nf_db" not in figures
+
+
 def test_noise_figure_combination(tmp_path):
     # at phase 90 the ideal mixer passes no baseband input noise to I in the .noise run
     params = dict(IDEAL, ideal_gain=5, ideal_rnoise=1000, ideal_phase=90)

@@ -1,15 +1,9 @@
 """Datasheet plot inputs"""
-import importlib.util
-import pathlib
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from loader import CASES, script
 
-spec = importlib.util.spec_from_file_location("datasheet_plots", ROOT / "scripts" / "datasheet_plots.py")
-plots = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(plots)
+plots = script("scripts/datasheet_plots.py", "datasheet_plots")
 
 
 @pytest.fixture

@@ -1,15 +1,9 @@
 """Tester record from the deck's and the loopback bench's logs"""
-import importlib.util
-import pathlib
-
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+from loader import CASES, script
 
-spec = importlib.util.spec_from_file_location("tester", ROOT / "scripts" / "tester.py")
-tester = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(tester)
+tester = script("scripts/tester.py", "tester")
 
 
 @pytest.fixture

@@ -9,7 +9,11 @@
 .param frf=3e9
 .param tsettle=0
 .param twin=25n
-.param ton=100n
+* The tone window is half the rx bench's, and the settled vector is extrapolated from three
+* reads 10 ns apart at its end, taking the receiver's slow tail as geometric, as the noise
+* bench does.
+.param ton=50n
+.param tread=10n
 .param pss=-50
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
 .param tdon={tsettle+twin}
@@ -17,6 +21,7 @@
 .csparam tsettle={tsettle}
 .csparam twin={twin}
 .csparam ton={ton}
+.csparam tread={tread}
 .csparam pss={pss}
 
 .include bench/front.inc
@@ -47,8 +52,29 @@ let a1 = t1 - tavg
 let a2 = t2 - tavg
 meas tran i_off avg vi from=$&a1 to=$&t1
 meas tran q_off avg vq from=$&a1 to=$&t1
-meas tran i_on avg vi from=$&a2 to=$&t2
-meas tran q_on avg vq from=$&a2 to=$&t2
+let tb = t2 - tread
+let ab = tb - tavg
+let ta = t2 - 2*tread
+let aa = ta - tavg
+meas tran i_a avg vi from=$&aa to=$&ta
+meas tran q_a avg vq from=$&aa to=$&ta
+meas tran i_b avg vi from=$&ab to=$&tb
+meas tran q_b avg vq from=$&ab to=$&tb
+meas tran i_c avg vi from=$&a2 to=$&t2
+meas tran q_c avg vq from=$&a2 to=$&t2
+
+* Extrapolate the settled vector from the three reads
+let size_a = sqrt((i_a - i_off)^2 + (q_a - q_off)^2)
+let size_b = sqrt((i_b - i_off)^2 + (q_b - q_off)^2)
+let size_c = sqrt((i_c - i_off)^2 + (q_c - q_off)^2)
+let ratio = 0
+if abs(size_b - size_a) gt 1e-6*size_c
+  let ratio = (size_c - size_b)/(size_b - size_a)
+end
+let share = ratio/(1 - ratio)
+let i_on = i_c + (i_c - i_b)*share
+let q_on = q_c + (q_c - q_b)*share
+echo "data receiver_tail_ratio $&ratio"
 let vavail = sqrt(2*50*1e-3*10^(pss/10))
 let gain_db = 20*log10(sqrt((i_on - i_off)^2 + (q_on - q_off)^2)/vavail)
 echo "data receiver_gain_db $&gain_db"

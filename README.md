@@ -180,14 +180,14 @@ a side (bench/front.inc). The decks start the divider from a defined state (benc
 | rx | gain_db, compression_db, power_mw and each block's power | whole receiver, a 25 ns window with the RF off, then 100 ns at -50 dBm, long enough for the outputs to settle; at 3 GHz a second run at -30 dBm with the tone delayed so that the whole vector lies on I |
 | loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, three transients under 170 ns each: 25 ns off and 100 ns RF for the gain, then steps 1 and 2, then steps 3 and 4 (90 ns for the first step of a pair, 60 ns for the second); each level is referred to the available input voltage through the measured gain (dBV of the peak) |
 | s11 | s11_db | AC at the antenna port with the mixer switches frozen, lo0 on |
-| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck with the rx bench's windows, less its 20 ns lead-in |
+| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck: 25 ns with the RF off, then 50 ns at -50 dBm, with the settled vector extrapolated from three reads 10 ns apart at the end (the slow tail taken as geometric); the bench prints no figure when the tail shrinks by less than a fifth in 10 ns |
 | quadrature | error_deg, pulse_width_pct, skew_ps | logen loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees |
 | tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
 | lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |
 | startup | started | supply ramp from 0 V; the reference, LNA, balun and both CMFB loops reach their operating points, and each TIA's output common mode lies within 50 mV of its own reference |
 | core_ac (core configuration) | bandwidth_mhz, peaking_db | AC transimpedance of each TIA of the drawn core behind the balun, one LO phase frozen |
 | dc | DC levels of every block | operating point; scripts/dc_table.py writes doc/dc_levels.md |
-| model | agreement_db, iip3_dbm, dynamic_range_db, gain_db, s11_db | command bench (model/model_bench.py): block runs at the corner in bench/model/ (front end and TIAs by AC, .noise and a DC sweep with the switches frozen; balun, core and logen for 60 ns at 3 GHz; the four couplers), the parameters fitted and written as the corner's include file, the model run in Icarus, then one whole-receiver transient at 3 GHz and -50 dBm (25 ns off, 100 ns on) that the model's gain is compared with |
+| model | agreement_db, iip3_dbm, dynamic_range_db, gain_db, s11_db | command bench (model/model_bench.py): block runs at the corner in bench/model/ (front end and TIAs by AC, .noise and a DC sweep with the switches frozen; balun, core and logen for 60 ns at 3 GHz; the four couplers), the parameters fitted and written as the corner's include file, the model run in Icarus, then one whole-receiver transient at 3 GHz and -50 dBm (25 ns off, 50 ns on, settled vector extrapolated as in the noise bench) that the model's gain is compared with |
 | model_input | s11_db | the model's input reflection alone, from the front end's AC sweep at the corner; a short run that carries the model_s11 row and its planted fault |
 | sequencer | failures, unknown_outputs | command bench (bench/sequencer.sh, no corners): the self-checking bench around the model in Icarus, and the reset test, which counts unknown bits of every sequencer signal after reset |
 | flow | setup_slack_ns, hold_slack_ns, violations | command bench (flow/run.sh, no corners): the kit's stock ORFS flow on ihp-sg13g2 with the slow and fast corners, a 5% derate and a 10 ns ref_clk; figures from the flow's own reports |

@@ -147,7 +147,9 @@ vector whose size tracks the receiver's conversion gain.
    returns it to idle within three cycles, with no done.
 
 hold_count is read when the test starts. A value of 0 holds each step for 256 cycles, and a
-value of 1 is taken as 2, so that strobe always falls between steps.
+value of 1 is taken as 2, so that strobe always falls between steps. A pulse on test_en that
+no clock edge catches starts nothing. One that a single edge catches can switch step 1 in for
+one cycle, with no strobe and no done, and the sequencer is idle again within three cycles.
 
 ### Hold time
 
@@ -173,7 +175,7 @@ loopback bench (runs/tester_typ.md).
 A single reading carries the receiver's noise at the TIA's full bandwidth, about 0.8 mV rms on
 each channel at typical in a run of the model with its typical parameters at a 1 ns step (a
 scratch run, not kept), which is 0.4 dB rms at step 4. Filter I and Q to
-1 MHz or average them over 1 us before the strobe, which brings this under 0.05 dB. The hold
+1 MHz or average them over 1 us before the strobe, which brings this to about 0.04 dB. The hold
 must then cover the settling time plus the averaging window, for example hold_count 128 at
 100 MHz.
 

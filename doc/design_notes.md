@@ -342,3 +342,23 @@ at slow_cold, at 27.56 dB.
 - **vlnggen names its library after the last .v source.** With .sv sources it wrote a file
   named .so, so scripts/tester.py renames it. ngspice also lowers trtol to 1 when XSPICE
   devices are in a deck, so the tester's transient takes finer steps than the loopback bench.
+- **The sign-off ran over its CPU budget.** With the model bench and the flow added, CI on a
+  clean clone of commit db6c924 took 125.9 CPU minutes (23.6 minutes of wall time), against
+  the 120 allowed. With all eight cores busy the runs slowed each other down: the rx runs took
+  2891 s in all there, and 2610 s in a sign-off run at five runs a time. The sign-off now runs
+  six at a time, and the noise bench and the model bench's receiver run read the conversion
+  vector from a 50 ns tone window, extrapolating the slow tail from three reads 10 ns apart
+  (both without the 20 ns lead-in). On the transistors at the four corners the noise figure
+  moved by at most 0.04 dB, and the conversion gain came out 0.03 to 0.20 dB above the
+  100 ns window's, which was the share of the tail still unsettled (noise bench on a copy of the
+  tree). Two other cuts were tried and dropped: a 10 ns lead-in in the rx bench read the gain
+  at 3.5 GHz and slow_cold 0.18 dB higher (30.62 against 30.44 dB), because the offset had not
+  settled by the end of its off window, and ngspice's trtol of 10 in place of 7 read it 0.73 dB
+  higher (31.17 dB).
+- **The gain at 3.5 GHz and slow_cold moves with ngspice's tolerances.** The sign-off's
+  settings (reltol 1e-3, gear, trtol 7) read 30.44 dB there. The same rx run read 32.93 dB with
+  reltol 1e-4 (391 s against 117 s), 32.73 dB with trtol 3 and 31.17 dB with trtol 10 (one
+  `signoff sim` run each on a copy of the tree). So the row has more margin than the sign-off
+  shows, and the earlier attempts at it partly chased an integration error. The tighter setting
+  costs about three times the CPU time, so the sign-off keeps its own, which read the lowest
+  value of the four. No other corner or row was rerun at the tighter setting.
