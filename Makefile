@@ -49,9 +49,6 @@ plots:
 	$(PYTHON) scripts/datasheet_plots.py "$(RUN)"
 
 # Run the short tests, then sign-off on each configuration
-# Run six at a time. With all eight cores the runs slowed each other down, and CI took
-# 126 CPU minutes.
-JOBS ?= 6
 test: unit layout signoff pending
 
 unit:
@@ -59,8 +56,8 @@ unit:
 
 signoff:
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config -j $(JOBS)"; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 pending:

@@ -146,10 +146,11 @@ vector whose size tracks the receiver's conversion gain.
    the sequencer is idle within three cycles. A fall of test_en or rst_n during a hold also
    returns it to idle within three cycles, with no done.
 
-hold_count is read when the test starts. A value of 0 holds each step for 256 cycles, and a
-value of 1 is taken as 2, so that strobe always falls between steps. A pulse on test_en that
-no clock edge catches starts nothing. One that a single edge catches can switch step 1 in for
-one cycle, with no strobe and no done, and the sequencer is idle again within three cycles.
+hold_count is read at the start of each step, so keep it steady through the test. A value of 0
+holds each step for 256 cycles, and a value of 1 is taken as 2, so that strobe always falls
+between steps. A pulse on test_en that no clock edge catches starts nothing. One that a single
+edge catches can switch step 1 in for one cycle, with no strobe and no done, and the sequencer
+is idle again within three cycles.
 
 ### Hold time
 
