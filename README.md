@@ -31,15 +31,14 @@ guide, with the tester procedure.
 
 ## Results
 
-Every figure below is from one run, `signoff run signoff/jujra.toml -j 5` on 2026-12-20 (the
-sign-off run) on a copy of the design as committed, with the core drawn and extracted and every
-other block on its schematic. Its verdict was SIGNOFF PASS: every row is met at every corner,
-and every planted fault was caught. The open items in signoff/pending are the project's own
-(the crossed corners, the per-transient CPU budget, the model's band edges and the receiver's settling tail). Typical is tt,
-1.2 V, 27 C. The other corners are slow_hot (ss, 1.08 V, 85 C, wcs passives), slow_cold (ss,
-1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C, bcs). The noise bench was later run
-without the rx bench's 20 ns lead-in, which it no longer uses, and gave the same noise figures
-to 0.01 dB at every corner (`signoff sim` of rx and noise on a copy).
+Every figure below is from the sign-off that `.ci/run` made on a fresh clone of commit 2f69458
+on 2026-12-20 (`signoff run signoff/jujra.toml`, the sign-off run), with the core drawn and
+extracted and every other block on its schematic. Its verdict was SIGNOFF PASS: every row is met
+at every corner, and every planted fault was caught. The open items in signoff/pending are the
+project's own (the crossed corners, the CPU budgets, the model's band edges, the receiver's
+settling tail and the integration tolerance). Typical is tt, 1.2 V, 27 C. The other corners are
+slow_hot (ss, 1.08 V, 85 C, wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff,
+1.32 V, -20 C, bcs).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,7 +47,7 @@ to 0.01 dB at every corner (`signoff sim` of rx and noise on a copy).
 | Conversion gain, 3.5 GHz (dB) | at least 30 | 35.84 | 32.63 | 30.44 | 36.56 | extracted core | met |
 | Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.07 | 0.40 | 0.12 | 0.02 | extracted core | met |
 | S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.10 | -10.58 | -11.25 | -13.17 | extracted core | met |
-| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.95 | 9.44 | 8.38 | 6.73 | extracted core | met |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.96 | 9.44 | 8.42 | 6.74 | extracted core | met |
 | Quadrature error, 3.5 GHz (deg) | at most 3 | 2.52 worst of 30 samples | 0.08 | 0.04 | 0.09 | extracted core load | met |
 | Narrowest LO pulse, 3.5 GHz (%), own row | at least 20 | 30.6 | 24.3 | 29.6 | 28.8 | extracted core load | met |
 | Power, 3 GHz (mW) | at most 36, typical | 35.84 | 27.51 | 22.44 | 45.45 | extracted core | met |
@@ -61,7 +60,7 @@ to 0.01 dB at every corner (`signoff sim` of rx and noise on a copy).
 | Loopback step 2 (dBV) | spread at most 3 dB | -59.25 | -60.43 | -60.61 | -59.20 | extracted core | met, 1.41 dB |
 | Loopback step 3 (dBV) | spread at most 3 dB | -66.44 | -68.36 | -67.83 | -66.16 | extracted core | met, 2.20 dB |
 | Loopback step 4 (dBV) | spread at most 3 dB | -71.87 | -73.28 | -73.29 | -72.45 | extracted core | met, 1.42 dB |
-| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.05 | 0.25 | 0.16 | 0.03 | model and whole receiver | met |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.13 | 0.04 | 0.34 | 0.06 | model and whole receiver | met |
 | Model gain, 3 GHz (dB), own row | at least 30 | 36.30 | 33.41 | 34.42 | 36.86 | model | met |
 | Model S11, worst of the band (dB), own row | at most -10 | -12.10 | -10.58 | -11.25 | -13.17 | model | met |
 | IIP3, 3 GHz (dBm), stretch | at least -20 | -15.35 | -14.41 | -14.41 | -14.67 | model | met |
@@ -204,39 +203,43 @@ through the conversion gain.
 ### CPU time
 
 Each run's time in the sign-off run, from the start of its deck or command to the end of its
-log, one thread a run (the flow two), five runs at a time on 8 cores. Four simulations of the
-tester and settling records shared the machine during its first 25 minutes. The receiver's
-sign-off took 26.2 minutes and 114.9 CPU minutes (the shell's user and system time), within the
-plan's 120 CPU minutes but with little to spare. The core's configuration (`signoff run
-signoff/core.toml`: DRC, LVS, extraction, its bandwidth row and its fault) adds about 2 minutes.
+log, one thread a run (the flow two), at signoff's default parallelism on 8 cores. The whole of
+`.ci/run` took 24.3 minutes and 120.6 CPU minutes (user and system), just over the plan's 120;
+the budget is open in signoff/pending (ci_cpu_budget). The same decks vary by about 15% in run
+time from one run to the next on this machine: two earlier CI runs of this work took 125.9 and
+129.0 CPU minutes.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
 |---|---|---|---|
-| rx | 12 | 501 | 2610 |
-| loopback | 4 | 805 | 2217 |
-| model | 4 | 290 | 853 |
-| noise | 4 | 225 | 606 |
-| quadrature | 30 samples and 4 corners | 17 | 465 |
-| flow | 1 (two threads) | 53 | 53 |
-| model_input | 4 | 9 | 23 |
+| rx | 12 | 545 | 2906 |
+| loopback | 4 | 905 | 2425 |
+| model | 4 | 264 | 701 |
+| quadrature | 30 samples and 4 corners | 21 | 523 |
+| noise | 4 | 134 | 374 |
+| flow | 1 (two threads) | 62 | 62 |
+| model_input | 4 | 11 | 27 |
 | s11 | 4 | 4 | 9 |
-| lna_loop | 4 | 2 | 8 |
-| tia_loop | 4 | 2 | 7 |
-| startup | 4 | 2 | 7 |
-| sequencer | 1 | 3 | 3 |
-| the four planted faults of this configuration | 4 | | 36 |
+| lna_loop | 4 | 3 | 9 |
+| tia_loop | 4 | 2 | 8 |
+| startup | 4 | 2 | 8 |
+| sequencer | 1 | 2 | 2 |
+| the four planted faults of this configuration | 4 | | 17 |
 
 Every whole-receiver transient of the sign-off stays under the plan's 170 ns of simulated time:
 rx runs 145 ns (and at 3 GHz a second transient of about 120 ns for the compression), noise
-125 ns, loopback three transients of 140, 165 and 165 ns, and the model bench one of 125 ns
-beside a 60 ns run of the balun, core and logen. The plan's 6 CPU minutes a transient is not
-shown: a run's time is measured for the whole deck, and a 3 GHz rx run (two transients) takes
-up to 501 s and a loopback run (three) up to 805 s. The model bench's receiver transient took
-101 to 187 CPU seconds, as the bench itself printed. The item is open in signoff/pending. The
-receiver benches simulate the drawn core with the fingers of each device merged; Magic's netlist
-with one device a finger ran the same rx deck 2.5 times slower.
+75 ns, loopback three transients of 140, 165 and 165 ns, and the model bench one of 75 ns beside
+a 60 ns run of the balun, core and logen. The plan's 6 CPU minutes a transient is not shown: a
+run's time is measured for the whole deck, and a 3 GHz rx run (two transients) takes up to
+545 s and a loopback run (three) up to 905 s. The model bench's receiver transient took 55 to
+153 CPU seconds, as the bench itself printed. The item is open in signoff/pending. The receiver
+benches simulate the drawn core with the fingers of each device merged; Magic's netlist with one
+device a finger ran the same rx deck 2.5 times slower.
 
-{{CI}}
+`.ci/run` on a fresh clone of commit 2f69458, with shared/ beside it, an empty HOME and CI=true,
+ended green (exit 0, 116 short tests passed, SIGNOFF PASS for the core and for the receiver,
+with every planted fault caught) in 1457 s on 8 cores, with 120.6 CPU minutes in all (the
+shell's user and system time, the core configuration and the short tests included). This run
+is the sign-off run whose figures the tables above give.
 
 ## Tests
 

@@ -46,14 +46,13 @@ outputs drive a next stage of about 1 pF a side.
 
 ## Performance
 
-Every figure below is from one run, `signoff run signoff/jujra.toml` on 2026-12-20 (the
-sign-off run), which ended with SIGNOFF PASS. The core (mixer and TIAs) is its drawn and
-extracted layout with the fingers of each device merged, and every other block is its
-schematic with estimated wire loads. The model's figures come from the model bench, which fits
-the model to block runs at the same corner. Typical is tt, 1.2 V, 27 C. slow_hot is ss, 1.08 V,
-85 C and slow_cold ss, 1.08 V, -20 C, both with wcs passives, and fast_cold is ff, 1.32 V,
--20 C with bcs passives. The noise bench was later run without the rx bench's 20 ns lead-in,
-which it no longer uses, and gave the same figures to 0.01 dB.
+Every figure below is from one run, the sign-off that CI made of commit 2f69458 on 2026-12-20
+(`signoff run signoff/jujra.toml`), which ended with SIGNOFF PASS. The core (mixer and TIAs)
+is its drawn and extracted layout with the fingers of each device merged, and every other
+block is its schematic with estimated wire loads. The model's figures come from the model
+bench, which fits the model to block runs at the same corner. Typical is tt, 1.2 V, 27 C.
+slow_hot is ss, 1.08 V, 85 C and slow_cold ss, 1.08 V, -20 C, both with wcs passives, and
+fast_cold is ff, 1.32 V, -20 C with bcs passives.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +61,7 @@ which it no longer uses, and gave the same figures to 0.01 dB.
 | Conversion gain, 3.5 GHz (dB) | at least 30 | 35.84 | 32.63 | 30.44 | 36.56 | rx | extracted core |
 | Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.07 | 0.40 | 0.12 | 0.02 | rx | extracted core |
 | S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.10 | -10.58 | -11.25 | -13.17 | s11 | extracted core |
-| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.95 | 9.44 | 8.38 | 6.73 | noise | extracted core |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.96 | 9.44 | 8.42 | 6.74 | noise | extracted core |
 | Quadrature error, 3.5 GHz (deg) | at most 3 | 2.52, worst of 30 samples | 0.08 | 0.04 | 0.09 | quadrature | logen, extracted core as its load |
 | Narrowest LO pulse, 3.5 GHz (%) | at least 20 | 30.6 | 24.3 | 29.6 | 28.8 | quadrature | logen, extracted core as its load |
 | Power, 3 GHz (mW) | at most 36 at typical | 35.84 | 27.51 | 22.44 | 45.45 | rx | extracted core |
@@ -75,7 +74,7 @@ which it no longer uses, and gave the same figures to 0.01 dB.
 | TIA closed-loop bandwidth (MHz) | at least 20 | 35.7 | 24.6 | 29.4 | 45.2 | tia_loop | extracted core |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | lna_loop | schematic |
 | Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | startup | extracted core |
-| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.05 | 0.25 | 0.16 | 0.03 | model | model, and the whole receiver with the extracted core |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.13 | 0.04 | 0.34 | 0.06 | model | model, and the whole receiver with the extracted core |
 | Model gain, 3 GHz (dB) | at least 30 | 36.30 | 33.41 | 34.42 | 36.86 | model | model |
 | Model S11, worst of the band (dB) | at most -10 | -12.10 | -10.58 | -11.25 | -13.17 | model_input | model |
 | IIP3, 3 GHz (dBm), stretch | at least -20 | -15.35 | -14.41 | -14.41 | -14.67 | model | model |
@@ -222,8 +221,8 @@ outward to 0.1 dB.
 The real-number model (model/rx_model.sv) stands in for the receiver in the product chip's
 simulations. It is a complex-envelope model at the LO frequency. Its input is the antenna's
 incident wave and its outputs are I, Q and the reflected wave, updated on each rising edge of
-a model clock that you choose (1 ns serves for settling, 5 ns for long records). It compiles in
-Icarus (`iverilog -g2012`) and in Verilator 5 without --timing.
+a model clock that you choose (the model bench and make iip3 use 1 ns). It compiles in Icarus
+(`iverilog -g2012`) and in Verilator 5, and holds no delays of its own.
 
 | Port | Direction | Type | Description |
 |---|---|---|---|

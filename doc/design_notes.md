@@ -345,7 +345,7 @@ at slow_cold, at 27.56 dB.
 - **The sign-off ran over its CPU budget.** With the model bench and the flow added, CI on a
   clean clone of commit db6c924 took 125.9 CPU minutes (23.6 minutes of wall time), against
   the 120 allowed. With all eight cores busy the runs slowed each other down: the rx runs took
-  2891 s in all there, and 2610 s in a sign-off run at five runs a time. The noise bench and
+  2891 s in all there, and 2610 s in a sign-off run of the same tree at five runs a time. The noise bench and
   the model bench's receiver run now read the conversion
   vector from a 50 ns tone window, extrapolating the slow tail from three reads 10 ns apart
   (both without the 20 ns lead-in). On the transistors at the four corners the noise figure
@@ -359,8 +359,8 @@ at slow_cold, at 27.56 dB.
   760 s, but the rx and loopback runs took 3039 and 2607 s against 2891 and 2242 s, so the
   same decks vary by about 15% from run to run on this machine. Six at a time bought nothing
   measurable, brought the wall time near the 30 minutes, and would stretch each run's wall time
-  threefold on a 2-core machine, so the sign-off runs at signoff's default again. The budget is
-  open in signoff/pending.
+  threefold on a 2-core machine, so the sign-off runs at signoff's default again. CI of commit
+  2f69458 then took 120.6 CPU minutes and 24.3 minutes. The budget is open in signoff/pending.
 - **The gain at 3.5 GHz and slow_cold moves with ngspice's tolerances.** The sign-off's
   settings (reltol 1e-3, gear, trtol 7) read 30.44 dB there. The same rx run read 32.93 dB with
   reltol 1e-4 (391 s against 117 s), 32.73 dB with trtol 3 and 31.17 dB with trtol 10 (one
