@@ -206,7 +206,7 @@ Each run's time in the sign-off run, from the start of its deck or command to th
 log, one thread a run (the flow two), at signoff's default parallelism on 8 cores. The whole of
 `.ci/run` took 24.3 minutes and 120.6 CPU minutes (user and system), just over the plan's 120;
 the budget is open in signoff/pending (ci_cpu_budget). The same decks vary by about 15% in run
-time from one run to the next on this machine: two earlier CI runs of this work took 125.9 and
+time from one run to the next on this machine: other CI runs of this work took 115.0, 125.9 and
 129.0 CPU minutes.
 
 | Bench | Runs | Longest run (s) | All runs (s) |
@@ -239,7 +239,9 @@ device a finger ran the same rx deck 2.5 times slower.
 ended green (exit 0, 116 short tests passed, SIGNOFF PASS for the core and for the receiver,
 with every planted fault caught) in 1457 s on 8 cores, with 120.6 CPU minutes in all (the
 shell's user and system time, the core configuration and the short tests included). This run
-is the sign-off run whose figures the tables above give.
+is the sign-off run whose figures the tables above give. CI on a fresh clone of the next commit,
+0564722, which changed only documents and the text of signoff/pending, ended green in the same
+way in 1392 s with 115.0 CPU minutes, and printed the same figures.
 
 ## Tests
 
