@@ -151,7 +151,7 @@ added findings 11 to 17, and the second pass over the corners added finding 18.
        receiver simulates the drawn core with the fingers of each device merged, which
        signoff holds to the schematic by LVS and which runs 2.5 times faster than one
        device a finger.
-     - the CPU table in the README and the CI wall time. The sign-off run of 2026-12-20 before the model and the flow took 102.1 CPU minutes, and every whole-receiver transient is under 170 ns of simulated time (finding 18). Open: with the model bench and the flow, CI took 120.6 to 129.0 CPU minutes on 8 cores, over the 120, and the 6 CPU minutes a transient is not shown, because run times are measured for whole decks of two or three transients.
+     - the CPU table in the README and the CI wall time. The sign-off run of 2026-12-20 before the model and the flow took 102.1 CPU minutes, and every whole-receiver transient is under 170 ns of simulated time (finding 18). Open: with the model bench and the flow, CI took 115.0 to 129.0 CPU minutes on 8 cores from run to run, not reliably within the 120, and the 6 CPU minutes a transient is not shown, because run times are measured for whole decks of two or three transients.
    * - 17
      - tia_loop opens its own copies of the TIA, not the instances in the core, so the
        drawn core's loops were not shown stable.

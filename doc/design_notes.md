@@ -360,7 +360,8 @@ at slow_cold, at 27.56 dB.
   same decks vary by about 15% from run to run on this machine. Six at a time bought nothing
   measurable, brought the wall time near the 30 minutes, and would stretch each run's wall time
   threefold on a 2-core machine, so the sign-off runs at signoff's default again. CI of commit
-  2f69458 then took 120.6 CPU minutes and 24.3 minutes. The budget is open in signoff/pending.
+  2f69458 then took 120.6 CPU minutes and 24.3 minutes, and of 0564722 115.0 and 23.2 minutes.
+  The budget is open in signoff/pending.
 - **The gain at 3.5 GHz and slow_cold moves with ngspice's tolerances.** The sign-off's
   settings (reltol 1e-3, gear, trtol 7) read 30.44 dB there. The same rx run read 32.93 dB with
   reltol 1e-4 (391 s against 117 s), 32.73 dB with trtol 3 and 31.17 dB with trtol 10 (one
