@@ -109,8 +109,8 @@ The LNA prints its own figures at every corner (bench lna_loop, same run, schema
 | slow_cold | 52.0 | 1.59 | 462 | 0.542 | 365 | 305 |
 | fast_cold | 80.8 | 1.85 | 511 | 0.649 | 424 | 374 |
 
-The drawn core passes its own configuration (`signoff run signoff/core.toml`, SIGNOFF PASS on
-2026-12-20): zero DRC errors in the kit's KLayout deck (antenna and density rules are not run),
+The drawn core passes its own configuration (`signoff run signoff/core.toml` in the CI runs of
+2f69458 and 0564722, SIGNOFF PASS): zero DRC errors in the kit's KLayout deck (antenna and density rules are not run),
 an LVS match (133 devices and 61 nets in netgen), 3353 fF of extracted wiring capacitance, and a
 closed-loop TIA bandwidth of at least 24.4 MHz (slow_hot) with at most 0.09 dB of peaking
 (typical). It measures 274.4 by 307.0 um (83342 um2). doc/core_layout.png is a picture of it, made by
