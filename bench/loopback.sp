@@ -3,17 +3,15 @@
 
 * Stimulus settings
 .param frf=3e9
-.param tsettle=15n
+.param tsettle=20n
 .param twin=25n
-* The deck runs three transients, each under the plan's 170 ns of simulated time: the offset and
-* the gain (25 ns off, then the tone for the rx bench's 100 ns), then steps 1 and 2, then steps 3
-* and 4. The first step of a pair starts from the loopback off and has 90 ns, more than the 75 ns
-* over which the receiver's settling tail at slow_hot was seen to fade (scratch runs); the second
-* starts from a level twice its own and has 60 ns. The three runs are alike until their first stimulus, so the offset
-* that the first run reads with the tone and the loopback off serves all three.
-.param ton=100n
-.param tfirst=90n
-.param tstep=60n
+* Two transients, each under 170 ns of simulated time. The first reads the offset, then the
+* tone for the conversion gain, then step 1, which starts from the tone's level and so from at
+* most one and a half times its own difference. The second reads the offset again and climbs
+* through steps 4, 3 and 2, so that each step after the first starts from half its own level.
+* Each window is the receiver's settling time to 0.1 dB at the slowest corner.
+.param ton=40n
+.param tstep=40n
 .param pss=-50
 .param tone_on=1
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
@@ -21,7 +19,6 @@
 .csparam tsettle={tsettle}
 .csparam twin={twin}
 .csparam ton={ton}
-.csparam tfirst={tfirst}
 .csparam tstep={tstep}
 .csparam pss={pss}
 
@@ -59,92 +56,67 @@ let period = 1/frf
 let tavg = floor(4e-9*frf)*period
 let tmax = 1/(30*frf)
 let t1 = tsettle + twin
-let a1 = t1 - tavg
 let t2 = t1 + ton
-let a2 = t2 - tavg
-let tswitch = tsettle + tfirst
-let tpair = tswitch + tstep
+let t3 = t2 + tstep
+let t4 = t1 + 3*tstep
+let t5 = t1 + tstep
+let t6 = t1 + 2*tstep
 set keep_tmax = "$&tmax"
 set keep_tavg = "$&tavg"
-set keep_tsettle = "$&tsettle"
-set keep_tswitch = "$&tswitch"
-set keep_tpair = "$&tpair"
+set keep_t1 = "$&t1"
+set keep_t4 = "$&t4"
+set keep_t5 = "$&t5"
+set keep_t6 = "$&t6"
 
-* Run 1: offset, then the tone, for the conversion gain
-tran $&tmax $&t2 0 $&tmax
+* Run 1: offset, tone and step 1
+alterparam start1 = $&t2
+alterparam end1 = $&t3
+reset
+tran $keep_tmax $&t3 0 $keep_tmax
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
+let a1 = t1 - tavg
+let a2 = t2 - tavg
+let a3 = t3 - tavg
 meas tran i_off avg vi from=$&a1 to=$&t1
 meas tran q_off avg vq from=$&a1 to=$&t1
 meas tran i_rf avg vi from=$&a2 to=$&t2
 meas tran q_rf avg vq from=$&a2 to=$&t2
+meas tran i_step avg vi from=$&a3 to=$&t3
+meas tran q_step avg vq from=$&a3 to=$&t3
 let vavail = sqrt(2*50*1e-3*10^(pss/10))
 let gain = sqrt((i_rf - i_off)^2 + (q_rf - q_off)^2)/vavail
 let gain_db = 20*log10(gain)
 echo "gain_db = $&gain_db"
+let step1_dbv = 20*log10(sqrt((i_step - i_off)^2 + (q_step - q_off)^2)/gain)
+echo "step1_dbv = $&step1_dbv"
 set keep_gain = "$&gain"
-set keep_i_off = "$&i_off"
-set keep_q_off = "$&q_off"
+
+* Run 2: offset, then steps 4, 3 and 2 in turn
 alterparam tone_on = 0
-
-* Run 2: step 1 from tsettle, then step 2, each referred to the available input voltage
 alterparam start1 = 1
-alterparam start2 = 1
-alterparam start3 = 1
-alterparam start4 = 1
 alterparam end1 = 2
-alterparam end2 = 2
-alterparam end3 = 2
-alterparam end4 = 2
-alterparam start1 = $keep_tsettle
-alterparam end1 = $keep_tswitch
-alterparam start2 = $keep_tswitch
-alterparam end2 = $keep_tpair
+alterparam start4 = $keep_t1
+alterparam end4 = $keep_t5
+alterparam start3 = $keep_t5
+alterparam end3 = $keep_t6
+alterparam start2 = $keep_t6
+alterparam end2 = $keep_t4
 reset
-tran $keep_tmax $keep_tpair 0 $keep_tmax
+tran $keep_tmax $keep_t4 0 $keep_tmax
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
-foreach tend $keep_tswitch $keep_tpair
-  let aend = $tend - $keep_tavg
-  meas tran i_step avg vi from=$&aend to=$tend
-  meas tran q_step avg vq from=$&aend to=$tend
-  let level = sqrt((i_step - $keep_i_off)^2 + (q_step - $keep_q_off)^2)/$keep_gain
+let a1 = $keep_t1 - $keep_tavg
+meas tran i_off avg vi from=$&a1 to=$keep_t1
+meas tran q_off avg vq from=$&a1 to=$keep_t1
+foreach step 4 3 2
+  let tend = $keep_t1 + (5 - $step)*tstep
+  let aend = tend - $keep_tavg
+  meas tran i_step avg vi from=$&aend to=$&tend
+  meas tran q_step avg vq from=$&aend to=$&tend
+  let level = sqrt((i_step - i_off)^2 + (q_step - q_off)^2)/$keep_gain
   let level_dbv = 20*log10(level)
-  if $tend = $keep_tswitch
-    echo "step1_dbv = $&level_dbv"
-  else
-    echo "step2_dbv = $&level_dbv"
-  end
-end
-
-* Run 3: step 3 from tsettle, then step 4, each referred to the available input voltage
-alterparam start1 = 1
-alterparam start2 = 1
-alterparam start3 = 1
-alterparam start4 = 1
-alterparam end1 = 2
-alterparam end2 = 2
-alterparam end3 = 2
-alterparam end4 = 2
-alterparam start3 = $keep_tsettle
-alterparam end3 = $keep_tswitch
-alterparam start4 = $keep_tswitch
-alterparam end4 = $keep_tpair
-reset
-tran $keep_tmax $keep_tpair 0 $keep_tmax
-let vi = v(ip) - v(in)
-let vq = v(qp) - v(qn)
-foreach tend $keep_tswitch $keep_tpair
-  let aend = $tend - $keep_tavg
-  meas tran i_step avg vi from=$&aend to=$tend
-  meas tran q_step avg vq from=$&aend to=$tend
-  let level = sqrt((i_step - $keep_i_off)^2 + (q_step - $keep_q_off)^2)/$keep_gain
-  let level_dbv = 20*log10(level)
-  if $tend = $keep_tswitch
-    echo "step3_dbv = $&level_dbv"
-  else
-    echo "step4_dbv = $&level_dbv"
-  end
+  echo "step{$step}_dbv = $&level_dbv"
 end
 
 * Report the analysis time for the CPU budget

@@ -5,10 +5,9 @@
 .param frf=3e9
 .param tsettle=0
 .param twin=25n
-* The tone window is half the rx bench's, and the settled vector is extrapolated from three
-* reads 10 ns apart at its end, taking the receiver's slow tail as geometric. The rx bench's
-* 20 ns lead-in is left out too. Both save CPU time.
-.param ton=50n
+* The tone window is the rx bench's, without its 20 ns lead-in, and the settled vector is
+* extrapolated from three reads 10 ns apart at its end, taking any remaining tail as geometric.
+.param ton=40n
 .param tread=10n
 .param pss=-50
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}

@@ -5,11 +5,8 @@
 .param frf=3e9
 .param tsettle=20n
 .param twin=25n
-* The tone window covers the receiver's settling: at slow_hot the outputs approach their final
-* value with a tail of about 17 ns after a tone starts, so 25 ns read the gain 2.8 dB low at 3.5 GHz
-* against a 75 ns window (scratch runs). 100 ns is 75 ns plus about one and a half time constants
-* of that tail; no run longer than 75 ns was made.
-.param ton=100n
+* The tone window is the receiver's settling time to 0.1 dB at the slowest corner.
+.param ton=40n
 .param pss=-50
 .param pbig=-30
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}

@@ -12,7 +12,10 @@ fi
 
 sources="rtl/sequencer.sv model/rx_model.sv"
 corner=model/corners/typ
-for file in $sources $corner/rx_corner.svh bench/sequencer_tb.sv bench/sequencer_reset_tb.sv; do
+# The slowest corner of the settling record (runs/settling.md)
+slowest=slow_hot
+slowest_corner=model/corners/$slowest
+for file in $sources $corner/rx_corner.svh $slowest_corner/rx_corner.svh bench/sequencer_tb.sv bench/sequencer_reset_tb.sv; do
     [[ -f $file ]] || { echo "sequencer: $file is missing" >&2; exit 1; }
 done
 
@@ -34,6 +37,14 @@ iverilog -g2012 -I "$corner" -o "$work/sequencer_tb.vvp" bench/sequencer_tb.sv $
 simulate sequencer_tb "$work/sequencer_tb.vvp"
 failures=$(sed -n 's/^failures = \([0-9]\+\)$/\1/p' "$work/sequencer_tb.log" | tail -n 1)
 [[ -n $failures ]] || { echo "sequencer: sequencer_tb printed no failure count" >&2; exit 1; }
+
+# Run the least hold count with the slowest corner's settling
+echo "sequencer: compiling sequencer_tb with the $slowest parameters"
+iverilog -g2012 -I "$slowest_corner" -o "$work/sequencer_slowest.vvp" bench/sequencer_tb.sv $sources || exit 1
+simulate sequencer_slowest "$work/sequencer_slowest.vvp" +least_hold
+slowest_failures=$(sed -n 's/^failures = \([0-9]\+\)$/\1/p' "$work/sequencer_slowest.log" | tail -n 1)
+[[ -n $slowest_failures ]] || { echo "sequencer: sequencer_slowest printed no failure count" >&2; exit 1; }
+failures=$(( failures + slowest_failures ))
 
 # Build and run the reset test
 echo "sequencer: compiling sequencer_reset_tb"

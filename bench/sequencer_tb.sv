@@ -9,6 +9,7 @@ module sequencer_tb;
     localparam real MODEL_PERIOD_NS   = 1.0;
     localparam real LO_FREQ_HZ        = 3.0e9;
     localparam real SETTLE_NS         = 40.0;
+    localparam int  LEAST_HOLD_COUNT  = 5;
     localparam real TOLERANCE_DB      = 0.1;
     localparam real REFERENCE_HOLD_NS = 2000.0;
     localparam real IDLE_NS           = 1000.0;
@@ -396,14 +397,23 @@ module sequencer_tb;
 
         measure_reference();
 
+        // Hold the least count alone where the model carries the slowest corner's settling
+        if ($test$plusargs("least_hold")) begin
+            run_case(8'(LEAST_HOLD_COUNT));
+            #(IDLE_NS);
+            $display("failures = %0d", failures);
+            $finish;
+        end
+
         // Strobes at 100 MHz come 10 ns (counts 1 and 2) or 20 ns (count 3) after the step
-        // change, before the TIAs settle, so those runs judge the protocol alone. Count 5 is
-        // the least whose strobe comes SETTLE_NS after the change.
+        // change, before the receiver settles, so those runs judge the protocol alone.
+        // LEAST_HOLD_COUNT is the datasheet's least count at 100 MHz, whose strobe comes
+        // SETTLE_NS after the change.
         run_case(8'd0);
         run_case(8'd1);
         run_case(8'd2);
         run_case(8'd3);
-        run_case(8'd5);
+        run_case(8'(LEAST_HOLD_COUNT));
         run_case(8'd255);
 
         glitch_between_edges();

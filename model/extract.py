@@ -173,3 +173,87 @@ def intercept_from_sweep(levels_dbm, fundamental_db, product_db):
     offset_fundamental = np.mean(np.asarray(fundamental_db) - levels)
     offset_product = np.mean(np.asarray(product_db) - 3.0 * levels)
     return (offset_fundamental - offset_product) / 2.0
+
+
+def step_response(time, vi, vq, offset, final, start, stop, frequency):
+    """Share of the settled I/Q vector reached after a tone starts, one LO period at a time.
+
+    Each read averages one whole LO period, so the mixer's ripple drops out. The share is the
+    projection on the settled vector, so a vector that turns on its way in counts only its part
+    along the final direction.
+    """
+    period = 1.0 / frequency
+    count = math.floor((stop - start) * frequency + 1e-6)
+    if count < 8:
+        raise ExtractionError("the tone window holds fewer than eight LO periods")
+    ends = np.minimum(start + period * np.arange(1, count + 1), min(stop, time[-1]))
+    reads = np.array([complex(window_average(time, vi, end - period, end),
+                              window_average(time, vq, end - period, end)) for end in ends]) - offset
+    if abs(final) == 0.0 or not np.all(np.isfinite(reads)):
+        raise ExtractionError("the step response has no final vector")
+    return ends - start, (reads * final.conjugate()).real / abs(final) ** 2
+
+
+def fit_step(delays, shares, skip=2e-9):
+    """Two time constants and the slower one's share of a step response.
+
+    Fits shares = 1 - fast e^(-t/tau_fast) - slow e^(-t/tau_slow) from skip on, by least squares
+    on a grid of time constants, and returns (tau_fast, tau_slow, slow share of the change). Two
+    time constants within a quarter of each other are taken as one, with no slow share.
+    """
+    delays = np.asarray(delays, dtype=float)
+    shares = np.asarray(shares, dtype=float)
+    if delays.shape != shares.shape or delays.size < 8 or not np.all(np.isfinite(shares)):
+        raise ExtractionError("step response unreadable")
+    keep = delays >= skip
+    t, y = delays[keep], shares[keep]
+    if t.size < 6:
+        raise ExtractionError("step response too short to fit")
+
+    # Fit both amplitudes for each pair of time constants, none negative
+    def search(fast_taus, slow_taus, best):
+        for fast in fast_taus:
+            for slow in slow_taus:
+                if slow < fast:
+                    continue
+                columns = [np.exp(-t / fast)]
+                if slow > fast * 1.1:
+                    columns.append(np.exp(-t / slow))
+                design = np.stack(columns, axis=1)
+                solution, *_ = np.linalg.lstsq(design, 1.0 - y, rcond=None)
+                if np.any(solution < 0):
+                    continue
+                error = float(np.sum((design @ solution - (1.0 - y)) ** 2))
+                if best is None or error < best[0]:
+                    best = (error, fast, slow if len(solution) == 2 else fast, solution)
+        return best
+
+    # Search a coarse grid, then a fine one around its best
+    coarse = np.geomspace(0.3e-9, 100e-9, 60)
+    best = search(coarse, coarse, None)
+    if best is not None:
+        step = coarse[1] / coarse[0]
+        best = search(best[1] * np.geomspace(1 / step, step, 15),
+                      best[2] * np.geomspace(1 / step, step, 15), best)
+    if best is None:
+        raise ExtractionError("no decaying fit to the step response")
+    error, fast, slow, solution = best
+    if math.sqrt(error / t.size) > 0.02:
+        raise ExtractionError("the step response does not fit two decaying poles")
+    slow_amplitude = solution[1] if len(solution) == 2 else 0.0
+    change = solution[0] + slow_amplitude
+    if change <= 0:
+        raise ExtractionError("the step response does not rise")
+    share = slow_amplitude / change
+    if slow < 1.25 * fast:
+        return (1 - share) * fast + share * slow, (1 - share) * fast + share * slow, 0.0
+    return fast, slow, share
+
+
+def settling_time(tau_fast, tau_slow, slow_share, tolerance_db=0.1):
+    """Time for 1 - (1 - a) e^(-t/tau_fast) - a e^(-t/tau_slow) to stay within tolerance of 1."""
+    bound = 1.0 - 10.0 ** (-tolerance_db / 20.0)
+    t = np.linspace(0.0, 50.0 * max(tau_fast, tau_slow), 20001)
+    error = (1.0 - slow_share) * np.exp(-t / tau_fast) + slow_share * np.exp(-t / tau_slow)
+    outside = np.nonzero(error > bound)[0]
+    return 0.0 if outside.size == 0 else float(t[min(outside[-1] + 1, t.size - 1)])

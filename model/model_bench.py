@@ -16,10 +16,10 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import simulate
-from extract import (ExtractionError, amplitude, bandwidth, compression_point,
+from extract import (ExtractionError, amplitude, bandwidth, compression_point, fit_step,
                      input_noise_density, intercept_from_compression, intercept_from_tones,
                      noise_factor, phasor, quadrature_error, read_data_lines, read_table,
-                     window_average)
+                     settling_time, step_response, window_average)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "bench" / "model"
@@ -32,7 +32,8 @@ NOISE_SAMPLES = 65536
 TONE_SAMPLES = 20000
 S11_POINTS = 141
 SETTLE = 10e-9
-TONE_ON = 50e-9
+TONE_ON = 40e-9
+BAND = (("1G75", 1.75e9), ("3G", 3e9), ("3G5", 3.5e9))
 TAIL_STEP = 10e-9
 ERRORS = re.compile(r"^\s*error|simulation interrupted|timestep too small|aborted", re.IGNORECASE)
 
@@ -42,16 +43,17 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def spice(folder, deck, cpu):
+def spice(folder, deck, cpu, label=""):
     """Copy a block deck into the run folder and run it, one thread."""
     shutil.copy(DECKS / deck, folder / deck)
-    log = folder / deck.replace(".sp", ".log")
-    print(f"Running {deck}", flush=True)
+    name = deck.replace(".sp", f"_{label}" if label else "")
+    log = folder / f"{name}.log"
+    print(f"Running {deck} {label}".rstrip(), flush=True)
     before = cpu_seconds()
     result = subprocess.run(["ngspice", "-b", deck, "-o", log.name], cwd=folder,
                             capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-    cpu[deck] = cpu_seconds() - before
+    cpu[name] = cpu_seconds() - before
     text = log.read_text(errors="replace") if log.exists() else ""
     bad = [line for line in text.splitlines() if ERRORS.search(line)]
     if result.returncode != 0 or bad or not text:
@@ -95,16 +97,26 @@ def at_frequency(rf, name, frequency):
     return complex(real, imaginary)
 
 
-def measure_core(folder, scalars, rf, cpu):
-    drive = abs(at_frequency(rf, "lna", FREQUENCY)) * amplitude(LEVEL_DBM)
+def write_drive(folder, scalars, rf, frequency):
+    """The stimulus include of the block decks for one frequency."""
+    drive = abs(at_frequency(rf, "lna", frequency)) * amplitude(LEVEL_DBM)
     (folder / "drive.inc").write_text(
-        f".param frf={FREQUENCY:g}\n.param tsettle={SETTLE:g}\n.param ton={TONE_ON:g}\n"
+        f".param frf={frequency:g}\n.param tsettle={SETTLE:g}\n.param ton={TONE_ON:g}\n"
         f".param drive_pk={drive:.6e}\n.param drive_dc={scalars['lna_level']:.6f}\n"
         f".param drive_r={max(scalars['z_lna_re'], 1.0):.3f}\n"
         ".csparam frf={frf}\n.csparam tsettle={tsettle}\n.csparam ton={ton}\n")
-    spice(folder, "core.sp", cpu)
-    core = read_table(folder / "core_tran.dat",
-                      ["time", "vi", "vq", "vin", "irf", "g0", "g90", "g180", "g270"])
+
+
+def measure_core(folder, scalars, rf, cpu):
+    """Run the balun, core and LO generator at each band frequency, and the couplers at 3 GHz."""
+    core = {}
+    for label, frequency in BAND:
+        write_drive(folder, scalars, rf, frequency)
+        spice(folder, "core.sp", cpu, label)
+        (folder / "core_tran.dat").rename(folder / f"core_tran_{label}.dat")
+        core[label] = read_table(folder / f"core_tran_{label}.dat",
+                                 ["time", "vi", "vq", "vin", "irf", "g0", "g90", "g180", "g270"])
+    write_drive(folder, scalars, rf, FREQUENCY)
     spice(folder, "loopback.sp", cpu)
     loopback = read_table(folder / "loopback_tran.dat", ["time", "step1", "step2", "step3", "step4"])
     return core, loopback
@@ -121,11 +133,22 @@ def settled(values):
 
 
 def measure_receiver(folder, cpu):
+    """Whole-receiver gain at 3 GHz, and its step response after the tone starts."""
     log = spice(folder, "receiver.sp", cpu)
     found = read_data_lines(log, ["receiver_gain_db", "receiver_i_off", "receiver_q_off",
-                                  "receiver_i_on", "receiver_q_on", "receiver_tail_ratio"])
+                                  "receiver_i_on", "receiver_q_on", "receiver_tail_ratio",
+                                  "receiver_tone_start"])
     if abs(found["receiver_tail_ratio"]) >= 0.8:
         raise ExtractionError(f"the receiver's output does not settle (tail ratio {found['receiver_tail_ratio']:.2f})")
+    run = read_table(folder / "receiver_tran.dat", ["time", "vi", "vq"])
+    offset = complex(found["receiver_i_off"], found["receiver_q_off"])
+    final = complex(found["receiver_i_on"], found["receiver_q_on"]) - offset
+    delays, shares = step_response(run["time"], run["vi"], run["vq"], offset, final,
+                                   found["receiver_tone_start"], run["time"][-1], FREQUENCY)
+    found["step"] = fit_step(delays, shares)
+    bound = 1.0 - 10.0 ** (-0.1 / 20.0)
+    outside = [delay for delay, share in zip(delays, shares) if abs(1.0 - share) > bound]
+    found["receiver_settle_ns"] = 1e9 * (max(outside) if outside else 0.0)
     return found
 
 
@@ -134,47 +157,42 @@ def fit(scalars, rf, baseband_i, baseband_q, static, core, loopback, celsius):
     parameters = {}
     figures = {}
 
-    # Average whole LO periods at the end of each window, then extrapolate the tail
-    time = core["time"]
-    periods = math.floor(4e-9 * FREQUENCY)
-    average = periods / FREQUENCY
-    stop = SETTLE + TONE_ON
-    offset = complex(window_average(time, core["vi"], SETTLE - average, SETTLE),
-                     window_average(time, core["vq"], SETTLE - average, SETTLE))
-    readings = [complex(window_average(time, core["vi"], end - average, end),
-                        window_average(time, core["vq"], end - average, end)) - offset
-                for end in (stop - 2 * TAIL_STEP, stop - TAIL_STEP, stop)]
-    vector = settled(readings)
-    figures["core_tail_db"] = 20.0 * math.log10(abs(vector) / abs(readings[-1]))
-    drive = phasor(time, core["vin"], FREQUENCY, stop, periods)
-    current = phasor(time, core["irf"], FREQUENCY, stop, periods)
-
-    # Chain the LNA and balun sweep onto the balun and core conversion at 3 GHz
-    # The core's conversion is measured at 3 GHz alone and taken as flat across the band.
+    # Chain the LNA's sweep onto the balun and core conversion at each band frequency
+    # Each core run averages whole LO periods at the end of its windows and extrapolates the tail.
     # The vector turns against the drive's phase, so the gain multiplies the conjugate envelope.
-    conversion = vector / drive.conjugate()
-    gm_3g = at_frequency(rf, "gm", FREQUENCY)
-    for label, frequency in (("1G75", 1.75e9), ("3G", 3e9), ("3G5", 3.5e9)):
-        front = at_frequency(rf, "lna", frequency) * at_frequency(rf, "gm", frequency) / gm_3g
-        gain = front.conjugate() * conversion
+    stop = SETTLE + TONE_ON
+    for label, frequency in BAND:
+        run = core[label]
+        time = run["time"]
+        periods = math.floor(4e-9 * frequency)
+        average = periods / frequency
+        offset = complex(window_average(time, run["vi"], SETTLE - average, SETTLE),
+                         window_average(time, run["vq"], SETTLE - average, SETTLE))
+        readings = [complex(window_average(time, run["vi"], end - average, end),
+                            window_average(time, run["vq"], end - average, end)) - offset
+                    for end in (stop - 2 * TAIL_STEP, stop - TAIL_STEP, stop)]
+        vector = settled(readings)
+        drive = phasor(time, run["vin"], frequency, stop, periods)
+        conversion = vector / drive.conjugate()
+        gain = at_frequency(rf, "lna", frequency).conjugate() * conversion
         parameters[f"GAIN_{label}_DB"] = 20.0 * math.log10(abs(gain))
         parameters[f"PHASE_{label}_DEG"] = math.degrees(cmath.phase(gain))
+        figures[f"core_tail_{label.lower()}_db"] = 20.0 * math.log10(abs(vector) / abs(readings[-1]))
+        if label == "3G":
+            current = phasor(time, run["irf"], frequency, stop, periods)
+            figures["core_conversion_kohm"] = 1e-3 * abs(vector / current)
+            parameters["IQ_PHASE_ERROR_DEG"] = quadrature_error(time, run["g0"], run["g90"], run["g180"],
+                                                                run["g270"], frequency, stop, periods)
+            parameters["OFFSET_I_V"] = offset.real
+            parameters["OFFSET_Q_V"] = offset.imag
     gain_3g = 10.0 ** (parameters["GAIN_3G_DB"] / 20.0)
     figures["lna_gain"] = abs(at_frequency(rf, "lna", FREQUENCY))
-    figures["balun_gm_ms"] = 1e3 * abs(gm_3g)
-    figures["core_conversion_kohm"] = 1e-3 * abs(vector / current)
+    figures["balun_gm_ms"] = 1e3 * abs(at_frequency(rf, "gm", FREQUENCY))
 
     # Take the TIA pole, transimpedance and I/Q gain error
-    parameters["TIA_BANDWIDTH_HZ"] = bandwidth(baseband_i["frequency"], baseband_i["zt"])
-    figures["tia_bandwidth_mhz"] = 1e-6 * parameters["TIA_BANDWIDTH_HZ"]
+    figures["tia_bandwidth_mhz"] = 1e-6 * bandwidth(baseband_i["frequency"], baseband_i["zt"])
     figures["transimpedance_kohm"] = 1e-3 * baseband_i["zt"][0]
     parameters["IQ_GAIN_ERROR_DB"] = 20.0 * math.log10(baseband_i["zt"][0] / baseband_q["zt"][0])
-    parameters["IQ_PHASE_ERROR_DEG"] = quadrature_error(time, core["g0"], core["g90"], core["g180"],
-                                                        core["g270"], FREQUENCY, stop, periods)
-
-    # Take the offsets before the tone
-    parameters["OFFSET_I_V"] = offset.real
-    parameters["OFFSET_Q_V"] = offset.imag
 
     # Match the cubic to the 1 dB compression of the TIA's static transfer
     # The TIA clips hard, so a cubic fitted to the nearly linear part would move with its range.
@@ -214,7 +232,7 @@ def corner_file(parameters, corner, path, run="no run folder"):
         "",
     ]
     for name in ("GAIN_1G75_DB", "GAIN_3G_DB", "GAIN_3G5_DB", "PHASE_1G75_DEG", "PHASE_3G_DEG",
-                 "PHASE_3G5_DEG", "TIA_BANDWIDTH_HZ", "IIP3_V", "NOISE_DENSITY", "IQ_GAIN_ERROR_DB",
+                 "PHASE_3G5_DEG", "STEP_FAST_S", "STEP_SLOW_S", "STEP_SLOW_SHARE", "IIP3_V", "NOISE_DENSITY", "IQ_GAIN_ERROR_DB",
                  "IQ_PHASE_ERROR_DEG", "OFFSET_I_V", "OFFSET_Q_V"):
         lines.append(f"localparam real {name} = {parameters[name]:.6e};")
     for part, attribute in (("re", "real"), ("im", "imag")):
@@ -290,6 +308,17 @@ def main():
     scalars, rf, baseband_i, baseband_q, static = measure_front(folder, cpu)
     core, loopback = measure_core(folder, scalars, rf, cpu)
     parameters, figures = fit(scalars, rf, baseband_i, baseband_q, static, core, loopback, celsius)
+    receiver = measure_receiver(folder, cpu)
+
+    # Settle the model as the receiver settles after the tone starts
+    fast, slow, share = receiver["step"]
+    parameters.update(STEP_FAST_S=fast, STEP_SLOW_S=slow, STEP_SLOW_SHARE=share)
+    figures["step_fast_ns"] = 1e9 * fast
+    figures["step_slow_ns"] = 1e9 * slow
+    figures["step_slow_share"] = share
+    figures["model_settle_ns"] = 1e9 * settling_time(fast, slow, share)
+    figures["receiver_settle_ns"] = receiver["receiver_settle_ns"]
+
     run = (f"run folder {os.path.relpath(folder, ROOT)} ({os.environ.get('SIGNOFF_PROCESS', '')}, "
            f"{os.environ.get('SIGNOFF_VDD', '')} V, {os.environ['SIGNOFF_TEMP']} C)")
     corner_file(parameters, corner, folder / "rx_corner.svh", run)
@@ -298,7 +327,6 @@ def main():
     before = cpu_seconds()
     figures.update(run_model(folder, seed))
     cpu["model"] = cpu_seconds() - before
-    receiver = measure_receiver(folder, cpu)
     figures["gain_db"] = figures["model_gain_3g_db"]
     figures["receiver_gain_db"] = receiver["receiver_gain_db"]
     figures["receiver_tail_ratio"] = receiver["receiver_tail_ratio"]
@@ -310,8 +338,8 @@ def main():
                                            receiver["receiver_i_on"] - receiver["receiver_i_off"]))
     difference = figures.pop("model_vector_deg") + 90.0 - receiver_deg
     figures["phase_agreement_deg"] = abs((difference + 180.0) % 360.0 - 180.0)
-    for deck, seconds in cpu.items():
-        figures["cpu_" + deck.replace(".sp", "") + "_s"] = seconds
+    for name, seconds in cpu.items():
+        figures[f"cpu_{name}_s"] = seconds
 
     for name in ("agreement_db", "iip3_dbm", "dynamic_range_db", "gain_db", "s11_db"):
         print(f"{name} = {figures.pop(name):.4f}")
@@ -336,7 +364,7 @@ def reflection_main():
                                          "PHASE_1G75_DEG", "PHASE_3G_DEG", "PHASE_3G5_DEG",
                                          "NOISE_DENSITY", "IQ_GAIN_ERROR_DB", "IQ_PHASE_ERROR_DEG",
                                          "OFFSET_I_V", "OFFSET_Q_V")}
-    parameters.update(TIA_BANDWIDTH_HZ=1e7, IIP3_V=1.0, LOOPBACK=[0j] * 4)
+    parameters.update(STEP_FAST_S=1e-8, STEP_SLOW_S=1e-8, STEP_SLOW_SHARE=0.0, IIP3_V=1.0, LOOPBACK=[0j] * 4)
     parameters["S11"] = list(zip(rf["frequency"], rf["s11_re"], rf["s11_im"]))
     run = f"run folder {os.path.relpath(folder, ROOT)}, input reflection alone, other parameters neutral"
     corner_file(parameters, corner, folder / "rx_corner.svh", run)
@@ -346,7 +374,7 @@ def reflection_main():
     if len([name for name in results if name.startswith("s11_")]) != S11_POINTS:
         raise ExtractionError("model gave no reflection sweep")
     print(f"s11_db = {simulate.worst_reflection_db(results, S11_POINTS):.4f}")
-    print(f"cpu_front_s = {cpu['front.sp']:.4f}")
+    print(f"cpu_front_s = {cpu['front']:.4f}")
 
 
 if __name__ == "__main__":

@@ -58,12 +58,12 @@ module rx_model #(
   endfunction
 
   real last_time = 0.0;
-  real i_filtered = 0.0, q_filtered = 0.0;
+  real i_fast = 0.0, q_fast = 0.0, i_slow = 0.0, q_slow = 0.0;
   real table_freq = -1.0, g_re, g_im, r_re, r_im;
 
   always @(posedge clk) begin
     real step_s, sigma, x_re, x_im, power, squeeze, y_re, y_im;
-    real gain, phase, i_target, q_target, settle;
+    real gain, phase, i_target, q_target, settle_fast, settle_slow;
 
     step_s = ($realtime - last_time) * 1e-9;
     last_time = $realtime;
@@ -112,12 +112,15 @@ module rx_model #(
     q_target = 10.0 ** (-IQ_GAIN_ERROR_DB / 40.0)
              * (y_im * $cos(IQ_PHASE_ERROR_DEG * PI / 180.0) - y_re * $sin(IQ_PHASE_ERROR_DEG * PI / 180.0));
 
-    // Settle through the TIA pole
-    settle = 1.0 - $exp(-step_s * 2.0 * PI * TIA_BANDWIDTH_HZ);
-    i_filtered += settle * (i_target - i_filtered);
-    q_filtered += settle * (q_target - q_filtered);
-    i_out <= i_filtered + OFFSET_I_V;
-    q_out <= q_filtered + OFFSET_Q_V;
+    // Settle through the fitted fast and slow poles in parallel
+    settle_fast = 1.0 - $exp(-step_s / STEP_FAST_S);
+    settle_slow = 1.0 - $exp(-step_s / STEP_SLOW_S);
+    i_fast += settle_fast * (i_target - i_fast);
+    q_fast += settle_fast * (q_target - q_fast);
+    i_slow += settle_slow * (i_target - i_slow);
+    q_slow += settle_slow * (q_target - q_slow);
+    i_out <= (1.0 - STEP_SLOW_SHARE) * i_fast + STEP_SLOW_SHARE * i_slow + OFFSET_I_V;
+    q_out <= (1.0 - STEP_SLOW_SHARE) * q_fast + STEP_SLOW_SHARE * q_slow + OFFSET_Q_V;
 
     // Reflect the incident wave
     refl_re <= r_re * rf_re - r_im * rf_im;

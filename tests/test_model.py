@@ -238,7 +238,7 @@ def test_corner_file_round_trip(tmp_path):
     import model_bench
     parameters = {"GAIN_1G75_DB": 30.0, "GAIN_3G_DB": 34.0, "GAIN_3G5_DB": 30.0,
                   "PHASE_1G75_DEG": 0.0, "PHASE_3G_DEG": 0.0, "PHASE_3G5_DEG": 0.0,
-                  "TIA_BANDWIDTH_HZ": 40e6, "IIP3_V": 1.0, "NOISE_DENSITY": 0.0,
+                  "STEP_FAST_S": 4e-9, "STEP_SLOW_S": 20e-9, "STEP_SLOW_SHARE": 0.1, "IIP3_V": 1.0, "NOISE_DENSITY": 0.0,
                   "IQ_GAIN_ERROR_DB": 0.0, "IQ_PHASE_ERROR_DEG": 0.0,
                   "OFFSET_I_V": 0.0, "OFFSET_Q_V": 0.0,
                   "LOOPBACK": [1e-3, 5e-4, 2.5e-4, 1.25e-4 + 1e-4j],
@@ -266,3 +266,56 @@ def test_bench_fails_without_a_header(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert " = " not in result.stdout
+
+
+# Step response fit: known poles in either order, one pole alone, and a garbled record
+@pytest.mark.parametrize("first, second", [((0.7, 3e-9), (0.3, 12e-9)), ((0.3, 12e-9), (0.7, 3e-9))])
+def test_fit_step_two_poles(first, second):
+    from extract import fit_step, settling_time
+    delays = np.arange(1, 130) / 3e9
+    shares = 1 - first[0] * np.exp(-delays / first[1]) - second[0] * np.exp(-delays / second[1])
+    fast, slow, share = fit_step(delays, shares)
+    print(f"fast {fast * 1e9:.2f} ns, slow {slow * 1e9:.2f} ns, slow share {share:.3f}")
+    assert fast == pytest.approx(3e-9, rel=0.03)
+    assert slow == pytest.approx(12e-9, rel=0.03)
+    assert share == pytest.approx(0.3, abs=0.01)
+    # 0.3 e^(-t/12 ns) falls to 1.14% at 39.2 ns
+    assert settling_time(fast, slow, share) == pytest.approx(39.2e-9, rel=0.03)
+
+
+def test_fit_step_one_pole():
+    from extract import fit_step, settling_time
+    delays = np.arange(1, 130) / 3e9
+    fast, slow, share = fit_step(delays, 1 - np.exp(-delays / 6e-9))
+    assert share == 0.0
+    assert fast == pytest.approx(6e-9, rel=0.02) and slow == fast
+    # a single pole reaches 0.1 dB after 4.47 time constants
+    assert settling_time(fast, slow, share) == pytest.approx(4.47 * 6e-9, rel=0.01)
+
+
+def test_fit_step_refuses_garbled_records():
+    from extract import fit_step
+    delays = np.arange(1, 130) / 3e9
+    with pytest.raises(ExtractionError):
+        fit_step(delays, np.full(delays.shape, np.nan))
+    with pytest.raises(ExtractionError):
+        fit_step(delays[:5], 1 - np.exp(-delays[:5] / 6e-9))
+    with pytest.raises(ExtractionError):
+        fit_step(delays, np.exp(-delays / 6e-9))
+
+
+def test_step_response_reads_one_period_at_a_time():
+    from extract import step_response
+    frequency = 3e9
+    time = np.linspace(0, 60e-9, 60001)
+    start = 20e-9
+    rise = np.where(time > start, 1 - np.exp(-(time - start) / 5e-9), 0.0)
+    # a ripple at the LO frequency averages out over each period
+    vi = 0.3 + 0.02 * rise + 0.01 * np.sin(2 * np.pi * frequency * time)
+    vq = -0.01 * rise
+    delays, shares = step_response(time, vi, vq, complex(0.3, 0), complex(0.02, -0.01), start, 60e-9, frequency)
+    expected = 1 - 5e-9 * frequency * (1 - np.exp(-1 / (5e-9 * frequency))) * np.exp(-(delays - 1 / frequency) / 5e-9)
+    assert delays[0] == pytest.approx(1 / frequency)
+    assert np.max(np.abs(shares - expected)) < 2e-3
+    with pytest.raises(ExtractionError):
+        step_response(time, vi, vq, complex(0.3, 0), complex(0.02, -0.01), start, 21e-9, frequency)

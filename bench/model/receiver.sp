@@ -9,10 +9,10 @@
 .param frf=3e9
 .param tsettle=0
 .param twin=25n
-* The tone window is half the rx bench's, and the settled vector is extrapolated from three
-* reads 10 ns apart at its end, taking the receiver's slow tail as geometric, as the noise
-* bench does.
-.param ton=50n
+* The tone window is the rx bench's, and the settled vector is extrapolated from three reads
+* 10 ns apart at its end, taking any remaining tail as geometric, as the noise bench does. The
+* outputs are written out for the fit of the model's step response.
+.param ton=40n
 .param tread=10n
 .param pss=-50
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
@@ -82,6 +82,11 @@ echo "data receiver_i_off $&i_off"
 echo "data receiver_q_off $&q_off"
 echo "data receiver_i_on $&i_on"
 echo "data receiver_q_on $&q_on"
+echo "data receiver_tone_start $&t1"
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata receiver_tran.dat vi vq
 rusage time
 .endc
 .end
