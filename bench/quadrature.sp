@@ -21,6 +21,22 @@ xcore rfp rfn lo0 lo90 lo180 lo270 ip in qp qn vdd 0 ibias_i ibias_q core
 xloopback lo_ref 0 0 0 0 rf_in vdd 0 loopback
 rterm rf_in 0 50 $ stands for the LNA input
 
+* Copy one mixer switch for its turn-on level
+* The copy sits at the RF node's mean level, taken from rfp through buffers that load nothing
+* and a 100 ns low-pass that starts at the operating point, where rfp is already at its mean.
+* Its gate is ramped across the window, and the turn-on level is the gate voltage where it
+* carries 0.1 uA times W/L with 50 mV across it, the constant-current threshold, which lies at
+* or below the extrapolated threshold of the switch.
+.param window_start={floor(6e-9*frf)/frf}
+.param window_stop={(floor(6e-9*frf) + 6)/frf}
+erf_copy rf_copy 0 rfp 0 1
+rrf_mean rf_copy rf_mean 10k
+crf_mean rf_mean 0 10p
+ereplica_source replica_source 0 rf_mean 0 1
+vreplica_drain replica_drain replica_source 0.05
+vreplica_gate replica_gate 0 pwl(0 0.2 {window_start} 0.2 {window_stop} 1.4)
+xreplica replica_drain replica_gate replica_source 0 sg13_lv_nmos w=35u l=0.13u ng=10
+
 * Start the divider in a defined state
 * The latches start 0.1 V apart about their running mean, so that the converter couplings
 * start near their own mean levels and settle within the first 6 ns.
@@ -29,7 +45,8 @@ rterm rf_in 0 50 $ stands for the LNA input
 .include bench/core_start.inc
 
 .control
-save v(xcore.g0) v(xcore.g90) v(xcore.g180) v(xcore.g270)
+save v(xcore.g0) v(xcore.g90) v(xcore.g180) v(xcore.g270) v(replica_gate) i(vreplica_drain) v(vdd)
+save v(xlogen.vdd_divider) v(xlogen.vdd_buffer) v(xlogen.vdd_convert) v(xlogen.vdd_drive) v(xlogen.vdd_ref)
 
 * Keep whole LO periods from about 6 ns on
 * The mixer gate couplings are still settling then. Only each gate's own swing and the
@@ -46,7 +63,7 @@ echo "quadrature: transient at frf = $&frf, $&periods LO periods from $&tstart s
 tran $&tgrid $&tstop $&tstart $&tmax
 
 * Resample onto a uniform grid
-linearize v(xcore.g0) v(xcore.g90) v(xcore.g180) v(xcore.g270)
+linearize v(xcore.g0) v(xcore.g90) v(xcore.g180) v(xcore.g270) v(replica_gate) i(vreplica_drain) v(vdd) v(xlogen.vdd_divider) v(xlogen.vdd_buffer) v(xlogen.vdd_convert) v(xlogen.vdd_drive) v(xlogen.vdd_ref)
 
 * Take the fundamentals of I and Q over the whole window
 * The grid runs from tstart to tstop, so leaving out its first point keeps exactly whole periods.
@@ -108,6 +125,42 @@ repeat 4
   end
 end
 
+* Find the turn-on level on the replica
+let turn_on_v = -1
+let replica_level = -1
+let turn_on_time = -1
+let replica_current = -i(vreplica_drain)
+let criterion = 0.1e-6*35/0.13
+meas tran turn_on_time when replica_current=$&criterion rise=1
+if turn_on_time gt tstart
+  meas tran replica_level find v(replica_gate) at=$&turn_on_time
+  let turn_on_v = replica_level
+else
+  let ok = 0
+end
+
+* Read four pulses of every gate at the turn-on level
+let on_min = 1
+let on_max = 0
+foreach node $gates
+  let tfrom = tstart
+  repeat 4
+    let tup = -1
+    let tdown = -1
+    meas tran tup when v($node)=$&turn_on_v rise=1 td=$&tfrom
+    meas tran tdown when v($node)=$&turn_on_v fall=1 td=$&tup
+    if tup le tfrom
+      let ok = 0
+    end
+    if tdown le tup
+      let ok = 0
+    end
+    let on_min = min(on_min, (tdown - tup)/tper)
+    let on_max = max(on_max, (tdown - tup)/tper)
+    let tfrom = tdown
+  end
+end
+
 * Report the phase error, the worst spacing and the narrowest pulse
 * Either sense of rotation counts, so the error is how far the angle between I and Q is from 90 degrees.
 if ok = 1
@@ -118,6 +171,22 @@ if ok = 1
   echo "error_deg = $&error_deg"
   echo "pulse_width_pct = $&pulse_width_pct"
   echo "skew_ps = $&skew_ps"
+  let on_min_pct = 100*on_min
+  let on_max_pct = 100*on_max
+  echo "turn_on_v = $&turn_on_v"
+  echo "on_min_pct = $&on_min_pct"
+  echo "on_max_pct = $&on_max_pct"
+  let total = 0
+  foreach rail divider buffer convert drive ref
+    let strap = (v(vdd) - v(xlogen.vdd_$rail))/0.1
+    meas tran stage_current avg strap from=$&tstart to=$&tstop
+    let charge = 1e12*stage_current*tper
+    echo "q_{$rail}_pc = $&charge"
+    let total = total + stage_current
+  end
+  meas tran supply avg v(vdd) from=$&tstart to=$&tstop
+  let power_logen_mw = 1e3*total*supply
+  echo "power_logen_mw = $&power_logen_mw"
 else
   echo "quadrature: a gate did not swing or a crossing was not found, nothing reported"
 end

@@ -2,13 +2,21 @@
 
 .subckt logen lo2x_p lo2x_n lo0 lo90 lo180 lo270 lo_ref vdd vss ibias
 
+* Strap the rail of each stage
+* Each is the estimated resistance of its rail strap, and the quadrature bench reads each stage's charge across it.
+Rrail_divider vdd vdd_divider 0.1
+Rrail_buffer vdd vdd_buffer 0.1
+Rrail_convert vdd vdd_convert 0.1
+Rrail_drive vdd vdd_drive 0.1
+Rrail_ref vdd vdd_ref 0.1
+
 * Terminate the reference current
 XMbias ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ long L so the mirrors track it
 
 * Bias the clock gates one gate-source voltage plus 0.19 V above ground
 XMcbm pref ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ copy of the reference diode, 50 uA
-XMcbp pref pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ mirror diode for the clock bias
-XMcbo clk_bias pref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ 1:1 with XMcbp
+XMcbp pref pref vdd_divider vdd_divider sg13_lv_pmos w=4u l=0.5u ng=1 $ mirror diode for the clock bias
+XMcbo clk_bias pref vdd_divider vdd_divider sg13_lv_pmos w=4u l=0.5u ng=1 $ 1:1 with XMcbp
 XRcb clk_bias cbd vss rppd w=0.5u l=7.2u b=0 $ 3.8 kohm, sets about 1 mA a latch
 XMcbd cbd cbd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ same as the reference diode
 XCcb clk_bias vss cap_cmim w=10u l=10u $ 150 fF against clock feedthrough
@@ -25,8 +33,8 @@ Cwire_clkn clk_n vss 10f $ wire estimate
 
 * Divide, master latch tracking on clk_p
 * The clock pair sits directly on a small rsil tail instead of a current source, so that the stack fits 1.08 V.
-XRla1 vdd i_n vss rppd w=1u l=1.6u b=0 $ 450 ohm, 0.4 V swing
-XRla2 vdd i_p vss rppd w=1u l=1.6u b=0 $ matches XRla1
+XRla1 vdd_divider i_n vss rppd w=1u l=1.6u b=0 $ 450 ohm, 0.4 V swing
+XRla2 vdd_divider i_p vss rppd w=1u l=1.6u b=0 $ matches XRla1
 XMta1 i_n q_n sta vss sg13_lv_nmos w=6u l=0.13u ng=3 $ track pair, slave output crossed
 XMta2 i_p q_p sta vss sg13_lv_nmos w=6u l=0.13u ng=3 $ matches XMta1
 XMha1 i_n i_p sha vss sg13_lv_nmos w=12u l=0.13u ng=6 $ hold pair, twice the track pair for loop gain above one at slow_hot
@@ -36,8 +44,8 @@ XMca2 sha clk_n taila vss sg13_lv_nmos w=16u l=0.13u ng=8 $ matches XMca1
 XRta taila vss vss rsil w=2u l=20u b=0 $ about 75 ohm, peaks near 100 mV
 
 * Divide, slave latch tracking on clk_n
-XRlb1 vdd q_n vss rppd w=1u l=1.6u b=0 $ as the master latch
-XRlb2 vdd q_p vss rppd w=1u l=1.6u b=0 $ as the master latch
+XRlb1 vdd_divider q_n vss rppd w=1u l=1.6u b=0 $ as the master latch
+XRlb2 vdd_divider q_p vss rppd w=1u l=1.6u b=0 $ as the master latch
 XMtb1 q_n i_p stb vss sg13_lv_nmos w=6u l=0.13u ng=3 $ as the master latch
 XMtb2 q_p i_n stb vss sg13_lv_nmos w=6u l=0.13u ng=3 $ as the master latch
 XMhb1 q_n q_p shb vss sg13_lv_nmos w=12u l=0.13u ng=6 $ as the master latch
@@ -56,12 +64,12 @@ Cwire_qn q_n vss 10f $ wire estimate
 * Bias the converter gates one threshold above each rail
 * Each diode carries the converter's current density, so the converters idle at a tracked
 * class-AB current with both devices just on, whatever the corner.
-XMgn_src vbn pref vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 $ 150 uA, three times XMcbp
+XMgn_src vbn pref vdd_convert vdd_convert sg13_lv_pmos w=12u l=0.5u ng=2 $ 150 uA, three times XMcbp
 XMgn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 37 uA/um, the converter NMOS length
 XCgn vbn vss cap_cmim w=20u l=20u $ 600 fF, stiff against the injection of 12 gate resistors
 XMgp_snk vbp ibias vss vss sg13_lv_nmos w=6u l=0.5u ng=1 $ 150 uA, three times XMbias
-XMgp vbp vbp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ twice XMgn, as the converter ratio
-XCgp vdd vbp cap_cmim w=20u l=20u $ as XCgn, to the rail the PMOS refer to
+XMgp vbp vbp vdd_convert vdd_convert sg13_lv_pmos w=8u l=0.13u ng=2 $ twice XMgn, as the converter ratio
+XCgp vdd_convert vbp cap_cmim w=20u l=20u $ as XCgn, to the rail the PMOS refer to
 
 * Buffer the I and Q latches
 * The pairs answer to the difference of the latch outputs alone, so the buffered phases cross
@@ -69,13 +77,13 @@ XCgp vdd vbp cap_cmim w=20u l=20u $ as XCgn, to the rail the PMOS refer to
 XMbi1 bi_n i_p bi_s vss sg13_lv_nmos w=8u l=0.13u ng=2 $ light load on the latch, full switching on 0.3 V
 XMbi2 bi_p i_n bi_s vss sg13_lv_nmos w=8u l=0.13u ng=2 $ matches XMbi1
 XMbit bi_s ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ 500 uA, ten times XMbias
-XRbi1 vdd bi_n vss rppd w=1u l=3.4u b=0 $ about 900 ohm, 0.45 V swing
-XRbi2 vdd bi_p vss rppd w=1u l=3.4u b=0 $ matches XRbi1
+XRbi1 vdd_buffer bi_n vss rppd w=1u l=3.4u b=0 $ about 900 ohm, 0.45 V swing
+XRbi2 vdd_buffer bi_p vss rppd w=1u l=3.4u b=0 $ matches XRbi1
 XMbq1 bq_n q_p bq_s vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the I buffer
 XMbq2 bq_p q_n bq_s vss sg13_lv_nmos w=8u l=0.13u ng=2 $ as the I buffer
 XMbqt bq_s ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=4 $ as the I buffer
-XRbq1 vdd bq_n vss rppd w=1u l=3.4u b=0 $ as the I buffer
-XRbq2 vdd bq_p vss rppd w=1u l=3.4u b=0 $ as the I buffer
+XRbq1 vdd_buffer bq_n vss rppd w=1u l=3.4u b=0 $ as the I buffer
+XRbq2 vdd_buffer bq_p vss rppd w=1u l=3.4u b=0 $ as the I buffer
 Cwire_bi_p bi_p vss 5f $ wire estimate
 Cwire_bi_n bi_n vss 5f $ wire estimate
 Cwire_bq_p bq_p vss 5f $ wire estimate
@@ -83,10 +91,10 @@ Cwire_bq_n bq_n vss 5f $ wire estimate
 
 * Drive the four phases
 * Each output pulse starts on its own phase and ends on the phase before it.
-xphase0 bi_p p0 p270 lo0 ref0 vbn vbp vdd vss logen_phase
-xphase90 bq_p p90 p0 lo90 ref90 vbn vbp vdd vss logen_phase
-xphase180 bi_n p180 p90 lo180 ref180 vbn vbp vdd vss logen_phase
-xphase270 bq_n p270 p180 lo270 ref270 vbn vbp vdd vss logen_phase
+xphase0 bi_p p0 p270 lo0 ref0 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+xphase90 bq_p p90 p0 lo90 ref90 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+xphase180 bi_n p180 p90 lo180 ref180 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+xphase270 bq_n p270 p180 lo270 ref270 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
 Cwire_lo0 lo0 vss 20f $ wire estimate
 Cwire_lo90 lo90 vss 20f $ wire estimate
 Cwire_lo180 lo180 vss 20f $ wire estimate
@@ -94,7 +102,7 @@ Cwire_lo270 lo270 vss 20f $ wire estimate
 
 * Buffer the reference tap of phase 0
 * The second stage drives lo_ref alone; the three other taps carry a cap equal to its gates.
-XMrp lo_ref ref0 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 $ full swing into lo_ref's wire and the loopback NAND at ss, 3.5 GHz
+XMrp lo_ref ref0 vdd_ref vdd_ref sg13_lv_pmos w=16u l=0.13u ng=4 $ full swing into lo_ref's wire and the loopback NAND at ss, 3.5 GHz
 XMrn lo_ref ref0 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ half the PMOS width
 XCref90 ref90 vss cap_cmim w=5.2u l=5.2u $ 41 fF, the switching charge of the gates of XMrp and XMrn (scratch deck)
 XCref180 ref180 vss cap_cmim w=5.2u l=5.2u $ as XCref90
@@ -113,7 +121,7 @@ Cwire_lo_ref lo_ref vss 30f $ wire estimate, to the edge of logen
 * threshold from their own rails, so that neither device works near the trip point of a
 * CMOS inverter. The gates settle in about 0.5 ns (5 kohm), short enough to start quickly
 * and long against half a period at 1.75 GHz.
-.subckt logen_phase in own other lo tap vbn vbp vdd vss
+.subckt logen_phase in own other lo tap vbn vbp vdd_convert vdd_drive vdd_ref vss
 
 * Convert, first stage
 XCn1 gn1 in cap_cmim w=7u l=7u $ 73 fF, 85% of the swing onto the gate
@@ -123,7 +131,7 @@ Cplate_p1 in vss 2f $ plate estimate
 XRn1 gn1 vbn vss rppd w=0.5u l=10u b=0 $ 5 kohm
 XRp1 gp1 vbp vss rppd w=0.5u l=10u b=0 $ matches XRn1
 XMn1 c1 gn1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ as large as the buffer drives at 3.5 GHz
-XMp1 c1 gp1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS, as the bias diodes
+XMp1 c1 gp1 vdd_convert vdd_convert sg13_lv_pmos w=8u l=0.13u ng=2 $ twice the NMOS, as the bias diodes
 
 * Convert, second stage
 XCn2 gn2 c1 cap_cmim w=7u l=7u $ as XCn1
@@ -133,7 +141,7 @@ Cplate_p2 c1 vss 2f $ plate estimate
 XRn2 gn2 vbn vss rppd w=0.5u l=10u b=0 $ as XRn1
 XRp2 gp2 vbp vss rppd w=0.5u l=10u b=0 $ as XRn1
 XMn2 c2 gn2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 $ fanout of two from the first stage
-XMp2 c2 gp2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 $ twice the NMOS
+XMp2 c2 gp2 vdd_convert vdd_convert sg13_lv_pmos w=12u l=0.13u ng=3 $ twice the NMOS
 
 * Convert, third stage
 XCn3 gn3 c2 cap_cmim w=9u l=9u $ 120 fF, keeps 85% against the larger gates
@@ -143,26 +151,26 @@ Cplate_p3 c2 vss 3f $ plate estimate
 XRn3 gn3 vbn vss rppd w=0.5u l=10u b=0 $ as XRn1
 XRp3 gp3 vbp vss rppd w=0.5u l=10u b=0 $ as XRn1
 XMn3 c3 gn3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ fanout of three into the phase driver
-XMp3 c3 gp3 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 $ twice the NMOS
+XMp3 c3 gp3 vdd_convert vdd_convert sg13_lv_pmos w=24u l=0.13u ng=6 $ twice the NMOS
 
 * Drive the phase
-XMdp own c3 vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10 $ two pulse gates and a tap, about 150 fF with wire
+XMdp own c3 vdd_drive vdd_drive sg13_lv_pmos w=40u l=0.13u ng=10 $ two pulse gates and a tap, about 150 fF with wire
 XMdn own c3 vss vss sg13_lv_nmos w=13u l=0.13u ng=4 $ a third of the PMOS, so the phases stay above 50% at slow_hot
 Cwire_own own vss 10f $ wire estimate
 
 * Gate the 25% pulse
 * The phase that starts the pulse drives the NMOS next to the output, so that the falling edge sees a discharged stack.
 * XMga only holds the output high while the next pulse is awaited, so it is kept small to unload the phase node.
-XMga nand own vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ holds the output only
-XMgb nand other vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ ends the pulse, output stage at fanout of two
+XMga nand own vdd_drive vdd_drive sg13_lv_pmos w=8u l=0.13u ng=2 $ holds the output only
+XMgb nand other vdd_drive vdd_drive sg13_lv_pmos w=32u l=0.13u ng=8 $ ends the pulse, output stage at fanout of two
 XMgc nand own mid vss sg13_lv_nmos w=28u l=0.13u ng=7 $ series pair as strong as one PMOS
 XMgd mid other vss vss sg13_lv_nmos w=28u l=0.13u ng=7 $ matches XMgc
-XMop lo nand vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 $ the gate charge at ss, 1.08 V, -20 C in 30 ps
+XMop lo nand vdd_drive vdd_drive sg13_lv_pmos w=48u l=0.13u ng=12 $ the gate charge at ss, 1.08 V, -20 C in 30 ps
 XMon lo nand vss vss sg13_lv_nmos w=36u l=0.13u ng=9 $ pulse end as sharp as its start, 25 to 30% at the gates
 
 * Tap the 50% phase
 * Only the first tap stage sits in each cell, so all four phases carry the same tap load.
-XMtp tap own vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 $ fanout of about three into the second stage (16/8 um) or its 41 fF stand-in
+XMtp tap own vdd_ref vdd_ref sg13_lv_pmos w=6u l=0.13u ng=2 $ fanout of about three into the second stage (16/8 um) or its 41 fF stand-in
 XMtn tap own vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ half the PMOS width
 
 .ends logen_phase

@@ -7,7 +7,10 @@ FRF = 3.5e9
 DELAY = 4e-12
 LO = {"skew_0": 0, "skew_90": 0, "skew_180": 0, "skew_270": 0,
       "width_0": 0.25, "width_90": 0.25, "width_180": 0.25, "width_270": 0.25,
-      "place_90": 0.25, "place_270": 0.75, "live_90": 1}
+      "place_90": 0.25, "place_270": 0.75, "live_90": 1, "rf_level": 0.3,
+      "amps_divider": 2.0e-3, "amps_buffer": 0.8e-3, "amps_convert": 0.4e-3, "amps_drive": 5.0e-3,
+      "amps_ref": 0.6e-3}
+EDGE = 10e-12
 REVERSED = {"place_90": 0.75, "place_270": 0.25}
 
 
@@ -78,7 +81,56 @@ def test_narrowest_pulse(tmp_path, widths):
     assert one(figures, "pulse_width_pct") == pytest.approx(20, abs=0.5)
 
 
+def on_share(width, level, vdd=1.2):
+    """Share of the period that an ideal pulse train of the stand-in spends above level."""
+    return 100 * (width + EDGE * FRF * (1 - 2 * level / vdd))
+
+
+def test_turn_on_level_follows_the_rf_node(tmp_path):
+    for rf_level in (0.3, 0.5):
+        figures, log = quadrature(tmp_path, rf_level=rf_level)
+        print(f"rf_level {rf_level}: turn_on_v {one(figures, 'turn_on_v'):.4f}, "
+              f"on_min_pct {one(figures, 'on_min_pct'):.3f}, on_max_pct {one(figures, 'on_max_pct'):.3f}")
+        assert one(figures, "turn_on_v") == pytest.approx(rf_level + 0.45, abs=0.005)
+        expected = on_share(0.25, rf_level + 0.45)
+        assert one(figures, "on_min_pct") == pytest.approx(expected, abs=0.1)
+        assert one(figures, "on_max_pct") == pytest.approx(expected, abs=0.1)
+
+
+# A narrow and a wide pulse on different phases, in both placements
+@pytest.mark.parametrize("narrow, wide", [("width_180", "width_270"), ("width_270", "width_0")])
+def test_on_time_at_turn_on_level(tmp_path, narrow, wide):
+    figures, log = quadrature(tmp_path, **{narrow: 0.22, wide: 0.28})
+    level = one(figures, "turn_on_v")
+    print(f"{narrow} 22%, {wide} 28%: on_min_pct {one(figures, 'on_min_pct'):.3f}, "
+          f"on_max_pct {one(figures, 'on_max_pct'):.3f} at {level:.3f} V")
+    assert one(figures, "on_min_pct") == pytest.approx(on_share(0.22, 0.75), abs=0.1)
+    assert one(figures, "on_max_pct") == pytest.approx(on_share(0.28, 0.75), abs=0.1)
+
+
+def test_stage_charges_and_power(tmp_path):
+    figures, log = quadrature(tmp_path)
+    amps = {name[5:]: value for name, value in LO.items() if name.startswith("amps_")}
+    for stage, current in amps.items():
+        charge = one(figures, f"q_{stage}_pc")
+        print(f"{stage}: q {charge:.4f} pC, expected {1e12 * current / FRF:.4f}")
+        assert charge == pytest.approx(1e12 * current / FRF, rel=0.002)
+    print(f"power_logen_mw {one(figures, 'power_logen_mw'):.3f}")
+    assert one(figures, "power_logen_mw") == pytest.approx(1.2e3 * sum(amps.values()), rel=0.002)
+
+
+def test_replica_on_from_the_start_reports_nothing(tmp_path):
+    figures, log = quadrature(tmp_path, rf_level=-0.4)
+    print("replica on before the ramp starts:", sorted(figures))
+    assert "on_min_pct" not in figures
+    assert "error_deg" not in figures
+    assert "on_min_pct" not in figures
+    assert "q_drive_pc" not in figures
+
+
 def test_dead_gate_reports_nothing(tmp_path):
     figures, log = quadrature(tmp_path, live_90=0)
     print("dead lo90:", sorted(figures))
     assert "error_deg" not in figures
+    assert "on_min_pct" not in figures
+    assert "q_drive_pc" not in figures
