@@ -126,6 +126,7 @@ repeat 4
 end
 
 * Find the turn-on level on the replica
+let on_ok = 1
 let turn_on_v = -1
 let replica_level = -1
 let turn_on_time = -1
@@ -136,28 +137,44 @@ if turn_on_time gt tstart
   meas tran replica_level find v(replica_gate) at=$&turn_on_time
   let turn_on_v = replica_level
 else
-  let ok = 0
+  let on_ok = 0
 end
 
 * Read four pulses of every gate at the turn-on level
+* A gate that stays above the level through the window counts as on all the time, and one that
+* never reaches it as never on.
 let on_min = 1
 let on_max = 0
 foreach node $gates
-  let tfrom = tstart
-  repeat 4
-    let tup = -1
-    let tdown = -1
-    meas tran tup when v($node)=$&turn_on_v rise=1 td=$&tfrom
-    meas tran tdown when v($node)=$&turn_on_v fall=1 td=$&tup
-    if tup le tfrom
-      let ok = 0
+  let gate_high = -9
+  let gate_low = 9
+  meas tran gate_high max v($node) from=$&tstart to=$&tstop
+  meas tran gate_low min v($node) from=$&tstart to=$&tstop
+  if gate_low ge turn_on_v
+    let on_min = min(on_min, 1)
+    let on_max = 1
+  end
+  if gate_high le turn_on_v
+    let on_min = 0
+    let on_max = max(on_max, 0)
+  end
+  if (gate_low lt turn_on_v) and (gate_high gt turn_on_v)
+    let tfrom = tstart
+    repeat 4
+      let tup = -1
+      let tdown = -1
+      meas tran tup when v($node)=$&turn_on_v rise=1 td=$&tfrom
+      meas tran tdown when v($node)=$&turn_on_v fall=1 td=$&tup
+      if tup le tfrom
+        let on_ok = 0
+      end
+      if tdown le tup
+        let on_ok = 0
+      end
+      let on_min = min(on_min, (tdown - tup)/tper)
+      let on_max = max(on_max, (tdown - tup)/tper)
+      let tfrom = tdown
     end
-    if tdown le tup
-      let ok = 0
-    end
-    let on_min = min(on_min, (tdown - tup)/tper)
-    let on_max = max(on_max, (tdown - tup)/tper)
-    let tfrom = tdown
   end
 end
 
@@ -171,25 +188,33 @@ if ok = 1
   echo "error_deg = $&error_deg"
   echo "pulse_width_pct = $&pulse_width_pct"
   echo "skew_ps = $&skew_ps"
+else
+  echo "quadrature: a gate did not swing or a crossing was not found, nothing reported"
+end
+
+* Report the on-times at the turn-on level
+if on_ok = 1
   let on_min_pct = 100*on_min
   let on_max_pct = 100*on_max
   echo "turn_on_v = $&turn_on_v"
   echo "on_min_pct = $&on_min_pct"
   echo "on_max_pct = $&on_max_pct"
-  let total = 0
-  foreach rail divider buffer convert drive ref
-    let strap = (v(vdd) - v(xlogen.vdd_$rail))/0.1
-    meas tran stage_current avg strap from=$&tstart to=$&tstop
-    let charge = 1e12*stage_current*tper
-    echo "q_{$rail}_pc = $&charge"
-    let total = total + stage_current
-  end
-  meas tran supply avg v(vdd) from=$&tstart to=$&tstop
-  let power_logen_mw = 1e3*total*supply
-  echo "power_logen_mw = $&power_logen_mw"
 else
-  echo "quadrature: a gate did not swing or a crossing was not found, nothing reported"
+  echo "quadrature: no turn-on level on the replica or no crossing of it, no on-time reported"
 end
+
+* Report the charge a cycle of each stage of logen and its power
+let total = 0
+foreach rail divider buffer convert drive ref
+  let strap = (v(vdd) - v(xlogen.vdd_$rail))/0.1
+  meas tran stage_current avg strap from=$&tstart to=$&tstop
+  let charge = 1e12*stage_current*tper
+  echo "q_{$rail}_pc = $&charge"
+  let total = total + stage_current
+end
+meas tran supply avg v(vdd) from=$&tstart to=$&tstop
+let power_logen_mw = 1e3*total*supply
+echo "power_logen_mw = $&power_logen_mw"
 
 * Report the analysis time for the CPU budget
 rusage time

@@ -204,7 +204,7 @@ puts "core: drawing device cells"
 
 # Mixer cells
 mos switch nmos 35 0.13 10         ;# XMi1 to XMq4
-res gate_bias 0.5 9.5              ;# XRg0 to XRg270
+res gate_bias 0.5 19               ;# XRg0 to XRg270
 cap gate_cap 14.1 0.0 ""           ;# XCg0 to XCg270, bottom plate led down to the LO port
 cap medium_cap 18.3                ;# XClo_bias, XCsense_p, XCsense_n
 
@@ -233,7 +233,7 @@ res sink_degen 1.3 3.75            ;# XRsink_p, XRsink_n
 res mirror_degen 1 3.75            ;# XRref, XRpfeed
 res sense 0.5 19.25                ;# XRsense_p, XRsense_n, two segments each
 res cm_degen 1 7.2                 ;# XRcm_left, XRcm_right
-res lo_level 0.5 7                 ;# XRlo_bias, two segments
+res lo_level 0.5 13.5              ;# XRlo_bias, two segments
 res cm_top 0.5 23                  ;# XRcm_top, five segments
 res cm_bottom 0.5 24               ;# XRcm_bottom, four segments
 

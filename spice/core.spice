@@ -9,10 +9,10 @@ XCg180 g180 lo180 cap_cmim w=14.1u l=14.1u $ as g0
 XCg270 g270 lo270 cap_cmim w=14.1u l=14.1u $ as g0
 
 * Bias the switch gates
-XRg0 g0 lo_bias vss rppd w=0.5u l=9.5u b=0 $ 5 kohm, 2 ns with the coupling and gate caps
-XRg90 g90 lo_bias vss rppd w=0.5u l=9.5u b=0 $ as g0
-XRg180 g180 lo_bias vss rppd w=0.5u l=9.5u b=0 $ as g0
-XRg270 g270 lo_bias vss rppd w=0.5u l=9.5u b=0 $ as g0
+XRg0 g0 lo_bias vss rppd w=0.5u l=19u b=0 $ 10 kohm, 4 ns with the coupling and gate caps
+XRg90 g90 lo_bias vss rppd w=0.5u l=19u b=0 $ as g0
+XRg180 g180 lo_bias vss rppd w=0.5u l=19u b=0 $ as g0
+XRg270 g270 lo_bias vss rppd w=0.5u l=19u b=0 $ as g0
 XClo_bias lo_bias vss cap_cmim w=18.3u l=18.3u $ 0.5 pF, small to keep the start-up short
 
 * Steer the RF current into the TIAs
@@ -55,7 +55,7 @@ XMndiode nbias nbias vss vss sg13_lv_nmos w=32u l=1u ng=8 $ 25 uA, weak inversio
 
 * Add a share of the LO gate bias
 XMlo_feed lo_bias pbias vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 $ 25 uA
-XRlo_bias lo_bias lo_diode vss rppd w=0.5u l=14u b=0 $ 7.3 kohm lifts lo_bias to about 0.63 V, gate high near 1.4 V
+XRlo_bias lo_bias lo_diode vss rppd w=0.5u l=27u b=0 $ 14 kohm lifts lo_bias to about 0.76 V
 XMlo_diode lo_diode lo_diode vss vss sg13_lv_nmos w=4u l=1u ng=1 $ follows the switch threshold
 
 * Sink the level-shift current

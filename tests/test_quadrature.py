@@ -7,7 +7,7 @@ FRF = 3.5e9
 DELAY = 4e-12
 LO = {"skew_0": 0, "skew_90": 0, "skew_180": 0, "skew_270": 0,
       "width_0": 0.25, "width_90": 0.25, "width_180": 0.25, "width_270": 0.25,
-      "place_90": 0.25, "place_270": 0.75, "live_90": 1, "rf_level": 0.3,
+      "place_90": 0.25, "place_270": 0.75, "live_90": 1, "floor_270": 0, "rf_level": 0.3,
       "amps_divider": 2.0e-3, "amps_buffer": 0.8e-3, "amps_convert": 0.4e-3, "amps_drive": 5.0e-3,
       "amps_ref": 0.6e-3}
 EDGE = 10e-12
@@ -123,14 +123,24 @@ def test_replica_on_from_the_start_reports_nothing(tmp_path):
     figures, log = quadrature(tmp_path, rf_level=-0.4)
     print("replica on before the ramp starts:", sorted(figures))
     assert "on_min_pct" not in figures
-    assert "error_deg" not in figures
-    assert "on_min_pct" not in figures
-    assert "q_drive_pc" not in figures
+    assert "on_max_pct" not in figures
+    assert "turn_on_v" not in figures
+    assert one(figures, "error_deg") == pytest.approx(0, abs=0.02)
 
 
-def test_dead_gate_reports_nothing(tmp_path):
+# A gate whose low stays above the turn-on level is on all the time
+def test_gate_held_above_the_level(tmp_path):
+    figures, log = quadrature(tmp_path, floor_270=0.8)
+    print(f"g270 low at 0.8 V: on_min_pct {one(figures, 'on_min_pct'):.2f}, "
+          f"on_max_pct {one(figures, 'on_max_pct'):.2f}")
+    assert one(figures, "on_min_pct") == pytest.approx(on_share(0.25, 0.75), abs=0.1)
+    assert one(figures, "on_max_pct") == pytest.approx(100, abs=0.01)
+
+
+# A dead gate gives no phase error and counts as never on
+def test_dead_gate_reports_no_error(tmp_path):
     figures, log = quadrature(tmp_path, live_90=0)
     print("dead lo90:", sorted(figures))
     assert "error_deg" not in figures
-    assert "on_min_pct" not in figures
-    assert "q_drive_pc" not in figures
+    assert one(figures, "on_min_pct") == 0
+    assert one(figures, "on_max_pct") == pytest.approx(on_share(0.25, 0.75), abs=0.1)

@@ -3,7 +3,7 @@
 * with its own extra delay (skew_N, seconds) and width (width_N, share of the period), straight
 * onto gate nodes g0 to g270 of a stand-in core. Phases 90 and 270 start at place_90 and
 * place_270 of the period, so that swapping them reverses the sense of rotation. The deck that
-* includes it sets the parameters. Each rail strap of logen carries a known current (amps_N),
+* includes it sets the parameters. Pulse lo270 starts from floor_270 in place of 0 V. Each rail strap of logen carries a known current (amps_N),
 * the RF nodes sit at rf_level, and a stand-in switch model turns on 0.1 V above 0.35 V, so the
 * bench's replica reads a turn-on level of rf_level + 0.45 V.
 .subckt logen lo2x_p lo2x_n lo0 lo90 lo180 lo270 lo_ref vdd vss ibias
@@ -15,7 +15,7 @@ rq_n q_n vss 1k
 vlo0 lo0 vss pulse(0 {vdd} {1n + skew_0} 10p 10p {width_0/frf - 10p} {1/frf})
 vlo90 lo90 vss pulse(0 {vdd*live_90} {1n + place_90/frf + skew_90} 10p 10p {width_90/frf - 10p} {1/frf})
 vlo180 lo180 vss pulse(0 {vdd} {1n + 0.5/frf + skew_180} 10p 10p {width_180/frf - 10p} {1/frf})
-vlo270 lo270 vss pulse(0 {vdd} {1n + place_270/frf + skew_270} 10p 10p {width_270/frf - 10p} {1/frf})
+vlo270 lo270 vss pulse({floor_270} {vdd} {1n + place_270/frf + skew_270} 10p 10p {width_270/frf - 10p} {1/frf})
 vref lo_ref vss pulse(0 {vdd} 1n 10p 10p {0.5/frf - 10p} {1/frf})
 rrail_divider vdd vdd_divider 0.1
 rrail_buffer vdd vdd_buffer 0.1
