@@ -140,42 +140,17 @@ else
   let on_ok = 0
 end
 
-* Read four pulses of every gate at the turn-on level
-* A gate that stays above the level through the window counts as on all the time, and one that
-* never reaches it as never on.
+* Read each gate's on-time at the turn-on level
+* The on-time is the share of the whole periods that the gate spends above the level. No
+* crossing has to be found, so a gate that never falls below the level reads 100% and a dead
+* one 0%.
 let on_min = 1
 let on_max = 0
 foreach node $gates
-  let gate_high = -9
-  let gate_low = 9
-  meas tran gate_high max v($node) from=$&tstart to=$&tstop
-  meas tran gate_low min v($node) from=$&tstart to=$&tstop
-  if gate_low ge turn_on_v
-    let on_min = min(on_min, 1)
-    let on_max = 1
-  end
-  if gate_high le turn_on_v
-    let on_min = 0
-    let on_max = max(on_max, 0)
-  end
-  if (gate_low lt turn_on_v) and (gate_high gt turn_on_v)
-    let tfrom = tstart
-    repeat 4
-      let tup = -1
-      let tdown = -1
-      meas tran tup when v($node)=$&turn_on_v rise=1 td=$&tfrom
-      meas tran tdown when v($node)=$&turn_on_v fall=1 td=$&tup
-      if tup le tfrom
-        let on_ok = 0
-      end
-      if tdown le tup
-        let on_ok = 0
-      end
-      let on_min = min(on_min, (tdown - tup)/tper)
-      let on_max = max(on_max, (tdown - tup)/tper)
-      let tfrom = tdown
-    end
-  end
+  let above = v($node) gt turn_on_v
+  let on_share = mean(inside*above)/mean(inside)
+  let on_min = min(on_min, on_share)
+  let on_max = max(on_max, on_share)
 end
 
 * Report the phase error, the worst spacing and the narrowest pulse

@@ -369,3 +369,58 @@ at slow_cold, at 27.56 dB.
   shows, and the earlier attempts at it partly chased an integration error. The tighter setting
   costs about three times the CPU time, so the sign-off keeps its own, which read the lowest
   value of the four. No other corner or row was rerun at the tighter setting.
+
+## LO generator, step 4
+
+Every figure in this section is from the quadrature bench (`signoff sim signoff/jujra.toml
+quadrature`, LO generator on its schematic, core extracted, no mismatch) of 2026-12-20, or from
+a plain ngspice copy of that deck with internal nodes saved (scratch deck). On-times are read at
+the switch turn-on level that the bench now finds on its replica switch (0.84 V at typical).
+
+- **A lower switch gate bias cost the gain at slow_cold.** With lo_bias at 0.79 V the gate low
+  sits only 0.19 V under the turn-on level at typical, so the slow end of each edge counts as on
+  time, and the pulses are on for 37.1 to 37.9% against a 30.6% midpoint width. XRlo_bias at 7.3
+  kohm in place of 14 kohm put lo_bias at 0.63 V and the gate high at 1.40 V, and the on-time
+  fell to 33.1 to 33.7% (typical). The receiver's gain at 3.5 GHz and slow_cold then fell from
+  30.44 to 29.13 dB (rx bench, slow_cold, extracted core), under the 30 dB row, because the
+  switches lost 0.2 V of overdrive where the threshold is highest. lo_bias is back at 14 kohm.
+  The figures of the next entries were taken with the lower bias and gate resistors of 5 kohm.
+- **Plain inverters behind one or two converter stages lost the duty cycle.** A redesign with a
+  single split-bias converter and three DC-coupled inverters per phase ran at typical, but at
+  slow_cold the duty cycle moved at every stage (47, 55, 37 and 75%) and no pulse formed
+  (scratch deck, slow_cold). With two converter stages and the old driver, gate and output
+  stages, the phases held 53% at typical but fell to 45% at slow_cold, so the pulse width (the
+  phase duty cycle less 25%) ran from 31% to nothing. Cross-coupled inverters between opposite
+  phases (8/20 um) did not pull the crossings together at slow_cold. The AC-coupled converter
+  stages are what keep the duty cycle near 50% at every corner, so all three stay.
+- **Ending the pulse on the next phase, one stage early, cost a whole gate delay.** Forming
+  each pulse from the rising edges of its own phase and the next one needs the next phase
+  inverted, and the only complement at the same depth is the opposite chain's falling edge. A
+  pulse taken from the next phase one inverter earlier was short by that inverter's delay, 41
+  ps at fanout 3 at typical, and came out near 10% (scratch deck, typical). Like edges need a
+  differential chain whose two outputs cross at one instant.
+- **Converter gates biased below threshold gave too little gain.** With the bias diodes at 6
+  uA/um the converter output was a slow 0.47 to 1.17 V sine at typical and the next inverter
+  never switched (scratch deck). The present three stages at a third of their bias density
+  stopped at typical too. At two thirds of the density, with 100 ohm latch tails, the charge a
+  cycle fell by 0.2 pC at typical, but the chain stopped at slow_hot.
+- **A 300 uA buffer lost the swing at slow_cold.** With 1.5 kohm loads the buffered phases swung
+  0.3 V at slow_cold and the converters behind them lost the pulses (scratch deck). The buffers
+  stay at 500 uA.
+- **Less driver skew narrowed the slow_hot pulse below 20%.** XMdn at 16 um put the on-time at
+  29.9 to 30.6% at typical, 26.7 to 30.2% at slow_cold and 27.2 to 27.4% at fast_cold, but the
+  narrowest pulse at the midpoint fell to 17.6% at slow_hot, where the output stage no longer
+  reaches full swing in a 70 ps pulse. XMdn is back at 13 um (24.4% at slow_hot).
+- **The bench understates the crossings with bcs passives.** It feeds logen a fixed 50 uA, while
+  the constant-gm reference gives about 1.5 times that with bcs resistors. At ss_bcs_hot the
+  bench gives gate highs of 0.87 to 1.02 V and a 19.5% narrowest pulse, but a scratch copy fed
+  with 75 uA gives 1.31 V and 25%. Feeding logen from the bias block in the bench would make
+  those rows follow the receiver.
+
+The charge a cycle at typical and 3.5 GHz (quadrature bench, typical) is 0.76 pC in the
+divider, 0.30 pC in the buffers, 1.23 pC in the converters, 2.94 pC in the drivers, pulse gates
+and switch gates, and 0.35 pC in the lo_ref tap and buffer, 23.4 mW in all. The converters'
+share is almost all their class-AB idle current, and the drive share is set by rendering a 70
+ps pulse into the switch gates at slow_hot. The 13 mW budget needs a chain whose width does not
+depend on the rise and fall balance of single-ended stages, so that the output stages can be
+sized for the charge alone.
