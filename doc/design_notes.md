@@ -424,3 +424,17 @@ share is almost all their class-AB idle current, and the drive share is set by r
 ps pulse into the switch gates at slow_hot. The 13 mW budget needs a chain whose width does not
 depend on the rise and fall balance of single-ended stages, so that the output stages can be
 sized for the charge alone.
+
+The LO generator stays as it was, with rail straps added for the bench. The quadrature bench
+gives the on-times below at the turn-on level (no mismatch, 2026-12-20). At slow_hot one gate's
+low level sits within a few millivolts of the turn-on level, so that switch is on for 96.8% of
+the period.
+
+| Corner | Turn-on level (V) | On-time, narrowest and widest (%) | Midpoint width (%) | Gate high (V) |
+|---|---|---|---|---|
+| typ | 0.839 | 37.2, 37.7 | 30.6 | 1.58 to 1.59 |
+| slow_hot | 0.759 | 36.4, 96.8 | 24.2 | 1.21 to 1.50 |
+| slow_cold | 0.812 | 39.6, 43.1 | 29.6 | 1.46 to 1.55 |
+| fast_cold | 0.908 | 31.6, 31.7 | 28.8 | 1.59 |
+| ff_low_hot | 0.715 | 38.2, 38.6 | 30.1 | 1.38 to 1.39 |
+| ss_bcs_hot | 0.803 | 20.8, 30.0 | 19.7 | 0.97 to 1.17 |
