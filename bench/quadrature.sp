@@ -3,11 +3,11 @@
 .param frf=3.5e9
 .csparam frf={frf}
 
-* Supply the blocks and their reference currents
+* Supply the blocks, with their reference currents from the bias block
+* The constant-gm reference sets logen's current at each corner and crossing as in the receiver,
+* about 1.5 times its wcs value with bcs resistors. The LNA and balun outputs are left open.
 vdd vdd 0 {vdd}
-ilogen vdd ibias_logen 50u
-ii vdd ibias_i 50u
-iq vdd ibias_q 50u
+xbias ibias_lna ibias_balun ibias_i ibias_q ibias_logen vdd 0 bias
 
 * Drive the LO at 2 frf, 0 dBm available per side
 vlop lo_src_p 0 sin(0 0.632 {2*frf})
@@ -43,6 +43,7 @@ xreplica replica_drain replica_gate replica_source 0 sg13_lv_nmos w=35u l=0.13u 
 .ic v(xlogen.i_p)={vdd-0.3} v(xlogen.i_n)={vdd-0.4} v(xlogen.q_p)={vdd-0.3} v(xlogen.q_n)={vdd-0.4}
 
 .include bench/core_start.inc
+.nodeset v(xbias.vbn)=0.43 v(xbias.vbp)={vdd-0.5}
 
 .control
 save v(xcore.g0) v(xcore.g90) v(xcore.g180) v(xcore.g270) v(replica_gate) i(vreplica_drain) v(vdd)

@@ -1,0 +1,60 @@
+# Jujra verification
+
+The receiver is signed off by `signoff run` on two configurations. signoff/jujra.toml (kind
+models) holds every row of the specification, the project's own rows and the planted faults, and
+runs each bench at the four corners. signoff/core.toml (kind analog) holds the drawn core's DRC,
+LVS and extraction and one row on the core alone. The receiver benches simulate the core's
+extraction with the fingers of each device merged (layout/merge_fingers.py), and every other
+block on its schematic with estimated wire loads.
+
+## Benches
+
+Each bench is a plain ngspice deck in bench/ that signoff runs at every corner. Every
+whole-receiver deck feeds the antenna port through 50 ohm, the 0.5 nH bond wire (Q of 20 at the
+RF) and the 60 fF pad, and the LO from a 50 ohm a side sine at twice the RF with 0 dBm available
+a side (bench/front.inc). The decks start the divider from a defined state (bench/start.inc).
+Each window in which a level is read is as long as the receiver's settling to 0.1 dB at the
+slowest corner (runs/settling.md), and each level is the mean over whole LO periods at the end
+of its window.
+
+| Bench | Prints | How |
+|---|---|---|
+| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, 20 ns of lead-in, a 25 ns window with the RF off, then 40 ns at -50 dBm; at 3 GHz a second run at -30 dBm with the tone delayed so that the whole vector lies on I |
+| loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, two transients under 170 ns: the offset, the tone for the gain and then step 1 (125 ns), and the offset with steps 4, 3 and 2 in turn (165 ns), 40 ns a window; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
+| s11 | s11_db | AC at the antenna port with the mixer switches frozen, lo0 on |
+| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck: 25 ns with the RF off, then 40 ns at -50 dBm, with the settled vector extrapolated from three reads 10 ns apart at the end; the bench prints no figure when the tail shrinks by less than a fifth in 10 ns |
+| quadrature | error_deg, pulse_width_pct, skew_ps, on_min_pct, on_max_pct, turn_on_v, each logen stage's charge a cycle and power_logen_mw | logen fed by the bias block and loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees; the on-times are read at the switch turn-on level, which a bench-side copy of one switch gives at the RF node's mean level |
+| tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
+| lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |
+| startup | started | supply ramp from 0 V; the reference, LNA, balun and both CMFB loops reach their operating points, and each TIA's output common mode lies within 50 mV of its own reference |
+| core_ac (core configuration) | bandwidth_mhz, peaking_db | AC transimpedance of each TIA of the drawn core behind the balun, one LO phase frozen |
+| dc | DC levels of every block | operating point; scripts/dc_table.py writes doc/dc_levels.md |
+| model | agreement_db, iip3_dbm, dynamic_range_db, gain_db, s11_db, and the fitted step response | command bench (model/model_bench.py): block runs at the corner in bench/model/ (front end and TIAs by AC, .noise and a DC sweep with the switches frozen; balun, core and logen at 1.75, 3 and 3.5 GHz; the four couplers), then one whole-receiver transient at 3 GHz and -50 dBm whose gain the model is compared with and whose step response the model's settling is fitted to; the parameters are written as the corner's include file and the model runs in Icarus |
+| model_input | s11_db | the model's input reflection alone, from the front end's AC sweep at the corner; a short run that carries the model_s11 row and its planted fault |
+| sequencer | failures, unknown_outputs | command bench (bench/sequencer.sh, no corners): the self-checking bench around the model in Icarus, once with the typical parameters and once at the datasheet's least hold_count with the slowest corner's, and the reset test, which counts unknown bits of every sequencer signal after reset |
+| flow | setup_slack_ns, hold_slack_ns, violations | command bench (flow/run.sh, no corners): the kit's stock ORFS flow on ihp-sg13g2 with the slow and fast corners, a 5% derate and a 10 ns ref_clk; figures from the flow's own reports |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, and its devices are
+silent in transient. The estimate adds the front end's noise at the RF, its noise at three
+times the LO folded at one ninth of the power, and the baseband noise at the I output referred
+through the conversion gain.
+
+## Records outside the sign-off
+
+These make targets run longer or wider than CI allows and write their record under runs/, pass
+or fail.
+
+| Target | Writes | What it runs |
+|---|---|---|
+| `make settling` | runs/settling.md | loopback step 1 held at every corner and read every 10 ns, with the least hold_count for each reference clock (bench/settling.sp, scripts/settling.py) |
+| `make convergence` | runs/convergence.md | the worst cases at reltol 1e-3, 1e-4 and 1e-5 (scripts/convergence.py) |
+| `make crossings` | runs/crossings.md | rx at 1.75 and 3.5 GHz, quadrature, dc and each block's shortest bench at every crossing of doc/crossed_corners.md (scripts/crossings.py) |
+| `make tester` | runs/tester_typ.md | the sequencer, built by `ngspice vlnggen` from Verilator and co-simulated through d_cosim, stepping the loopback of the whole receiver on transistors (scripts/tester.py) |
+| `make iip3` | runs/iip3_typ.md | the two-tone record on the model at typical (model/iip3.py) |
+
+bench/records.toml holds the decks of make tester and make settling, which run whole-receiver
+transients longer than 170 ns.
+
+@CPU@
+
+@TESTS@
