@@ -6,10 +6,10 @@
 .param tsettle=15n
 .param twin=25n
 * The first run reads the offset and the gain as the loopback bench does. The second holds
-* step 1 from tsettle for 240 ns and reads its level every 10 ns, longer than the plan's 170 ns
-* for a whole-receiver transient, so this deck runs outside the sign-off.
+* step 1 from tsettle for 120 ns and reads its level every 10 ns, three times the settling
+* that the plan allows, so that a late drift still shows.
 .param ton=100n
-.param thold=240n
+.param thold=120n
 .param tread=10n
 .param tolerance=0.1
 .param pss=-50

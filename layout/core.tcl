@@ -211,7 +211,7 @@ cap medium_cap 18.3                ;# XClo_bias, XCsense_p, XCsense_n
 # TIA transistors
 mos drive nmos 40 0.13 10          ;# XMdrive_p, XMdrive_n
 mos load nmos 13.2 0.5 4           ;# XMload_p, XMload_n
-mos sink nmos 31.2 1 6             ;# XMsink_p, XMsink_n
+mos sink nmos 19.2 1 6             ;# XMsink_p, XMsink_n
 mos mirror nmos 24 1 6             ;# XMref, XMpfeed
 mos cm_tail nmos 32 1 8            ;# XMndiode, XMcm_tail, XMcm_tail_right
 mos diode nmos 4 1 1               ;# XMlo_diode
@@ -239,8 +239,10 @@ res cm_bottom 0.5 24               ;# XRcm_bottom, four segments
 
 # TIA capacitors
 cap cf 33.8                        ;# XCf_p, XCf_n
-cap miller 31.6                    ;# XCmiller_p, XCmiller_n
-cap cin 25.8                       ;# XCin_a, XCin_b, XCcm_ref
+cap miller 27.39                   ;# XCmiller_p, XCmiller_n
+cap cross 15.81                    ;# XCcross_p, XCcross_n
+cap cin 36.5                       ;# XCin_a, XCin_b
+cap cm_ref_cap 25.8                ;# XCcm_ref
 
 # Top cell
 load core
@@ -522,6 +524,8 @@ proc tia_nets {side sum_p sum_n out_p out_n ibias} {
         cin_b {T sum_n P sum_p}
         cmiller_p {T zero_p P out_p}
         cmiller_n {T zero_n P out_n}
+        ccross_p {T zero_p P out_n}
+        ccross_n {T zero_n P out_p}
         cf_p {T sum_p P out_p}
         cf_n {T sum_n P out_n}
         csense_p {T out_p P cm}
@@ -584,9 +588,9 @@ set tia_rows {
     P2 {in_n1 input 0 in_p1 input 1.0 cm_left cm_load 3.5 lo_feed feed 1.6}
        {in_n2 input 0 in_p2 input 1.0 cm_right cm_load 3.5 cm_mirror cm_load 1.6}
     C1 {cin_a cin 0} {cin_b cin 0}
-    C2 {cmiller_p miller 0} {cmiller_n miller 0}
+    C2 {cmiller_p miller 0 ccross_p cross 1.6} {cmiller_n miller 0 ccross_n cross 1.6}
     C3 {cf_p cf 0} {cf_n cf 0}
-    C4 {csense_p medium_cap 0} {csense_n medium_cap 0 ccm_ref cin 2.0}
+    C4 {csense_p medium_cap 0} {csense_n medium_cap 0 ccm_ref cm_ref_cap 2.0}
 }
 
 # Join each TIA pin to the channel above its row

@@ -10,7 +10,7 @@ import sys
 
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
 CLOCKS_MHZ = [10, 25, 50, 100]
-HOLD_NS = 240
+HOLD_NS = 120
 FIGURE = re.compile(r"^settle_ns\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 

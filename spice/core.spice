@@ -59,9 +59,9 @@ XRlo_bias lo_bias lo_diode vss rppd w=0.5u l=27u b=0 $ 14 kohm lifts lo_bias to 
 XMlo_diode lo_diode lo_diode vss vss sg13_lv_nmos w=4u l=1u ng=1 $ follows the switch threshold
 
 * Sink the level-shift current
-XMsink_p sum_p ibias sink_src_p vss sg13_lv_nmos w=31.2u l=1u ng=6 $ 65 uA, 1.3 units, 0.2 V across Rf
-XRsink_p sink_src_p vss vss rppd w=1.3u l=3.75u b=0 $ 750 ohm, 50 mV cuts the sink noise and leaves it saturated at slow_hot
-XMsink_n sum_n ibias sink_src_n vss sg13_lv_nmos w=31.2u l=1u ng=6 $ matches XMsink_p
+XMsink_p sum_p ibias sink_src_p vss sg13_lv_nmos w=19.2u l=1u ng=6 $ 40 uA, 0.8 units, 0.12 V across Rf leaves the input pair out of triode at slow_hot
+XRsink_p sink_src_p vss vss rppd w=1.3u l=3.75u b=0 $ 750 ohm, 30 mV cuts the sink noise and leaves it saturated at slow_hot
+XMsink_n sum_n ibias sink_src_n vss sg13_lv_nmos w=19.2u l=1u ng=6 $ matches XMsink_p
 XRsink_n sink_src_n vss vss rppd w=1.3u l=3.75u b=0 $ matches XRsink_p
 
 * Amplify in the input stage
@@ -84,10 +84,15 @@ XMsource_p drive_p pbias vdd vdd sg13_lv_pmos w=130u l=0.5u ng=26 $ 650 uA cover
 XMsource_n drive_n pbias vdd vdd sg13_lv_pmos w=130u l=0.5u ng=26 $ matches XMsource_p
 
 * Compensate with Miller caps
+* Part of each Miller cap is cross-coupled to the other output. The differential loop then sees
+* 0.75 pF and runs fast enough to hold the inputs below the mixer's switched-capacitor shunt,
+* while the common-mode loop still sees 1.5 pF and keeps its margin and DC gain.
 XRzero_p stage1_p zero_p vss rppd w=2u l=1u b=0 $ near 1/gm of the output stage
-XCmiller_p zero_p drive_p cap_cmim w=31.6u l=31.6u $ 1.5 pF
+XCmiller_p zero_p drive_p cap_cmim w=27.39u l=27.39u $ 1.125 pF
 XRzero_n stage1_n zero_n vss rppd w=2u l=1u b=0 $ matches XRzero_p
-XCmiller_n zero_n drive_n cap_cmim w=31.6u l=31.6u $ matches XCmiller_p
+XCmiller_n zero_n drive_n cap_cmim w=27.39u l=27.39u $ matches XCmiller_p
+XCcross_p zero_p drive_n cap_cmim w=15.81u l=15.81u $ 0.375 pF, a third of XCmiller_p
+XCcross_n zero_n drive_p cap_cmim w=15.81u l=15.81u $ matches XCcross_p
 
 * Feed back through Rf and Cf
 XRf_p sum_p out_p vss rppd w=2u l=23.5u b=0 $ 3.1 kohm, the gain the front end leaves to the TIA at slow_cold and 3.5 GHz
@@ -97,8 +102,8 @@ XCf_n sum_n out_n cap_cmim w=33.8u l=33.8u $ matches XCf_p
 
 * Absorb the RF and LO current
 * Cin is split in two with opposite orientation so that each input carries one bottom plate.
-XCin_a sum_p sum_n cap_cmim w=25.8u l=25.8u $ 1 pF, 2 pF differential with its twin
-XCin_b sum_n sum_p cap_cmim w=25.8u l=25.8u $ twin of XCin_a, bottom plate on the other input
+XCin_a sum_p sum_n cap_cmim w=36.5u l=36.5u $ 2 pF, 4 pF differential with its twin, holds the margin of the faster loop
+XCin_b sum_n sum_p cap_cmim w=36.5u l=36.5u $ twin of XCin_a, bottom plate on the other input
 
 * Set the common-mode reference
 XRcm_top vdd cm_ref vss rppd w=0.5u l=115u b=0 $ 60 kohm over 50 kohm, 0.46 of vdd centres the output swing

@@ -110,7 +110,7 @@ def test_settling_time(tmp_path, clp, expected):
 def test_settling_never_settled(tmp_path):
     # a time constant longer than the hold leaves no settled read before the last
     figures, log = benchrun.run("settling", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=200e-12))
-    assert one(figures, "settle_ns") == 240
+    assert one(figures, "settle_ns") == 120
 
 
 def test_noise_gain_extrapolates_a_slow_tail(tmp_path):

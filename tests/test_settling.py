@@ -12,7 +12,7 @@ def test_settle_read_from_log():
     assert settling.settle_ns("level at 10 ns: -60 dBV\nsettle_ns = 70\n") == 70
 
 
-@pytest.mark.parametrize("text", ["", "settle_ns = 70\nsettle_ns = 80\n", "settle_ns = seventy\n", "settle_ns = 0\n", "settle_ns = 500\n"])
+@pytest.mark.parametrize("text", ["", "settle_ns = 70\nsettle_ns = 80\n", "settle_ns = seventy\n", "settle_ns = 0\n", "settle_ns = 130\n"])
 def test_settle_missing_or_garbled_fails(text):
     with pytest.raises(ValueError):
         settling.settle_ns(text)

@@ -145,7 +145,7 @@ Three longer records run outside CI and write their result under runs/, pass or 
 |---|---|---|
 | `make tester` | runs/tester_typ.md | the sequencer, built by `ngspice vlnggen` from Verilator, co-simulated through d_cosim while it steps the loopback of the whole receiver on transistors at typical, beside the loopback bench at typical (scripts/tester.py) |
 | `make iip3` | runs/iip3_typ.md | the two-tone record on the model at typical, six levels from -45 to -30 dBm a tone (model/iip3.py) |
-| `make settling` | runs/settling.md | step 1 of the loopback held for 240 ns at every corner, with the least hold_count for each reference clock (scripts/settling.py) |
+| `make settling` | runs/settling.md | step 1 of the loopback held for 120 ns at every corner, with the least hold_count for each reference clock (scripts/settling.py) |
 
 `make plots` draws the datasheet's plots from the last sign-off run in build/signoff/jujra
 (scripts/datasheet_plots.py, which needs matplotlib: `pip install matplotlib`).
@@ -191,9 +191,9 @@ a side (bench/front.inc). The decks start the divider from a defined state (benc
 | sequencer | failures, unknown_outputs | command bench (bench/sequencer.sh, no corners): the self-checking bench around the model in Icarus, and the reset test, which counts unknown bits of every sequencer signal after reset |
 | flow | setup_slack_ns, hold_slack_ns, violations | command bench (flow/run.sh, no corners): the kit's stock ORFS flow on ihp-sg13g2 with the slow and fast corners, a 5% derate and a 10 ns ref_clk; figures from the flow's own reports |
 
-bench/records.toml holds two decks that run outside the sign-off, for `make tester` (bench/tester.sp)
-and `make settling` (bench/settling.sp). Each runs a whole-receiver transient longer than the plan's
-170 ns (550 and 255 ns).
+bench/records.toml holds two decks that run outside the sign-off. The deck of `make tester`
+(bench/tester.sp) runs a 550 ns whole-receiver transient, longer than the plan's 170 ns, and the
+deck of `make settling` (bench/settling.sp) runs two of 140 and 135 ns.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, and its devices are
 silent in transient. The estimate adds the front end's noise at the RF, its noise at three
@@ -271,7 +271,7 @@ project. Each must turn a passing check into a failing one:
 | Fault | Configuration | Check that must fail |
 |---|---|---|
 | LNA feedback resistor drawn at twice its length | jujra | s11 |
-| one Miller capacitor of the TIA left out | jujra | tia_stability |
+| cross-coupled Miller capacitors of the TIA drawn at the size of the same-side ones | jujra | tia_stability |
 | feedback capacitor Cf drawn with the Miller capacitor's side | core | lvs |
 | the same LNA feedback resistor, against the model | jujra | model_s11 |
 | strobe one cycle early | jujra | sequencer_bench |
