@@ -88,10 +88,10 @@ XMsource_n drive_n pbias vdd vdd sg13_lv_pmos w=130u l=0.5u ng=26 $ matches XMso
 * 0.75 pF and runs fast enough to hold the inputs below the mixer's switched-capacitor shunt,
 * while the common-mode loop still sees 1.5 pF and keeps its margin and DC gain.
 XRzero_p stage1_p zero_p vss rppd w=2u l=1u b=0 $ near 1/gm of the output stage
-XCmiller_p zero_p drive_p cap_cmim w=27.39u l=27.39u $ 1.125 pF
+XCmiller_p zero_p drive_p cap_cmim w=27.39u l=27.39u $ 1.125 pF, 1.5 pF with XCcross_n for the common mode as before
 XRzero_n stage1_n zero_n vss rppd w=2u l=1u b=0 $ matches XRzero_p
 XCmiller_n zero_n drive_n cap_cmim w=27.39u l=27.39u $ matches XCmiller_p
-XCcross_p zero_p drive_n cap_cmim w=15.81u l=15.81u $ 0.375 pF, a third of XCmiller_p
+XCcross_p zero_p drive_n cap_cmim w=15.81u l=15.81u $ 0.375 pF leaves 0.75 pF for the differential loop
 XCcross_n zero_n drive_p cap_cmim w=15.81u l=15.81u $ matches XCcross_p
 
 * Feed back through Rf and Cf
