@@ -369,3 +369,97 @@ at slow_cold, at 27.56 dB.
   shows, and the earlier attempts at it partly chased an integration error. The tighter setting
   costs about three times the CPU time, so the sign-off keeps its own, which read the lowest
   value of the four. No other corner or row was rerun at the tighter setting.
+
+# Settling tail
+
+The failures below were met while the receiver's slow settling was traced and removed. Scratch
+decks are plain ngspice runs at slow_hot and 3 GHz in build/scratch of the settling branch on
+2026-12-20, which are not kept. They drive the balun, the core or the TIA inputs directly, with
+an ideal 25% LO (20 ps edges, 0 to vdd into the core's LO ports) in place of logen, and read the
+I/Q vector over 1 ns at each time after the step. "Extracted" is the core as drawn before this
+change; "schematic" is spice/core.spice. Figures that name a bench come from `signoff sim` of that
+bench on the same date, with the core extracted unless they say schematic.
+
+## Where the tail comes from
+
+- **The LNA is not needed for it.** The balun and the extracted core behind a 50 ohm source
+  at the LNA's output level, with the ideal LO, rose to 61%, 78% and 88% of the final vector
+  20, 30 and 40 ns after the tone started, with a time constant of about 18 ns and 75 ns to
+  0.1 dB. The LNA's level loop (5.5 MHz crossing at slow_hot, lna_loop) plays no part in it.
+- **The balun adds to it only through its output capacitance.** An ideal RF current into the
+  mixer in place of the balun left a 13 ns time constant, and 0.5 pF more on each RF port
+  stretched it to 21.5 ns with 2 dB less vector. The balun's bias RCs had moved nothing
+  (earlier note), so its drain capacitance, about 0.3 pF a side by this scale, is its share.
+- **The tail needs the mixer to switch.** A 10 uA baseband current step into the I TIA inputs
+  settled within 0.1 dB in 20 to 30 ns with the switches held off (5 ns time constant, 1.35%
+  overshoot), but with the LO running it took 55 ns with a 13.5 ns time constant, turned by up
+  to 6 degrees, and came out 8% short of the held-off level. With the gates driven straight by
+  ideal pulses, past the coupling caps and lo_bias, the time constant was 11.3 ns, so the gate
+  bias network adds a little and is not the cause.
+- **The mixer carries charge from each TIA input to the next.** Each LO period the RF port
+  capacitance (switch junctions and channel charge, the drawn RF wiring and the balun's output)
+  is charged from one input and dumped into the next in the order I+, Q+, I-, Q-. At baseband
+  this is a complex conductance of 2 f_LO C (1 - j) on each half circuit, a shunt with a
+  quadrature part that couples I into Q. The 8% loss and the 4.6 degree turn at DC give
+  1.27 - 1.31j mS (schematic core), about 0.22 pF of RF port capacitance.
+- **The TIA input impedance is too high against that shunt.** An AC run of the TIA with the
+  switches off (schematic) gave 66.6 ohm per input at DC, 226 ohm at 10 MHz and 472 ohm at
+  30 MHz. The input pair had only 0.125 V across it at slow_hot, with 0.26 mS of output
+  conductance against 2.03 mS of transconductance, so the op amp's DC gain was about 46. The
+  signal current shared with the shunt over 3 to 50 MHz returns through the TIA's own loop,
+  which is the tail. It grows with Rf (the 3.1 kohm of the second pass), with f_LO and with
+  any overlap of the I and Q pulses.
+- **The common-mode loop plays a small part.** With the differential loop and the sinks fixed,
+  12 kohm of CMFB degeneration in place of 6 kohm moved the step of the schematic TIA by at
+  most 1.4% of the vector, and the cross-coupled compensation below, which leaves the
+  common-mode loop as it was, settled like a plain halving of the Miller caps.
+
+## The fix
+
+- **Half Miller caps alone cost the common-mode margin.** They took the step of the schematic
+  TIA from 23.5%, 9.1% and 3.3% short at 20, 30 and 40 ns to 14.5%, 4.8% and 1.7%, but left
+  14.5 degrees of common-mode margin at fast_cold (tia_loop, schematic). A CMFB degeneration of
+  7.2 kohm in place of 2 kohm restored 46.6 degrees, but the common-mode error at fast_cold grew
+  from 22 to 59.5 mV (startup, schematic), past the bench's 50 mV. It was dropped.
+- **Cross-coupled Miller caps.** Each Miller cap is now 1.125 pF to its own output and 0.375 pF
+  to the other. The differential loop sees 0.75 pF and the common-mode loop 1.5 pF as before.
+  Cin is doubled to 4 pF differential to hold the differential margin. With Cin doubled alone
+  the AC run of the held-off TIA predicted a 7% overshoot.
+- **The level-shift sinks are cut from 65 to 40 uA.** The TIA inputs rise by 25 uA times Rf,
+  about 80 mV, the input pair has 0.185 V across it at slow_hot, and its output conductance falls to 0.094 mS.
+  The input impedance at DC fell from 66.6 to 30.6 ohm and the DC loss into the shunt from 8.3%
+  to 4%. Sinks of 25 uA gained a little more but left XMtail at the edge of saturation at
+  slow_cold (0.174 V against a VDSAT of 0.182 V) and were not kept.
+- **The result on the scratch decks.** The baseband step of the schematic TIA is 6.8%, 1.0%
+  and 0.1% short at 20, 30 and 40 ns, with a 6.2 ns time constant and 1.1% (0.1 dB) more
+  vector. The LNA, the balun, the drawn core and the loopback coupler with the ideal LO settled
+  within 0.1 dB 45 ns after loopback step 1 started.
+- **Loops and rows.** tia_loop gives 59.6 to 65.0 degrees differential and 52.6 to 63.2
+  degrees common-mode margin and 32.3 to 52.8 MHz of bandwidth at the four corners, and 54.5
+  and 51.6 degrees at the worst of ff and ss with bcs passives at 1.08 V and 85 C (scratch
+  configuration). The common-mode error is -11.8 to 24.4 mV at the four corners and -23.4 and
+  2.5 mV at those crossings (startup). The core configuration passes with 32.2 MHz of core
+  bandwidth at slow_hot and 0.04 dB of peaking.
+- **The planted TIA fault had to change.** With the cross caps, one Miller cap left out still
+  gave 62.7 to 75.2 degrees (tia_loop on a copy with the old fault, schematic), so the fault no
+  longer failed its row. The fault now draws the cross caps at the same-side size, which
+  cancels the differential compensation and gives 22.6 to 29.1 degrees.
+- **The whole receiver.** `make settling` (runs/settling.md, the bench settling of
+  bench/records.toml at the four corners, extracted core) gives 40 ns to settle within 0.1 dB
+  at typical, 70 ns at slow_hot, 50 ns at slow_cold and 30 ns at fast_cold, against 70, 110, 70
+  and 40 ns before. The same runs read the gain at 3 GHz as 36.54, 35.36, 34.38 and 36.95 dB.
+  The rx bench at slow_hot and 3 GHz gives 35.35 dB, 0.23 dB of compression (0.40 dB before)
+  and 27.46 mW, and the noise bench at slow_hot 9.23 dB (9.44 dB before).
+
+## Still open
+
+- **slow_hot and slow_cold settle in 70 and 50 ns, not 40.** The scratch deck with the ideal
+  LO settled in 45 ns at slow_hot, and the same deck with 30% pulses, which overlap adjacent
+  phases by 2.5% of the period at each edge, took 57.5 ns with a 13 ns time constant against
+  10 ns. During an overlap an I and a Q switch join their TIA inputs through the RF port, which
+  adds a resistive path to the charge circulation above. The rest of the tail therefore lies in
+  the LO's pulse width and edges at the slow corners, and in the RF port capacitance of the
+  switches. Pulses of at most 25% at the switches' turn-on level, narrower switches and a
+  balun with less drain capacitance would each shorten it. On the TIA side, a differential
+  Miller share of 0.5 pF with 6 pF of Cin gave a faster step but only 50.2 degrees at fast_cold
+  (tia_loop, schematic), too close to 45 for the crossings.
