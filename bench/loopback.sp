@@ -9,9 +9,12 @@
 * tone for the conversion gain, then step 1, which starts from the tone's level and so from at
 * most one and a half times its own difference. The second reads the offset again and climbs
 * through steps 4, 3 and 2, so that each step after the first starts from half its own level.
-* Each window is the receiver's settling time to 0.1 dB at the slowest corner.
+* Each window is 40 ns, and each level is extrapolated from three reads 10 ns apart at the
+* window's end, taking the tail that outlasts it at the slow corners as geometric, as the rx
+* bench does.
 .param ton=40n
 .param tstep=40n
+.param tread=10n
 .param pss=-50
 .param tone_on=1
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
@@ -20,6 +23,7 @@
 .csparam twin={twin}
 .csparam ton={ton}
 .csparam tstep={tstep}
+.csparam tread={tread}
 .csparam pss={pss}
 
 .include bench/front.inc
@@ -64,6 +68,8 @@ let t6 = t1 + 2*tstep
 set keep_tmax = "$&tmax"
 set keep_tavg = "$&tavg"
 set keep_t1 = "$&t1"
+set keep_t3 = "$&t3"
+set keep_t2 = "$&t2"
 set keep_t4 = "$&t4"
 set keep_t5 = "$&t5"
 set keep_t6 = "$&t6"
@@ -76,20 +82,50 @@ tran $keep_tmax $&t3 0 $keep_tmax
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 let a1 = t1 - tavg
-let a2 = t2 - tavg
-let a3 = t3 - tavg
 meas tran i_off avg vi from=$&a1 to=$&t1
 meas tran q_off avg vq from=$&a1 to=$&t1
-meas tran i_rf avg vi from=$&a2 to=$&t2
-meas tran q_rf avg vq from=$&a2 to=$&t2
-meas tran i_step avg vi from=$&a3 to=$&t3
-meas tran q_step avg vq from=$&a3 to=$&t3
 let vavail = sqrt(2*50*1e-3*10^(pss/10))
-let gain = sqrt((i_rf - i_off)^2 + (q_rf - q_off)^2)/vavail
-let gain_db = 20*log10(gain)
-echo "gain_db = $&gain_db"
-let step1_dbv = 20*log10(sqrt((i_step - i_off)^2 + (q_step - q_off)^2)/gain)
-echo "step1_dbv = $&step1_dbv"
+let gain = 0
+foreach tend $keep_t2 $keep_t3
+  let tc = $tend
+  let ta = tc - 2*tread
+  let tb = tc - tread
+  let aa = ta - tavg
+  let ab = tb - tavg
+  let ac = tc - tavg
+  meas tran i_a avg vi from=$&aa to=$&ta
+  meas tran q_a avg vq from=$&aa to=$&ta
+  meas tran i_b avg vi from=$&ab to=$&tb
+  meas tran q_b avg vq from=$&ab to=$&tb
+  meas tran i_c avg vi from=$&ac to=$&tc
+  meas tran q_c avg vq from=$&ac to=$&tc
+  let step_ab = (i_b - i_a)^2 + (q_b - q_a)^2
+  let ratio = 0
+  if step_ab gt 1e-12*((i_c - i_off)^2 + (q_c - q_off)^2)
+    let ratio = ((i_c - i_b)*(i_b - i_a) + (q_c - q_b)*(q_b - q_a))/step_ab
+  end
+  let share = ratio/(1 - ratio)
+  let size = sqrt((i_c + (i_c - i_b)*share - i_off)^2 + (q_c + (q_c - q_b)*share - q_off)^2)
+  if tc lt t3 - tread
+    let gain = size/vavail
+    let gain_db = 20*log10(gain)
+    echo "tail_ratio_tone = $&ratio"
+    if abs(ratio) lt 0.8
+      echo "gain_db = $&gain_db"
+    else
+      let gain = 0
+      echo "The tone's vector does not settle in the window (tail ratio $&ratio)"
+    end
+  else
+    echo "tail_ratio_step1 = $&ratio"
+    if (abs(ratio) lt 0.8) and (gain gt 0)
+      let step1_dbv = 20*log10(size/gain)
+      echo "step1_dbv = $&step1_dbv"
+    else
+      echo "Step 1 is not read (tail ratio $&ratio)"
+    end
+  end
+end
 set keep_gain = "$&gain"
 
 * Run 2: offset, then steps 4, 3 and 2 in turn
@@ -110,13 +146,32 @@ let a1 = $keep_t1 - $keep_tavg
 meas tran i_off avg vi from=$&a1 to=$keep_t1
 meas tran q_off avg vq from=$&a1 to=$keep_t1
 foreach step 4 3 2
-  let tend = $keep_t1 + (5 - $step)*tstep
-  let aend = tend - $keep_tavg
-  meas tran i_step avg vi from=$&aend to=$&tend
-  meas tran q_step avg vq from=$&aend to=$&tend
-  let level = sqrt((i_step - i_off)^2 + (q_step - q_off)^2)/$keep_gain
-  let level_dbv = 20*log10(level)
-  echo "step{$step}_dbv = $&level_dbv"
+  let tc = $keep_t1 + (5 - $step)*tstep
+  let ta = tc - 2*tread
+  let tb = tc - tread
+  let aa = ta - $keep_tavg
+  let ab = tb - $keep_tavg
+  let ac = tc - $keep_tavg
+  meas tran i_a avg vi from=$&aa to=$&ta
+  meas tran q_a avg vq from=$&aa to=$&ta
+  meas tran i_b avg vi from=$&ab to=$&tb
+  meas tran q_b avg vq from=$&ab to=$&tb
+  meas tran i_c avg vi from=$&ac to=$&tc
+  meas tran q_c avg vq from=$&ac to=$&tc
+  let step_ab = (i_b - i_a)^2 + (q_b - q_a)^2
+  let ratio = 0
+  if step_ab gt 1e-12*((i_c - i_off)^2 + (q_c - q_off)^2)
+    let ratio = ((i_c - i_b)*(i_b - i_a) + (q_c - q_b)*(q_b - q_a))/step_ab
+  end
+  let share = ratio/(1 - ratio)
+  let size = sqrt((i_c + (i_c - i_b)*share - i_off)^2 + (q_c + (q_c - q_b)*share - q_off)^2)
+  echo "tail_ratio_step{$step} = $&ratio"
+  if (abs(ratio) lt 0.8) and ($keep_gain gt 0)
+    let level_dbv = 20*log10(size/$keep_gain)
+    echo "step{$step}_dbv = $&level_dbv"
+  else
+    echo "Step $step is not read (tail ratio $&ratio)"
+  end
 end
 
 * Report the analysis time for the CPU budget

@@ -62,6 +62,23 @@ def test_rx_compression_lands_on_one_channel(tmp_path, phase):
     assert abs(math.sin(math.radians(one(figures, "rotation_residual_deg")))) < 0.05
 
 
+def test_rx_gain_extrapolates_a_slow_tail(tmp_path):
+    # a 10 ns pole leaves 1.8% of the vector at the end of the 40 ns window; the three reads recover it
+    fast, log = benchrun.run("rx", tmp_path, IDEAL_RX, IDEAL, {"frf": 3e9})
+    slow, log = benchrun.run("rx", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=10e-12), {"frf": 3e9})
+    print(f"gain {one(fast, 'gain_db'):.3f} dB with a 1 ns pole, {one(slow, 'gain_db'):.3f} dB with 10 ns, "
+          f"tail ratio {one(slow, 'tail_ratio'):.3f}, compression {one(slow, 'compression_db'):.3f} dB")
+    assert one(slow, "tail_ratio") == pytest.approx(math.exp(-1), abs=0.01)
+    assert one(slow, "gain_db") == pytest.approx(one(fast, "gain_db"), abs=0.02)
+    assert one(slow, "compression_db") == pytest.approx(one(fast, "compression_db"), abs=0.02)
+
+
+def test_rx_refuses_an_unsettled_tail(tmp_path):
+    # a 100 ns pole shrinks by only 10% in 10 ns, too slow to extrapolate
+    figures, log = benchrun.run("rx", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=100e-12), {"frf": 3e9})
+    assert "gain_db" not in figures and "compression_db" not in figures
+
+
 def test_rx_without_output_gives_no_gain(tmp_path):
     params = dict(IDEAL, ideal_gain=0)
     figures, log = benchrun.run("rx", tmp_path, IDEAL_RX, params, {"frf": 3e9})
@@ -93,6 +110,21 @@ def test_loopback_steps_in_either_order(tmp_path):
     params = dict(IDEAL, ideal_step1=8.75e-6, ideal_step4=70e-6)
     figures, log = benchrun.run("loopback", tmp_path, IDEAL_RX, params)
     assert one(figures, "step4_dbv") - one(figures, "step1_dbv") == pytest.approx(20 * math.log10(8), abs=0.1)
+
+
+def test_loopback_levels_extrapolate_a_slow_tail(tmp_path):
+    # a 10 ns pole leaves each window 1.8% short of the change; the three reads recover it
+    fast, log = benchrun.run("loopback", tmp_path, IDEAL_RX, IDEAL)
+    slow, log = benchrun.run("loopback", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=10e-12))
+    for step in range(1, 5):
+        print(f"step {step}: {one(fast, f'step{step}_dbv'):.3f} dBV with a 1 ns pole, "
+              f"{one(slow, f'step{step}_dbv'):.3f} dBV with 10 ns")
+        assert one(slow, f"step{step}_dbv") == pytest.approx(one(fast, f"step{step}_dbv"), abs=0.03)
+
+
+def test_loopback_refuses_an_unsettled_tail(tmp_path):
+    figures, log = benchrun.run("loopback", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=100e-12))
+    assert not any(f"step{step}_dbv" in figures for step in range(1, 5))
 
 
 @pytest.mark.parametrize("clp, expected", [(1e-12, 10), (5e-12, 30), (10e-12, 50)])
