@@ -449,7 +449,11 @@ bench on the same date, with the core extracted unless they say schematic.
   at typical, 70 ns at slow_hot, 50 ns at slow_cold and 30 ns at fast_cold, against 70, 110, 70
   and 40 ns before. The same runs read the gain at 3 GHz as 36.54, 35.36, 34.38 and 36.95 dB.
   The rx bench at slow_hot and 3 GHz gives 35.35 dB, 0.23 dB of compression (0.40 dB before)
-  and 27.46 mW, and the noise bench at slow_hot 9.23 dB (9.44 dB before).
+  and 27.46 mW, and the noise bench at slow_hot 9.23 dB (9.44 dB before). At 3.5 GHz the rx
+  bench gives 30.29 dB at slow_cold (30.44 dB in the sign-off run) and 34.33 dB at ff with bcs
+  passives, 1.08 V and 85 C, where the crossed-corner table had 29.86 dB. The loss at slow_cold
+  is likely the switches' smaller overdrive now that the TIA inputs sit higher, and was not
+  separated from the integration error noted in the second pass.
 
 ## Still open
 
