@@ -57,4 +57,41 @@ transients longer than 170 ns.
 
 @CPU@
 
-@TESTS@
+## Short tests
+
+`make unit` runs the short tests in tests/. They hold every block to the kit's devices and
+labelled parasitic estimates, and run the measurement code of the benches on ideal stand-ins
+with known answers (tests/cases/): gain at two frequencies, power by block, compression with
+the vector on one channel at two phases, the extrapolation of a slow tail in the rx, loopback
+and noise benches and the refusal of one too slow to extrapolate, loopback levels in both
+orders, the combined noise figure, S11 with its worst at either end of the band, the I/Q phase
+error with one channel or one gate late in both senses of rotation, the narrowest pulse in both
+orders, the on-times at the switch turn-on level with 22% and 28% pulses in both orders, a gate
+held on and a dead gate, the turn-on level following the RF node, each logen stage's charge, a
+dead receiver and a missing netlist. The finger merge of the extracted core has tests of its own
+(tests/test_merge_fingers.py): fingers in both orientations, devices that must stay apart, and
+garbled or empty input. The settling deck has known answers on the ideal receiver with three
+time constants and one that never settles (tests/test_benches.py).
+
+The model's fitting and measurement code (tests/test_model.py) is held to known answers: tables
+and data lines, the worst reflection at either end, phasors, the I/Q error in both senses, the
+compression point on either side, the intercept 9.6 dB above it, the noise factor and density,
+tone amplitudes in both rotations, the tail extrapolation, a step response read one LO period
+at a time, and a fit of two time constants given in either order or of one alone, with missing
+and garbled inputs refused. The model itself runs in Icarus against known gain, phase,
+reflection, loopback and limiting, and in Verilator with the same results as in Icarus. The
+tester, settling, convergence and crossing records, the CPU table and the datasheet plots have
+their own known answers and refusals.
+
+## Planted faults
+
+Five planted faults in tests/faults/ are patches that `signoff run` applies to a copy of the
+project. Each must turn a passing check into a failing one:
+
+| Fault | Configuration | Check that must fail |
+|---|---|---|
+| LNA feedback resistor drawn at twice its length | jujra | s11 |
+| cross-coupled Miller capacitors of the TIA drawn at the size of the same-side ones | jujra | tia_stability |
+| feedback capacitor Cf drawn with the Miller capacitor's side | core | lvs |
+| the same LNA feedback resistor, against the model | jujra | model_s11 |
+| strobe one cycle early | jujra | sequencer_bench |
