@@ -6,7 +6,7 @@ MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: typ corners core layout draw picture tester iip3 settling plots test unit signoff pending
+.PHONY: typ corners core layout draw picture tester iip3 settling convergence crossings plots test unit signoff pending
 
 # Run the whole receiver at typical
 typ: layout
@@ -42,6 +42,16 @@ iip3:
 # Receiver settling after a loopback step at every corner; writes runs/settling.md
 settling: layout
 	$(PYTHON) scripts/settling.py
+
+# Worst cases at reltol 1e-3, 1e-4 and 1e-5; writes runs/convergence.md
+RECORD_JOBS ?= 4
+RECORD_ARGS ?=
+convergence: layout
+	$(PYTHON) scripts/convergence.py --jobs $(RECORD_JOBS) $(RECORD_ARGS)
+
+# Each block's shortest bench and rx at every crossing of doc/crossed_corners.md; writes runs/crossings.md
+crossings: layout
+	$(PYTHON) scripts/crossings.py --jobs $(RECORD_JOBS) $(RECORD_ARGS)
 
 # Datasheet plots from the last sign-off run (needs matplotlib)
 RUN ?= sign-off run of $(shell date +%F)
