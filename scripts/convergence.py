@@ -10,7 +10,7 @@ import records
 LEVELS = [1e-3, 1e-4, 1e-5]
 MODEL_DECK = "bench/model/receiver.sp"
 
-# Tolerances by kind: finest two levels, then the sign-off's setting against the finest
+# Allow these differences between the finest two levels and from the sign-off's setting to the finest
 TOLERANCES = {
     "gain": (0.1, 0.2, "dB"),
     "level": (0.1, 0.2, "dB"),
@@ -21,8 +21,8 @@ TOLERANCES = {
 
 JUDGED = {
     "rx": [("gain_db", "gain")],
-    "loopback": [(f"step{step}_dbv", "level") for step in range(1, 5)],
-    "noise": [("nf_db", "noise")],
+    "loopback": [("gain_db", "gain")] + [(f"step{step}_dbv", "level") for step in range(1, 5)],
+    "noise": [("nf_db", "noise"), ("conversion_gain_db", "gain")],
     "quadrature": [("error_deg", "quadrature")],
     "model_receiver": [("receiver_gain_db", "gain")],
     "startup": [("started", "flag")],
@@ -30,14 +30,14 @@ JUDGED = {
 
 SHOWN = {
     "rx": ["compression_db", "power_mw"],
-    "loopback": ["gain_db"],
-    "noise": ["conversion_gain_db", "tail_ratio"],
+    "loopback": [],
+    "noise": ["tail_ratio"],
     "quadrature": ["pulse_width_pct", "on_min_pct", "on_max_pct", "skew_ps"],
     "model_receiver": ["receiver_tail_ratio"],
     "startup": ["tia_i_cm_error_mv", "tia_q_cm_error_mv"],
 }
 
-# Worst cases: name, bench, corner, settings, mismatch samples
+# Run these worst cases (name, bench, corner, settings, mismatch samples)
 CASES = [
     ("rx_3g5_slow_cold", "rx", "slow_cold", {"frf": 3.5e9}, None),
     ("rx_3g25_slow_cold", "rx", "slow_cold", {"frf": 3.25e9}, None),
@@ -122,8 +122,11 @@ def record(rows, failures, setting, verdict, context):
     ]
     if context.get("partial"):
         lines += [f"This is a partial record: {context['partial']}.", ""]
+    if context.get("from_runs"):
+        lines += ["The runs were not repeated for this record: it judges the run folders of an earlier "
+                  "run again, and its date is that of the judgement.", ""]
 
-    # Figures by case and level
+    # List the judged figures by case and level
     level_heads = " | ".join(f"reltol {level_name(level)}" for level in levels)
     lines += [f"| Case | Corner | Settings | Figure | {level_heads} | Finest two | Sign-off less finest | Status |",
               "|---|---|---|---|" + "---|" * len(levels) + "---|---|---|"]
@@ -139,7 +142,7 @@ def record(rows, failures, setting, verdict, context):
               "noise estimate, and 0.2 dB (0.1 degree for the quadrature error) between the sign-off's "
               "setting and the finest. started must read the same at every level.", ""]
 
-    # Other figures, not judged
+    # List the other figures
     shown = [item for item in context["shown"] if item[2]]
     if shown:
         lines += ["Other figures of the same runs, not judged:", "",
@@ -149,14 +152,12 @@ def record(rows, failures, setting, verdict, context):
             lines.append(f"| {name} | {figure} | {text} |")
         lines.append("")
 
-    # Time of each run
-    lines += ["| Case | reltol | CPU (s) | ngspice analysis (s) | Wall (s) | Run log |", "|---|---|---|---|---|---|"]
+    # List the time of each run
+    lines += ["| Case | reltol | CPU (s) | Wall (s) | Run log |", "|---|---|---|---|---|"]
     for run in context["runs"]:
-        analysis = f"{run['analysis_s']:.1f}" if run.get("analysis_s") is not None else "none"
         cpu = f"{run['cpu_s']:.1f}" if run.get("cpu_s") is not None else "none"
         wall = f"{run['wall_s']:.0f}" if run.get("wall_s") is not None else "none"
-        lines.append(f"| {run['case']} | {level_name(run['level'])} | {cpu} | {analysis} | {wall} | "
-                     f"{run.get('log', 'none')} |")
+        lines.append(f"| {run['case']} | {level_name(run['level'])} | {cpu} | {wall} | {run.get('log', 'none')} |")
     lines += ["", "CPU is the whole process tree of each `signoff sim` run, one thread, with at most "
               f"{context['jobs']} runs at a time on this machine.", ""]
 
@@ -177,6 +178,8 @@ def main():
     parser.add_argument("--levels", default=",".join(level_name(level) for level in LEVELS))
     parser.add_argument("--cases", help="only these cases, with commas between them (a partial record)")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--from-runs", action="store_true",
+                        help="judge the run folders of an earlier run again, without running")
     parser.add_argument("--timeout", type=float, default=240, help="minutes a run")
     parser.add_argument("--out", default="build/records/convergence")
     parser.add_argument("--record", default="runs/convergence.md")
@@ -235,7 +238,10 @@ def main():
                          "command": records.sim_command(configs[level], bench_name, corner, folder.relative_to(root),
                                                         at, samples)})
     # Start the finest levels first, since they take longest
-    records.run_cases(sorted(runs, key=lambda run: run["level"]), args.jobs, args.timeout, "convergence")
+    if args.from_runs:
+        records.reload_cases(runs, "convergence")
+    else:
+        records.run_cases(sorted(runs, key=lambda run: run["level"]), args.jobs, args.timeout, "convergence")
 
     # Read every run
     results = {}
@@ -273,6 +279,7 @@ def main():
         "scratch": args.out,
         "levels": levels,
         "partial": "; ".join(partial),
+        "from_runs": args.from_runs,
         "cases": {name: {"corner": corner, "settings": records.at_text(at) + (", no mismatch" if samples == 0 else "")}
                   for name, _, corner, at, samples in chosen},
         "shown": shown,

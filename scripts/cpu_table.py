@@ -101,7 +101,7 @@ def transient_stops(deck_text, folder=None):
         if not in_control:
             continue
 
-        # Follow let, set and alterparam; a value that cannot be had forgets the name
+        # Follow let, set and alterparam, and forget a name whose value cannot be had
         match = re.fullmatch(r"(let|set|alterparam)\s+(\w+)\s*=\s*(.+)", line, re.I)
         if match:
             name, value = match.group(2).lower(), evaluate(match.group(3), names)
@@ -160,28 +160,48 @@ def run_cpu(log_text):
     return None
 
 
+def resets(deck_text):
+    """Whether a deck resets the circuit, which restarts ngspice's analysis time."""
+    return any(line.split()[:1] == ["reset"] for line in deck_text.lower().splitlines())
+
+
+def wall_seconds(folder, log_name):
+    """Time from the start of a run, when signoff writes its command file, to the end of its log."""
+    start = pathlib.Path(folder) / f"{log_name}.cmd"
+    end = pathlib.Path(folder) / log_name
+    if not start.exists() or not end.exists():
+        return None
+    return max(0.0, end.stat().st_mtime - start.stat().st_mtime)
+
+
 def read_run(folder, log_name):
-    """CPU seconds, simulated ns and unread transients of one run folder."""
+    """CPU seconds, where they came from, simulated ns and unread transients of one run folder.
+
+    ngspice's analysis time starts again at every reset, so a deck that resets is timed by the
+    wall clock, as is a command that prints no cpu figure.
+    """
     folder = pathlib.Path(folder)
     log = folder / log_name
     text = log.read_text(errors="replace")
-    cpu = run_cpu(text)
     if log_name == "run.log":
         deck = folder / "run.sp"
-        pairs = [(deck.read_text(errors="replace") if deck.exists() else "", text)]
+        deck_text = deck.read_text(errors="replace") if deck.exists() else ""
+        pairs = [(deck_text, text)]
+        cpu = run_cpu(text) if deck_text and not resets(deck_text) else None
     else:
         pairs = [(path.with_suffix(".sp").read_text(errors="replace") if path.with_suffix(".sp").exists() else "",
                   path.read_text(errors="replace"))
                  for path in sorted(folder.glob("*.log")) if path.name != log_name]
-        if cpu is None:
-            times = [run_cpu(log_text) for _, log_text in pairs]
-            cpu = sum(times) if times and None not in times else None
+        cpu = run_cpu(text)
+    source = "printed"
+    if cpu is None:
+        cpu, source = wall_seconds(folder, log_name), "wall clock"
     nanoseconds, unread = 0.0, 0
     for deck_text, log_text in pairs:
         total, sources = simulated_ns(deck_text, log_text, folder)
         nanoseconds += total
         unread += sources.count("unread")
-    return cpu, nanoseconds, unread
+    return cpu, source, nanoseconds, unread
 
 
 def collect(run_folder):
@@ -204,34 +224,36 @@ def collect(run_folder):
             bench = f"{bench} ({'/'.join(parts[:at])})"
         name = "/".join(parts[at + 1:-1])
         try:
-            cpu, nanoseconds, unread = read_run(log.parent, log.name)
-            failure = None if cpu is not None else "no CPU time printed"
+            cpu, source, nanoseconds, unread = read_run(log.parent, log.name)
+            failure = None if cpu is not None else "no time printed and no start time"
         except OSError as error:
-            cpu, nanoseconds, unread, failure = None, None, 0, str(error)
-        benches.setdefault(bench, []).append((name, cpu, nanoseconds, unread, failure))
+            cpu, source, nanoseconds, unread, failure = None, None, None, 0, str(error)
+        benches.setdefault(bench, []).append((name, cpu, source, nanoseconds, unread, failure))
     return benches
 
 
 def table(benches):
     """The Markdown table, and the runs that show no time."""
-    lines = ["| Bench | Runs | Simulated (ns) | CPU (s) | Longest run (s) | Longest run | CPU per simulated ns (s) |",
-             "|---|---|---|---|---|---|---|"]
+    lines = ["| Bench | Runs | Simulated (ns) | CPU (s) | Longest run (s) | Longest run | CPU per simulated ns (s) | Timed by |",
+             "|---|---|---|---|---|---|---|---|"]
     failures = []
     order = sorted(benches, key=lambda bench: -sum(run[1] or 0 for run in benches[bench]))
     for bench in order:
         runs = benches[bench]
-        failures += [f"{bench} {name}: {failure}" for name, _, _, _, failure in runs if failure]
-        timed = [(cpu, name) for name, cpu, _, _, failure in runs if not failure]
+        failures += [f"{bench} {name}: {failure}" for name, _, _, _, _, failure in runs if failure]
+        timed = [(cpu, name) for name, cpu, _, _, _, failure in runs if not failure]
         total = sum(cpu for cpu, _ in timed)
-        nanoseconds = sum(ns for _, _, ns, _, failure in runs if not failure and ns)
-        unread = sum(count for _, _, _, count, _ in runs)
+        nanoseconds = sum(ns for _, _, _, ns, _, failure in runs if not failure and ns)
+        unread = sum(run[4] for run in runs)
         longest, longest_name = max(timed) if timed else (None, "")
         per_ns = f"{total / nanoseconds:.3g}" if nanoseconds else "no transient"
         simulated = f"{nanoseconds:.0f}" + (f", {unread} transients unread" if unread else "")
+        sources = sorted({run[2] for run in runs if run[2]})
         lines.append(f"| {bench} | {len(runs)} | {simulated} | {total:.0f} | "
-                     f"{longest if longest is None else f'{longest:.0f}'} | {longest_name} | {per_ns} |")
+                     f"{longest if longest is None else f'{longest:.0f}'} | {longest_name} | {per_ns} | "
+                     f"{' and '.join(sources) or 'none'} |")
     grand = sum(run[1] or 0 for runs in benches.values() for run in runs)
-    lines.append(f"| all | {sum(len(runs) for runs in benches.values())} | | {grand:.0f} | | | |")
+    lines.append(f"| all | {sum(len(runs) for runs in benches.values())} | | {grand:.0f} | | | | |")
     return "\n".join(lines) + "\n", failures
 
 
@@ -246,8 +268,9 @@ def main():
         print(f"cpu_table: {error}", file=sys.stderr)
         return 1
     text, failures = table(benches)
-    note = (f"\nCPU seconds as each run printed them (ngspice's analysis time, or a command bench's own "
-            f"cpu figures), from {args.run}.\n")
+    note = (f"\nFrom {args.run}. A run is timed by what it printed (ngspice's analysis time, or a command "
+            "bench's own cpu figures) where that covers the whole run, and otherwise by the wall clock from "
+            "its start to the end of its log: ngspice restarts its analysis time at every reset.\n")
     if failures:
         note += "\nRuns that show no time, so the table fails:\n\n" + "".join(f"- {item}\n" for item in failures)
     print(text + note, end="")

@@ -6,7 +6,7 @@ import sys
 
 import records
 
-# Benches at every crossing: name, bench, settings, mismatch samples
+# Run these benches at every crossing (name, bench, settings, mismatch samples)
 BENCHES = [
     ("rx_1g75", "rx", {"frf": 1.75e9}, None),
     ("rx_3g5", "rx", {"frf": 3.5e9}, None),
@@ -18,10 +18,10 @@ BENCHES = [
     ("s11", "s11", {}, None),
 ]
 
-# The dc bench probes the core's inner nets by their schematic names, as scripts/dc_table.py runs it
+# Run dc on the core's schematic, as scripts/dc_table.py does, since it probes inner nets by their schematic names
 SCHEMATIC = {"dc"}
 
-# Margins of the plan that no configuration holds: bench, settings, figure, least, most
+# Hold the plan's margins, which no configuration holds (bench, settings, figure, least, most)
 TARGETS = [
     ("rx", {"frf": 3.5e9}, "gain_db", 31.0, None),
     ("rx", {"frf": 1.75e9}, "gain_db", 30.0, None),
@@ -80,12 +80,13 @@ def judge(found, failure, checks):
             f"at most {check['max']:g}" if check["max"] is not None else "") if part)
         row = {"figure": check["figure"], "limit": limit, "sources": check["sources"], "value": None}
         values = found.get(check["figure"], [])
-        if len(values) != 1:
-            row["status"] = "missing" if not values else f"printed {len(values)} times"
+        if not values:
+            row["status"] = "missing"
         else:
-            value = row["value"] = values[0]
-            low_ok = check["min"] is None or value >= check["min"]
-            high_ok = check["max"] is None or value <= check["max"]
+            # Hold every value printed under the name, as signoff does, and show the worst
+            low_ok = check["min"] is None or min(values) >= check["min"]
+            high_ok = check["max"] is None or max(values) <= check["max"]
+            row["value"] = min(values) if check["min"] is not None and (not low_ok or high_ok) else max(values)
             row["status"] = "met" if low_ok and high_ok else "missed"
         rows.append(row)
     return rows
@@ -107,6 +108,9 @@ def record(crossings, results, context):
     ]
     if context.get("partial"):
         lines += [f"This is a partial record: {context['partial']}.", ""]
+    if context.get("from_runs"):
+        lines += ["The runs were not repeated for this record: it judges the run folders of an earlier "
+                  "run again, and its date is that of the judgement.", ""]
     lines += ["| Crossing | Process | Passives | Supply (V) | Temperature (C) |", "|---|---|---|---|---|"]
     for corner in crossings:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner.get('res', 'typical')} | "
@@ -122,12 +126,11 @@ def record(crossings, results, context):
               "corner (stretch rows and rows kept to some corners left out), with the quadrature error "
               "held without mismatch, and the plan's margins: 31 dB at 3.5 GHz, and every LO pulse on for "
               "22 to 28% of the period at the switch turn-on level.", ""]
-    lines += ["| Run | CPU (s) | ngspice analysis (s) | Wall (s) | Run log |", "|---|---|---|---|---|"]
+    lines += ["| Run | CPU (s) | Wall (s) | Run log |", "|---|---|---|---|"]
     for run in context["runs"]:
-        analysis = f"{run['analysis_s']:.1f}" if run.get("analysis_s") is not None else "none"
         cpu = f"{run['cpu_s']:.1f}" if run.get("cpu_s") is not None else "none"
         wall = f"{run['wall_s']:.0f}" if run.get("wall_s") is not None else "none"
-        lines.append(f"| {run['name']} | {cpu} | {analysis} | {wall} | {run.get('log', 'none')} |")
+        lines.append(f"| {run['name']} | {cpu} | {wall} | {run.get('log', 'none')} |")
     lines += ["", "CPU is the whole process tree of each `signoff sim` run, one thread, with at most "
               f"{context['jobs']} runs at a time on this machine."]
     if failed:
@@ -142,6 +145,8 @@ def main():
     parser.add_argument("--only", help="only these crossings, with commas between them (a partial record)")
     parser.add_argument("--benches", help="only these benches of the list, with commas between them (a partial record)")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--from-runs", action="store_true",
+                        help="judge the run folders of an earlier run again, without running")
     parser.add_argument("--timeout", type=float, default=60, help="minutes a run")
     parser.add_argument("--out", default="build/records/crossings")
     parser.add_argument("--record", default="runs/crossings.md")
@@ -188,7 +193,10 @@ def main():
                          "command": records.sim_command(scratch.relative_to(root), bench, corner["name"],
                                                         folder.relative_to(root), at, samples,
                                                         schematic=bench in SCHEMATIC)})
-    records.run_cases(runs, args.jobs, args.timeout, "crossings")
+    if args.from_runs:
+        records.reload_cases(runs, "crossings")
+    else:
+        records.run_cases(runs, args.jobs, args.timeout, "crossings")
 
     # Judge every run
     results = []
@@ -209,6 +217,7 @@ def main():
         "options": config["spice"]["options"],
         "scratch": str(scratch.relative_to(root)),
         "partial": "; ".join(partial),
+        "from_runs": args.from_runs,
         "runs": runs,
         "jobs": args.jobs,
     }

@@ -1,4 +1,5 @@
 """Shared code of the convergence and crossing records"""
+import json
 import os
 import pathlib
 import re
@@ -209,6 +210,19 @@ def loop(pending, running, jobs, timeout_minutes, label):
         state = "timed out" if case["timed_out"] else f"exit {case['exit']}"
         print(f"{label}: done {case['name']}: {state}, {case['cpu_s']:.0f} CPU s, "
               f"{case['wall_s']:.0f} s", flush=True)
+        finished = {key: case[key] for key in ("exit", "timed_out", "wall_s", "cpu_s")}
+        pathlib.Path(f"{case['out']}.json").write_text(json.dumps(finished) + "\n")
+
+
+def reload_cases(cases, label):
+    """Take each case's exit and times from its earlier run, for judging again without running."""
+    for case in cases:
+        try:
+            case.update(json.loads(pathlib.Path(f"{case['out']}.json").read_text()))
+        except (OSError, ValueError):
+            pass
+        print(f"{label}: read {case['name']} from {case['out']}", flush=True)
+    return cases
 
 
 def read_case(case, bench):
@@ -225,9 +239,19 @@ def read_case(case, bench):
     errors = spice_errors(text)
     if errors:
         return figures(text), f"ngspice: {errors[0]}"
-    if case.get("exit") not in (0, None):
+    # Accept a non-zero exit after a row line, since signoff sim exits so on a missed row
+    if case.get("exit") not in (0, None) and not judged_rows(case):
         return figures(text), f"signoff sim exit {case['exit']}"
     return figures(text), None
+
+
+def judged_rows(case):
+    """The row lines that signoff sim printed for a case."""
+    try:
+        output = pathlib.Path(f"{case['out']}.out").read_text(errors="replace")
+    except OSError:
+        return []
+    return [line for line in output.splitlines() if re.match(r"row \w+, (met|missed)\b", line)]
 
 
 def git_state():

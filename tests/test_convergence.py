@@ -37,7 +37,7 @@ def test_record_names_the_settings(tmp_path):
     text = convergence.record(rows, failures, setting, verdict, context)
     print(text)
     assert "Result: PASS" in text and "abc1234" in text and "2026-12-20" in text
-    assert "| rx | 1e-3 | 700.0 | 690.0 | 710 | build/x/run.log |" in text
+    assert "| rx | 1e-3 | 700.0 | 710 | build/x/run.log |" in text
     assert "supports reltol 1e-3 with \"method=gear\"" in text
 
 
@@ -59,12 +59,20 @@ def test_finest_two_apart_fails_and_supports_nothing():
 
 
 def test_noise_and_loopback_judged():
-    results = {"noise": runs("nf_db", 8.40, 8.45, 8.47),
-               "loopback": {level: {f"step{step}_dbv": -55.0 - step + (0.3 if step == 3 and level == 1e-3 else 0)
-                                    for step in range(1, 5)} for level in LEVELS}}
-    rows, failures, setting, verdict = judged(results, [("noise", "noise"), ("loopback", "loopback")])
+    noise = runs("nf_db", 8.40, 8.45, 8.47)
+    for level, gain in zip(LEVELS, (34.1, 34.2, 34.25)):
+        noise[level]["conversion_gain_db"] = gain
+    loopback = {level: {f"step{step}_dbv": -55.0 - step + (0.3 if step == 3 and level == 1e-3 else 0)
+                        for step in range(1, 5)} for level in LEVELS}
+    for level in LEVELS:
+        loopback[level]["gain_db"] = 34.5
+    rows, failures, setting, verdict = judged({"noise": noise, "loopback": loopback},
+                                              [("noise", "noise"), ("loopback", "loopback")])
     assert not verdict
     assert [row["figure"] for row in rows if row["status"] != "met"] == ["step3_dbv"]
+    del noise[1e-4]["conversion_gain_db"]
+    rows, failures, setting, verdict = judged({"noise": noise}, [("noise", "noise")])
+    assert not verdict and setting is None
 
 
 # A worse case after a good one, and before it

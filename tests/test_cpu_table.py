@@ -1,4 +1,5 @@
 """Known answers of the CPU table"""
+import os
 import pathlib
 import shutil
 import sys
@@ -63,42 +64,65 @@ def test_cpu_printed_by_each_kind_of_run():
 
 
 def sign_off_folder(tmp_path, runs):
-    """A sign-off run's folder from case logs: (bench, run, log case, deck case)."""
-    for bench, run, log, deck in runs:
+    """A sign-off run's folder from case logs: (bench, run, log case, deck case, wall seconds or None)."""
+    for bench, run, log, deck, wall in runs:
         folder = tmp_path / "spec" / bench / run
         folder.mkdir(parents=True)
         name = "command.log" if log in ("cpu_command.log", "cpu_no_time.log") else "run.log"
         shutil.copy(CASES / log, folder / name)
         if deck:
             shutil.copy(CASES / deck, folder / "run.sp")
+        if wall is not None:
+            (folder / f"{name}.cmd").write_text("cd somewhere && ngspice -b run.sp\n")
+            end = (folder / name).stat().st_mtime
+            os.utime(folder / f"{name}.cmd", (end - wall, end - wall))
     return tmp_path
 
 
 # The longest run is named whichever comes first
 @pytest.mark.parametrize("names", [("slow_cold", "typ"), ("typ", "slow_cold")])
 def test_longest_run_named_in_either_order(tmp_path, names):
-    folder = sign_off_folder(tmp_path, [("rx", names[0], "cpu_deck.log", "cpu_deck.sp"),
-                                        ("rx", names[1], "records_rx.log", None),
-                                        ("quadrature", "typ_sample_1", "cpu_quadrature.log", "cpu_quadrature.sp"),
-                                        ("tia_loop", "typ", "cpu_ac.log", None)])
+    folder = sign_off_folder(tmp_path, [("rx", names[0], "cpu_deck.log", "cpu_deck.sp", 600),
+                                        ("rx", names[1], "records_rx.log", None, 450),
+                                        ("quadrature", "typ_sample_1", "cpu_quadrature.log", "cpu_quadrature.sp", 50),
+                                        ("tia_loop", "typ", "cpu_ac.log", "cpu_quadrature.sp", 3)])
     text, failures = cpu_table.table(cpu_table.collect(folder))
     print(text)
     assert failures == []
-    assert f"| rx | 2 | 410 | 989 | 545 | rx/{names[0]} | 2.41 |" in text
-    assert "| quadrature | 1 | 8 | 44 | 44 | quadrature/typ_sample_1 | 5.7 |" in text
-    assert "| tia_loop | 1 | 0 | 2 | 2 | tia_loop/typ | no transient |" in text
+    assert f"| rx | 2 | 410 | 995 | 545 | rx/{names[0]} | 2.43 | printed and wall clock |" in text
+    assert "| quadrature | 1 | 8 | 44 | 44 | quadrature/typ_sample_1 | 5.7 | printed |" in text
+    assert "| tia_loop | 1 | 0 | 2 | 2 | tia_loop/typ | no transient | printed |" in text
     assert text.index("| rx |") < text.index("| quadrature |") < text.index("| tia_loop |")
 
 
+# ngspice's analysis time restarts at a reset, so such a deck is timed by the wall clock
+def test_deck_that_resets_timed_by_the_wall_clock(tmp_path):
+    folder = sign_off_folder(tmp_path, [("noise", "slow_cold", "cpu_reset.log", "cpu_reset.sp", 873)])
+    text, failures = cpu_table.table(cpu_table.collect(folder))
+    print(text)
+    assert failures == []
+    assert "| noise | 1 | 75 | 873 | 873 | noise/slow_cold | 11.6 | wall clock |" in text
+
+
 def test_command_bench_time_and_missing_time(tmp_path, monkeypatch):
-    folder = sign_off_folder(tmp_path, [("model", "typ", "cpu_command.log", None),
-                                        ("sequencer", "typ", "cpu_no_time.log", None)])
+    folder = sign_off_folder(tmp_path, [("model", "typ", "cpu_command.log", None, 400),
+                                        ("sequencer", "typ", "cpu_no_time.log", None, None)])
     text, failures = cpu_table.table(cpu_table.collect(folder))
     print(text, failures)
-    assert "| model | 1 | 0 | 250 | 250 | model/typ |" in text
-    assert failures == ["sequencer sequencer/typ: no CPU time printed"]
+    assert "| model | 1 | 0 | 250 | 250 | model/typ | no transient | printed |" in text
+    assert failures == ["sequencer sequencer/typ: no time printed and no start time"]
     monkeypatch.setattr(sys, "argv", ["cpu_table.py", str(folder)])
     assert cpu_table.main() == 1
+    (folder / "spec" / "sequencer" / "typ" / "command.log.cmd").write_text("bash bench/sequencer.sh\n")
+    text, failures = cpu_table.table(cpu_table.collect(folder))
+    assert failures == [] and "| sequencer | 1 | 0 | 0 |" in text
+
+
+def test_garbled_log_without_start_fails(tmp_path):
+    folder = sign_off_folder(tmp_path, [("rx", "typ", "records_garbled.log", "cpu_deck.sp", None)])
+    text, failures = cpu_table.table(cpu_table.collect(folder))
+    print(text, failures)
+    assert failures == ["rx rx/typ: no time printed and no start time"]
 
 
 def test_empty_or_absent_folder_fails(tmp_path):

@@ -82,8 +82,24 @@ def test_missing_pulse_figure_fails():
     assert statuses(found)["on_max_pct"] == "missing"
 
 
-def test_figure_printed_twice_fails():
-    assert statuses(dict(GOOD, on_min_pct=[24.0, 23.0]))["on_min_pct"] == "printed 2 times"
+# Every value printed under a name is held, and the worst is shown, in either order
+@pytest.mark.parametrize("values", [[24.0, 21.5], [21.5, 24.0]])
+def test_worst_of_repeated_figure(values):
+    rows = crossings.judge(dict(GOOD, on_min_pct=values), None, crossings.checks_for(SPECS, "quadrature", {}))
+    row = next(row for row in rows if row["figure"] == "on_min_pct")
+    print(row)
+    assert row["status"] == "missed" and row["value"] == 21.5
+
+
+@pytest.mark.parametrize("values", [[2.1, 3.2], [3.2, 2.1]])
+def test_worst_of_repeated_figure_under_a_most(values):
+    rows = crossings.judge(dict(GOOD, error_deg=values), None, crossings.checks_for(SPECS, "quadrature", {}))
+    row = next(row for row in rows if row["figure"] == "error_deg")
+    assert row["status"] == "missed" and row["value"] == 3.2
+    rows = crossings.judge(dict(GOOD, error_deg=[values[0] / 2, values[1] / 2]), None,
+                           crossings.checks_for(SPECS, "quadrature", {}))
+    row = next(row for row in rows if row["figure"] == "error_deg")
+    assert row["status"] == "met" and row["value"] == 1.6
 
 
 def test_gain_missed_at_the_margin():

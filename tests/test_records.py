@@ -128,3 +128,16 @@ def test_case_read_from_run_folder(tmp_path):
     found, failure = records.read_case(case, "rx")
     print("error run:", failure)
     assert failure.startswith("ngspice:")
+
+
+def test_missed_row_is_no_failed_run(tmp_path):
+    folder = tmp_path / "run" / "spec" / "quadrature" / "ss_bcs_hot"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("error_deg = 0.0037\npulse_width_pct = 19.95\n")
+    case = {"out": str(tmp_path / "run"), "exit": 1}
+    (tmp_path / "run.out").write_text("row lo_pulse_width, missed on the schematic: 19.9528 % (at least 20) at ss_bcs_hot\n")
+    found, failure = records.read_case(case, "quadrature")
+    assert failure is None and found["pulse_width_pct"] == [19.95]
+    (tmp_path / "run.out").write_text("quadrature ss_bcs_hot: no figure\n")
+    found, failure = records.read_case(case, "quadrature")
+    assert failure == "signoff sim exit 1"
