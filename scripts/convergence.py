@@ -132,7 +132,7 @@ def record(rows, failures, setting, verdict, context):
               "|---|---|---|---|" + "---|" * len(levels) + "---|---|---|"]
     for row in rows:
         case = context["cases"][row["case"]]
-        values = " | ".join(f"{row['values'][level]:.4g}" if row["values"].get(level) is not None else "none"
+        values = " | ".join(f"{row['values'][level]:.3f}" if row["values"].get(level) is not None else "none"
                             for level in levels)
         finest_two = f"{row['finest_two']:+.3f}" if "finest_two" in row else ""
         signoff = f"{row['signoff']:+.3f}" if "signoff" in row else ""

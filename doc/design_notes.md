@@ -369,3 +369,30 @@ at slow_cold, at 27.56 dB.
   shows, and the earlier attempts at it partly chased an integration error. The tighter setting
   costs about three times the CPU time, so the sign-off keeps its own, which read the lowest
   value of the four. No other corner or row was rerun at the tighter setting.
+
+# Convergence, crossing and CPU records
+
+The entries below were met while building `make convergence`, `make crossings` and
+scripts/cpu_table.py. Their runs are `signoff sim` on 2026-12-20 through the records' scratch
+configurations, on the netlists of commit 7c05f3a with the core extracted and every other block
+on its schematic, unless an entry says otherwise.
+
+- **The dc bench cannot simulate the extracted core.** At ff_low_hot it stopped with `RHS
+  "v(xrx.xcore.xtia_i.tail)" invalid` (dc, ff_low_hot, extracted core), because it probes the
+  TIAs' inner nets by their schematic names, which the extraction renames. The crossing record
+  runs dc with `--schematic`, as scripts/dc_table.py does.
+- **signoff sim exits 1 on a missed row.** The first crossing record took the quadrature run at
+  ss_bcs_hot for a failed run, although its log was complete and its narrowest pulse read
+  19.95% against the project's 20% (quadrature, ss_bcs_hot, no mismatch). A run now counts as
+  failed only when it leaves no log, an ngspice error or no row line, or times out.
+- **tia_loop prints each figure once per TIA.** The first crossing record refused its two values
+  of phase_margin_deg, cm_phase_margin_deg and bandwidth_mhz. Every value printed under a name
+  is now held to the row, as signoff holds it, and the record shows the worst.
+- **ngspice restarts its analysis time at every reset.** The noise deck at slow_cold and reltol
+  1e-5 printed 7.6 s of analysis time for a run of 873 CPU seconds (noise, slow_cold), because it
+  resets the circuit before its .noise runs. The rx deck at 3 GHz, loopback, s11, core_ac and the
+  model's front-end deck reset too, so their printed time covers only the last part of the run.
+  The CPU table times a deck that resets by the wall clock from its start to the end of its log,
+  and the records take each run's CPU time from its whole process tree.
+- **The quadrature bench prints no on_min_pct or on_max_pct yet.** Every crossing therefore
+  fails the crossing record on those two figures until the LO generator's bench prints them.
