@@ -159,7 +159,7 @@ def record(rows, failures, setting, verdict, context):
         wall = f"{run['wall_s']:.0f}" if run.get("wall_s") is not None else "none"
         lines.append(f"| {run['case']} | {level_name(run['level'])} | {cpu} | {wall} | {run.get('log', 'none')} |")
     lines += ["", "CPU is the whole process tree of each `signoff sim` run, one thread, with at most "
-              f"{context['jobs']} runs at a time on this machine.", ""]
+              f"{context['jobs']} run{'s' if context['jobs'] != 1 else ''} at a time on this machine.", ""]
 
     if setting is None:
         lines.append("The record supports no setting for the sign-off.")

@@ -132,7 +132,7 @@ def record(crossings, results, context):
         wall = f"{run['wall_s']:.0f}" if run.get("wall_s") is not None else "none"
         lines.append(f"| {run['name']} | {cpu} | {wall} | {run.get('log', 'none')} |")
     lines += ["", "CPU is the whole process tree of each `signoff sim` run, one thread, with at most "
-              f"{context['jobs']} runs at a time on this machine."]
+              f"{context['jobs']} run{'s' if context['jobs'] != 1 else ''} at a time on this machine."]
     if failed:
         lines += ["", f"{len(failed)} checks failed or were missed."]
     return "\n".join(lines) + "\n"

@@ -2,7 +2,7 @@
 
 Result: FAIL
 
-Written by scripts/crossings.py on 2026-12-20 19:20 UTC at commit a80c535, with core extracted; lna, balun, logen, loopback, bias on the schematic. Every run is `signoff sim` with the sign-off's options ("reltol=1e-3 method=gear") through the scratch configuration build/records/crossings/crossings.toml, which adds the crossings of doc/crossed_corners.md as corners. The dc bench runs on the core's schematic, whose inner nets it probes.
+Written by scripts/crossings.py on 2026-12-20 20:02 UTC at commit 962622f, with core extracted; lna, balun, logen, loopback, bias on the schematic. Every run is `signoff sim` with the sign-off's options ("reltol=1e-3 method=gear") through the scratch configuration build/records/crossings/crossings.toml, which adds the crossings of doc/crossed_corners.md as corners. The dc bench runs on the core's schematic, whose inner nets it probes.
 
 This is a partial record: benches left out: rx_1g75, rx_3g5.
 
@@ -110,56 +110,56 @@ This is a partial record: benches left out: rx_1g75, rx_3g5.
 
 The limits are the rows of signoff/jujra.toml and its locked file that hold at every corner (stretch rows and rows kept to some corners left out), with the quadrature error held without mismatch, and the plan's margins: 31 dB at 3.5 GHz, and every LO pulse on for 22 to 28% of the period at the switch turn-on level.
 
-| Run | CPU (s) | ngspice analysis (s) | Wall (s) | Run log |
-|---|---|---|---|---|
-| quadrature at ff_low_hot | 41.3 | 31.8 | 41 | build/records/crossings/ff_low_hot_quadrature/spec/quadrature/ff_low_hot/run.log |
-| dc at ff_low_hot | 2.9 | none | 3 | build/records/crossings/ff_low_hot_dc/spec/dc/ff_low_hot/run.log |
-| lna_loop at ff_low_hot | 5.8 | 1.2 | 6 | build/records/crossings/ff_low_hot_lna_loop/spec/lna_loop/ff_low_hot/run.log |
-| tia_loop at ff_low_hot | 11.7 | 1.5 | 12 | build/records/crossings/ff_low_hot_tia_loop/spec/tia_loop/ff_low_hot/run.log |
-| startup at ff_low_hot | 10.8 | 2.2 | 11 | build/records/crossings/ff_low_hot_startup/spec/startup/ff_low_hot/run.log |
-| s11 at ff_low_hot | 9.4 | 0.3 | 10 | build/records/crossings/ff_low_hot_s11/spec/s11/ff_low_hot/run.log |
-| quadrature at ss_high_cold | 41.3 | 31.9 | 41 | build/records/crossings/ss_high_cold_quadrature/spec/quadrature/ss_high_cold/run.log |
-| dc at ss_high_cold | 10.3 | none | 10 | build/records/crossings/ss_high_cold_dc/spec/dc/ss_high_cold/run.log |
-| lna_loop at ss_high_cold | 7.3 | 2.0 | 7 | build/records/crossings/ss_high_cold_lna_loop/spec/lna_loop/ss_high_cold/run.log |
-| tia_loop at ss_high_cold | 11.9 | 2.2 | 12 | build/records/crossings/ss_high_cold_tia_loop/spec/tia_loop/ss_high_cold/run.log |
-| startup at ss_high_cold | 12.6 | 3.5 | 13 | build/records/crossings/ss_high_cold_startup/spec/startup/ss_high_cold/run.log |
-| s11 at ss_high_cold | 12.7 | 2.1 | 13 | build/records/crossings/ss_high_cold_s11/spec/s11/ss_high_cold/run.log |
-| quadrature at sf | 45.5 | 35.0 | 46 | build/records/crossings/sf_quadrature/spec/quadrature/sf/run.log |
-| dc at sf | 2.9 | none | 3 | build/records/crossings/sf_dc/spec/dc/sf/run.log |
-| lna_loop at sf | 6.3 | 1.3 | 6 | build/records/crossings/sf_lna_loop/spec/lna_loop/sf/run.log |
-| tia_loop at sf | 14.5 | 1.9 | 15 | build/records/crossings/sf_tia_loop/spec/tia_loop/sf/run.log |
-| startup at sf | 12.2 | 3.0 | 12 | build/records/crossings/sf_startup/spec/startup/sf/run.log |
-| s11 at sf | 10.8 | 0.5 | 11 | build/records/crossings/sf_s11/spec/s11/sf/run.log |
-| quadrature at fs | 40.0 | 30.8 | 40 | build/records/crossings/fs_quadrature/spec/quadrature/fs/run.log |
-| dc at fs | 5.0 | none | 5 | build/records/crossings/fs_dc/spec/dc/fs/run.log |
-| lna_loop at fs | 8.9 | 3.8 | 9 | build/records/crossings/fs_lna_loop/spec/lna_loop/fs/run.log |
-| tia_loop at fs | 12.1 | 1.9 | 12 | build/records/crossings/fs_tia_loop/spec/tia_loop/fs/run.log |
-| startup at fs | 12.3 | 3.5 | 12 | build/records/crossings/fs_startup/spec/startup/fs/run.log |
-| s11 at fs | 15.0 | 2.7 | 15 | build/records/crossings/fs_s11/spec/s11/fs/run.log |
-| quadrature at ss_bcs_hot | 42.5 | 33.0 | 43 | build/records/crossings/ss_bcs_hot_quadrature/spec/quadrature/ss_bcs_hot/run.log |
-| dc at ss_bcs_hot | 3.0 | none | 3 | build/records/crossings/ss_bcs_hot_dc/spec/dc/ss_bcs_hot/run.log |
-| lna_loop at ss_bcs_hot | 5.9 | 1.5 | 6 | build/records/crossings/ss_bcs_hot_lna_loop/spec/lna_loop/ss_bcs_hot/run.log |
-| tia_loop at ss_bcs_hot | 11.1 | 1.6 | 11 | build/records/crossings/ss_bcs_hot_tia_loop/spec/tia_loop/ss_bcs_hot/run.log |
-| startup at ss_bcs_hot | 10.2 | 2.3 | 10 | build/records/crossings/ss_bcs_hot_startup/spec/startup/ss_bcs_hot/run.log |
-| s11 at ss_bcs_hot | 9.3 | 0.4 | 9 | build/records/crossings/ss_bcs_hot_s11/spec/s11/ss_bcs_hot/run.log |
-| quadrature at ss_bcs_cold | 38.3 | 30.7 | 38 | build/records/crossings/ss_bcs_cold_quadrature/spec/quadrature/ss_bcs_cold/run.log |
-| dc at ss_bcs_cold | 3.4 | none | 4 | build/records/crossings/ss_bcs_cold_dc/spec/dc/ss_bcs_cold/run.log |
-| lna_loop at ss_bcs_cold | 5.7 | 1.5 | 6 | build/records/crossings/ss_bcs_cold_lna_loop/spec/lna_loop/ss_bcs_cold/run.log |
-| tia_loop at ss_bcs_cold | 12.3 | 2.2 | 13 | build/records/crossings/ss_bcs_cold_tia_loop/spec/tia_loop/ss_bcs_cold/run.log |
-| startup at ss_bcs_cold | 9.7 | 2.0 | 10 | build/records/crossings/ss_bcs_cold_startup/spec/startup/ss_bcs_cold/run.log |
-| s11 at ss_bcs_cold | 14.2 | 1.9 | 14 | build/records/crossings/ss_bcs_cold_s11/spec/s11/ss_bcs_cold/run.log |
-| quadrature at ff_wcs_cold | 40.1 | 32.7 | 40 | build/records/crossings/ff_wcs_cold_quadrature/spec/quadrature/ff_wcs_cold/run.log |
-| dc at ff_wcs_cold | 3.1 | none | 3 | build/records/crossings/ff_wcs_cold_dc/spec/dc/ff_wcs_cold/run.log |
-| lna_loop at ff_wcs_cold | 6.3 | 1.4 | 6 | build/records/crossings/ff_wcs_cold_lna_loop/spec/lna_loop/ff_wcs_cold/run.log |
-| tia_loop at ff_wcs_cold | 95.1 | 85.3 | 95 | build/records/crossings/ff_wcs_cold_tia_loop/spec/tia_loop/ff_wcs_cold/run.log |
-| startup at ff_wcs_cold | 10.8 | 2.7 | 11 | build/records/crossings/ff_wcs_cold_startup/spec/startup/ff_wcs_cold/run.log |
-| s11 at ff_wcs_cold | 10.6 | 0.5 | 11 | build/records/crossings/ff_wcs_cold_s11/spec/s11/ff_wcs_cold/run.log |
-| quadrature at ff_wcs_hot | 40.3 | 32.5 | 40 | build/records/crossings/ff_wcs_hot_quadrature/spec/quadrature/ff_wcs_hot/run.log |
-| dc at ff_wcs_hot | 3.3 | none | 3 | build/records/crossings/ff_wcs_hot_dc/spec/dc/ff_wcs_hot/run.log |
-| lna_loop at ff_wcs_hot | 4.7 | 1.1 | 5 | build/records/crossings/ff_wcs_hot_lna_loop/spec/lna_loop/ff_wcs_hot/run.log |
-| tia_loop at ff_wcs_hot | 12.4 | 2.6 | 12 | build/records/crossings/ff_wcs_hot_tia_loop/spec/tia_loop/ff_wcs_hot/run.log |
-| startup at ff_wcs_hot | 9.9 | 2.2 | 10 | build/records/crossings/ff_wcs_hot_startup/spec/startup/ff_wcs_hot/run.log |
-| s11 at ff_wcs_hot | 11.5 | 0.6 | 12 | build/records/crossings/ff_wcs_hot_s11/spec/s11/ff_wcs_hot/run.log |
+| Run | CPU (s) | Wall (s) | Run log |
+|---|---|---|---|
+| quadrature at ff_low_hot | 46.3 | 47 | build/records/crossings/ff_low_hot_quadrature/spec/quadrature/ff_low_hot/run.log |
+| dc at ff_low_hot | 2.2 | 2 | build/records/crossings/ff_low_hot_dc/spec/dc/ff_low_hot/run.log |
+| lna_loop at ff_low_hot | 6.7 | 7 | build/records/crossings/ff_low_hot_lna_loop/spec/lna_loop/ff_low_hot/run.log |
+| tia_loop at ff_low_hot | 13.3 | 14 | build/records/crossings/ff_low_hot_tia_loop/spec/tia_loop/ff_low_hot/run.log |
+| startup at ff_low_hot | 12.4 | 13 | build/records/crossings/ff_low_hot_startup/spec/startup/ff_low_hot/run.log |
+| s11 at ff_low_hot | 10.8 | 11 | build/records/crossings/ff_low_hot_s11/spec/s11/ff_low_hot/run.log |
+| quadrature at ss_high_cold | 38.4 | 39 | build/records/crossings/ss_high_cold_quadrature/spec/quadrature/ss_high_cold/run.log |
+| dc at ss_high_cold | 8.7 | 9 | build/records/crossings/ss_high_cold_dc/spec/dc/ss_high_cold/run.log |
+| lna_loop at ss_high_cold | 5.1 | 5 | build/records/crossings/ss_high_cold_lna_loop/spec/lna_loop/ss_high_cold/run.log |
+| tia_loop at ss_high_cold | 10.8 | 11 | build/records/crossings/ss_high_cold_tia_loop/spec/tia_loop/ss_high_cold/run.log |
+| startup at ss_high_cold | 10.4 | 11 | build/records/crossings/ss_high_cold_startup/spec/startup/ss_high_cold/run.log |
+| s11 at ss_high_cold | 11.1 | 11 | build/records/crossings/ss_high_cold_s11/spec/s11/ss_high_cold/run.log |
+| quadrature at sf | 37.2 | 37 | build/records/crossings/sf_quadrature/spec/quadrature/sf/run.log |
+| dc at sf | 2.7 | 3 | build/records/crossings/sf_dc/spec/dc/sf/run.log |
+| lna_loop at sf | 5.2 | 5 | build/records/crossings/sf_lna_loop/spec/lna_loop/sf/run.log |
+| tia_loop at sf | 12.4 | 13 | build/records/crossings/sf_tia_loop/spec/tia_loop/sf/run.log |
+| startup at sf | 11.5 | 12 | build/records/crossings/sf_startup/spec/startup/sf/run.log |
+| s11 at sf | 9.9 | 10 | build/records/crossings/sf_s11/spec/s11/sf/run.log |
+| quadrature at fs | 43.8 | 44 | build/records/crossings/fs_quadrature/spec/quadrature/fs/run.log |
+| dc at fs | 4.2 | 4 | build/records/crossings/fs_dc/spec/dc/fs/run.log |
+| lna_loop at fs | 6.7 | 7 | build/records/crossings/fs_lna_loop/spec/lna_loop/fs/run.log |
+| tia_loop at fs | 12.5 | 13 | build/records/crossings/fs_tia_loop/spec/tia_loop/fs/run.log |
+| startup at fs | 11.6 | 12 | build/records/crossings/fs_startup/spec/startup/fs/run.log |
+| s11 at fs | 12.6 | 13 | build/records/crossings/fs_s11/spec/s11/fs/run.log |
+| quadrature at ss_bcs_hot | 39.9 | 40 | build/records/crossings/ss_bcs_hot_quadrature/spec/quadrature/ss_bcs_hot/run.log |
+| dc at ss_bcs_hot | 2.4 | 2 | build/records/crossings/ss_bcs_hot_dc/spec/dc/ss_bcs_hot/run.log |
+| lna_loop at ss_bcs_hot | 4.4 | 4 | build/records/crossings/ss_bcs_hot_lna_loop/spec/lna_loop/ss_bcs_hot/run.log |
+| tia_loop at ss_bcs_hot | 10.3 | 10 | build/records/crossings/ss_bcs_hot_tia_loop/spec/tia_loop/ss_bcs_hot/run.log |
+| startup at ss_bcs_hot | 9.0 | 9 | build/records/crossings/ss_bcs_hot_startup/spec/startup/ss_bcs_hot/run.log |
+| s11 at ss_bcs_hot | 8.5 | 9 | build/records/crossings/ss_bcs_hot_s11/spec/s11/ss_bcs_hot/run.log |
+| quadrature at ss_bcs_cold | 39.4 | 39 | build/records/crossings/ss_bcs_cold_quadrature/spec/quadrature/ss_bcs_cold/run.log |
+| dc at ss_bcs_cold | 4.1 | 4 | build/records/crossings/ss_bcs_cold_dc/spec/dc/ss_bcs_cold/run.log |
+| lna_loop at ss_bcs_cold | 5.8 | 6 | build/records/crossings/ss_bcs_cold_lna_loop/spec/lna_loop/ss_bcs_cold/run.log |
+| tia_loop at ss_bcs_cold | 10.9 | 11 | build/records/crossings/ss_bcs_cold_tia_loop/spec/tia_loop/ss_bcs_cold/run.log |
+| startup at ss_bcs_cold | 10.7 | 11 | build/records/crossings/ss_bcs_cold_startup/spec/startup/ss_bcs_cold/run.log |
+| s11 at ss_bcs_cold | 14.4 | 15 | build/records/crossings/ss_bcs_cold_s11/spec/s11/ss_bcs_cold/run.log |
+| quadrature at ff_wcs_cold | 49.7 | 51 | build/records/crossings/ff_wcs_cold_quadrature/spec/quadrature/ff_wcs_cold/run.log |
+| dc at ff_wcs_cold | 2.9 | 3 | build/records/crossings/ff_wcs_cold_dc/spec/dc/ff_wcs_cold/run.log |
+| lna_loop at ff_wcs_cold | 6.8 | 7 | build/records/crossings/ff_wcs_cold_lna_loop/spec/lna_loop/ff_wcs_cold/run.log |
+| tia_loop at ff_wcs_cold | 106.6 | 109 | build/records/crossings/ff_wcs_cold_tia_loop/spec/tia_loop/ff_wcs_cold/run.log |
+| startup at ff_wcs_cold | 11.3 | 11 | build/records/crossings/ff_wcs_cold_startup/spec/startup/ff_wcs_cold/run.log |
+| s11 at ff_wcs_cold | 10.8 | 11 | build/records/crossings/ff_wcs_cold_s11/spec/s11/ff_wcs_cold/run.log |
+| quadrature at ff_wcs_hot | 38.5 | 39 | build/records/crossings/ff_wcs_hot_quadrature/spec/quadrature/ff_wcs_hot/run.log |
+| dc at ff_wcs_hot | 4.3 | 4 | build/records/crossings/ff_wcs_hot_dc/spec/dc/ff_wcs_hot/run.log |
+| lna_loop at ff_wcs_hot | 5.7 | 6 | build/records/crossings/ff_wcs_hot_lna_loop/spec/lna_loop/ff_wcs_hot/run.log |
+| tia_loop at ff_wcs_hot | 11.1 | 11 | build/records/crossings/ff_wcs_hot_tia_loop/spec/tia_loop/ff_wcs_hot/run.log |
+| startup at ff_wcs_hot | 9.7 | 10 | build/records/crossings/ff_wcs_hot_startup/spec/startup/ff_wcs_hot/run.log |
+| s11 at ff_wcs_hot | 9.4 | 9 | build/records/crossings/ff_wcs_hot_s11/spec/s11/ff_wcs_hot/run.log |
 
 CPU is the whole process tree of each `signoff sim` run, one thread, with at most 1 runs at a time on this machine.
 
