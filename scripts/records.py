@@ -229,6 +229,8 @@ def read_case(case, bench):
     """Figures and failure of a finished case; a failure is a reason, or None."""
     if case.get("timed_out"):
         return {}, "timed out"
+    if not pathlib.Path(case["out"]).exists():
+        return {}, "not run"
     try:
         log = run_log(case["out"], bench)
     except RecordError as error:

@@ -112,6 +112,8 @@ def test_sim_command():
 
 def test_missing_run_log_fails(tmp_path):
     figures, failure = records.read_case({"out": str(tmp_path / "none"), "exit": 1}, "rx")
+    assert figures == {} and failure == "not run"
+    figures, failure = records.read_case({"out": str(tmp_path), "exit": 1}, "rx")
     assert figures == {} and "exit 1" in failure
     figures, failure = records.read_case({"out": str(tmp_path), "timed_out": True}, "rx")
     assert failure == "timed out"
