@@ -396,3 +396,15 @@ on its schematic, unless an entry says otherwise.
   and the records take each run's CPU time from its whole process tree.
 - **The quadrature bench prints no on_min_pct or on_max_pct yet.** Every crossing therefore
   fails the crossing record on those two figures until the LO generator's bench prints them.
+- **The sign-off's reltol reads the gain at 3.5 GHz and slow_cold 2.4 dB low.** rx at 3.5 GHz
+  and slow_cold gave 30.440, 32.931 and 32.836 dB at reltol 1e-3, 1e-4 and 1e-5 (279, 828 and
+  1608 CPU seconds), so 1e-4 lies within 0.1 dB of 1e-5 and 1e-3 does not come within 0.2 dB.
+  The same runs at slow_cold agree within 0.06 dB at every level for the noise estimate and the
+  noise bench's conversion gain at 3 GHz (193, 448 and 873 s), the model bench's receiver run at
+  3 GHz (180, 495 and 828 s) and the quadrature error (47, 50 and 87 s), and startup read 1 at
+  every level (runs/convergence.md). The record therefore supports reltol 1e-4 and not the
+  sign-off's 1e-3. The error sits in the whole receiver at 3.5 GHz, where the LO edges are
+  fastest against the 1/(30 frf) step limit. It is not mended here.
+- **Both bcs crossings still miss the gain at 3.5 GHz.** rx at 3.5 GHz read 29.86 dB at
+  ff_low_hot (381 CPU s) and 28.09 dB at ss_bcs_hot (284 s) at the sign-off's reltol, against the
+  plan's 31 dB, as doc/crossed_corners.md gave them (runs/crossings.md).

@@ -2,14 +2,15 @@
 
 Result: FAIL
 
-Written by scripts/convergence.py on 2026-12-20 19:49 UTC at commit a80c535, with core extracted; lna, balun, logen, loopback, bias on the schematic. Every case ran `signoff sim` with the sign-off's options ("reltol=1e-3 method=gear") at each reltol, through scratch configurations in build/records/convergence. The crossings are those of doc/crossed_corners.md.
+Written by scripts/convergence.py on 2026-12-20 20:26 UTC at commit 7aaf47a, with core extracted; lna, balun, logen, loopback, bias on the schematic. Every case ran `signoff sim` with the sign-off's options ("reltol=1e-3 method=gear") at each reltol, through scratch configurations in build/records/convergence. The crossings are those of doc/crossed_corners.md.
 
-This is a partial record: cases left out: rx_3g5_slow_cold, rx_3g25_slow_cold, rx_3g5_ff_low_hot, rx_3g5_ss_bcs_hot, loopback_slow_cold.
+This is a partial record: cases left out: rx_3g25_slow_cold, rx_3g5_ff_low_hot, rx_3g5_ss_bcs_hot, loopback_slow_cold.
 
 The runs were not repeated for this record: it judges the run folders of an earlier run again, and its date is that of the judgement.
 
 | Case | Corner | Settings | Figure | reltol 1e-3 | reltol 1e-4 | reltol 1e-5 | Finest two | Sign-off less finest | Status |
 |---|---|---|---|---|---|---|---|---|---|
+| rx_3g5_slow_cold | slow_cold | frf=3.5e+09 | gain_db (dB) | 30.440 | 32.931 | 32.836 | +0.095 | -2.396 | sign-off setting off by 2.4 dB |
 | noise_slow_cold | slow_cold | as the deck sets | nf_db (dB) | 8.423 | 8.425 | 8.431 | -0.006 | -0.008 | met |
 | noise_slow_cold | slow_cold | as the deck sets | conversion_gain_db (dB) | 28.730 | 28.774 | 28.784 | -0.010 | -0.054 | met |
 | quadrature_slow_cold | slow_cold | as the deck sets, no mismatch | error_deg (deg) | 0.042 | 0.042 | 0.041 | +0.001 | +0.001 | met |
@@ -22,6 +23,7 @@ Other figures of the same runs, not judged:
 
 | Case | Figure | reltol 1e-3 | reltol 1e-4 | reltol 1e-5 |
 |---|---|---|---|---|
+| rx_3g5_slow_cold | power_mw | 22.01 | 22.58 | 22.52 |
 | noise_slow_cold | tail_ratio | 0.5452 | 0.5438 | 0.5435 |
 | quadrature_slow_cold | pulse_width_pct | 29.62 | 29.63 | 29.65 |
 | quadrature_slow_cold | skew_ps | 1.492 | 1.503 | 1.5 |
@@ -31,6 +33,9 @@ Other figures of the same runs, not judged:
 
 | Case | reltol | CPU (s) | Wall (s) | Run log |
 |---|---|---|---|---|
+| rx_3g5_slow_cold | 1e-3 | 279.2 | 279 | build/records/convergence/rx_3g5_slow_cold_reltol_1e-3/spec/rx/slow_cold_frf_3500000000.0/run.log |
+| rx_3g5_slow_cold | 1e-4 | 828.0 | 828 | build/records/convergence/rx_3g5_slow_cold_reltol_1e-4/spec/rx/slow_cold_frf_3500000000.0/run.log |
+| rx_3g5_slow_cold | 1e-5 | 1607.6 | 1613 | build/records/convergence/rx_3g5_slow_cold_reltol_1e-5/spec/rx/slow_cold_frf_3500000000.0/run.log |
 | noise_slow_cold | 1e-3 | 193.0 | 193 | build/records/convergence/noise_slow_cold_reltol_1e-3/spec/noise/slow_cold/run.log |
 | noise_slow_cold | 1e-4 | 448.0 | 447 | build/records/convergence/noise_slow_cold_reltol_1e-4/spec/noise/slow_cold/run.log |
 | noise_slow_cold | 1e-5 | 873.0 | 874 | build/records/convergence/noise_slow_cold_reltol_1e-5/spec/noise/slow_cold/run.log |
@@ -46,4 +51,8 @@ Other figures of the same runs, not judged:
 
 CPU is the whole process tree of each `signoff sim` run, one thread, with at most 4 runs at a time on this machine.
 
-The record supports reltol 1e-3 with "method=gear" for the sign-off, which runs at reltol 1e-3.
+The record supports reltol 1e-4 with "method=gear" for the sign-off, which runs at reltol 1e-3.
+
+Failures:
+
+- rx_3g5_slow_cold: gain_db sign-off setting off by 2.4 dB
