@@ -401,8 +401,8 @@ on its schematic, unless an entry says otherwise.
   1608 CPU seconds), so 1e-4 lies within 0.1 dB of 1e-5 and 1e-3 does not come within 0.2 dB.
   The same runs at slow_cold agree within 0.06 dB at every level for the noise estimate and the
   noise bench's conversion gain at 3 GHz (193, 448 and 873 s), the model bench's receiver run at
-  3 GHz (180, 495 and 828 s) and the quadrature error (47, 50 and 87 s), and startup read 1 at
-  every level (runs/convergence.md). The record therefore supports reltol 1e-4 and not the
+  3 GHz (180, 495 and 828 s), the quadrature error within 0.001 degree (47, 50 and 87 s), and
+  startup read 1 at every level (runs/convergence.md). The record therefore supports reltol 1e-4 and not the
   sign-off's 1e-3. The error sits in the whole receiver at 3.5 GHz, where the LO edges are
   fastest against the 1/(30 frf) step limit. It is not mended here.
 - **Both bcs crossings still miss the gain at 3.5 GHz.** rx at 3.5 GHz read 29.86 dB at
