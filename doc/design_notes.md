@@ -407,4 +407,7 @@ on its schematic, unless an entry says otherwise.
   fastest against the 1/(30 frf) step limit. It is not mended here.
 - **Both bcs crossings still miss the gain at 3.5 GHz.** rx at 3.5 GHz read 29.86 dB at
   ff_low_hot (381 CPU s) and 28.09 dB at ss_bcs_hot (284 s) at the sign-off's reltol, against the
-  plan's 31 dB, as doc/crossed_corners.md gave them (runs/crossings.md).
+  plan's 31 dB, as doc/crossed_corners.md gave them (runs/crossings.md). At ff_low_hot the gain
+  read 29.94 dB at reltol 1e-4 (937 CPU s), so this miss is the design's and not the
+  integration's. The convergence record takes that crossing's reltol 1e-3 run from the crossing
+  record's folder, and its 1e-5 run was not made.
