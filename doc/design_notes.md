@@ -536,3 +536,45 @@ bench on the same date, with the core extracted unless they say schematic.
   balun with less drain capacitance would each shorten it. On the TIA side, a differential
   Miller share of 0.5 pF with 6 pF of Cin gave a faster step but only 50.2 degrees at fast_cold
   (tia_loop, schematic), too close to 45 for the crossings.
+
+# Convergence, crossing and CPU records
+
+The entries below were met while building `make convergence`, `make crossings` and
+scripts/cpu_table.py. Their runs are `signoff sim` on 2026-12-20 through the records' scratch
+configurations, on the netlists of commit 7c05f3a with the core extracted and every other block
+on its schematic, unless an entry says otherwise.
+
+- **The dc bench cannot simulate the extracted core.** At ff_low_hot it stopped with `RHS
+  "v(xrx.xcore.xtia_i.tail)" invalid` (dc, ff_low_hot, extracted core), because it probes the
+  TIAs' inner nets by their schematic names, which the extraction renames. The crossing record
+  runs dc with `--schematic`, as scripts/dc_table.py does.
+- **signoff sim exits 1 on a missed row.** The first crossing record took the quadrature run at
+  ss_bcs_hot for a failed run, although its log was complete and its narrowest pulse read
+  19.95% against the project's 20% (quadrature, ss_bcs_hot, no mismatch). A run now counts as
+  failed only when it leaves no log, an ngspice error or no row line, or times out.
+- **tia_loop prints each figure once per TIA.** The first crossing record refused its two values
+  of phase_margin_deg, cm_phase_margin_deg and bandwidth_mhz. Every value printed under a name
+  is now held to the row, as signoff holds it, and the record shows the worst.
+- **ngspice restarts its analysis time at every reset.** The noise deck at slow_cold and reltol
+  1e-5 printed 7.6 s of analysis time for a run of 873 CPU seconds (noise, slow_cold), because it
+  resets the circuit before its .noise runs. The rx deck at 3 GHz, loopback, s11, core_ac and the
+  model's front-end deck reset too, so their printed time covers only the last part of the run.
+  The CPU table times a deck that resets by the wall clock from its start to the end of its log,
+  and the records take each run's CPU time from its whole process tree.
+- **The quadrature bench prints no on_min_pct or on_max_pct yet.** Every crossing therefore
+  fails the crossing record on those two figures until the LO generator's bench prints them.
+- **The sign-off's reltol reads the gain at 3.5 GHz and slow_cold 2.4 dB low.** rx at 3.5 GHz
+  and slow_cold gave 30.440, 32.931 and 32.836 dB at reltol 1e-3, 1e-4 and 1e-5 (279, 828 and
+  1608 CPU seconds), so 1e-4 lies within 0.1 dB of 1e-5 and 1e-3 does not come within 0.2 dB.
+  The same runs at slow_cold agree within 0.06 dB at every level for the noise estimate and the
+  noise bench's conversion gain at 3 GHz (193, 448 and 873 s), the model bench's receiver run at
+  3 GHz (180, 495 and 828 s), the quadrature error within 0.001 degree (47, 50 and 87 s), and
+  startup read 1 at every level (runs/convergence.md). The record therefore supports reltol 1e-4 and not the
+  sign-off's 1e-3. The error sits in the whole receiver at 3.5 GHz, where the LO edges are
+  fastest against the 1/(30 frf) step limit. It is not mended here.
+- **Both bcs crossings still miss the gain at 3.5 GHz.** rx at 3.5 GHz read 29.86 dB at
+  ff_low_hot (381 CPU s) and 28.09 dB at ss_bcs_hot (284 s) at the sign-off's reltol, against the
+  plan's 31 dB, as doc/crossed_corners.md gave them (runs/crossings.md). At ff_low_hot the gain
+  read 29.94 dB at reltol 1e-4 (937 CPU s), so this miss is the design's and not the
+  integration's. The convergence record takes that crossing's reltol 1e-3 run from the crossing
+  record's folder, and its 1e-5 run was not made.
