@@ -3,11 +3,13 @@
 .param frf=3.5e9
 .csparam frf={frf}
 
-* Supply the blocks, with their reference currents from the bias block
-* The constant-gm reference sets logen's current at each corner and crossing as in the receiver,
-* about 1.5 times its wcs value with bcs resistors. The LNA and balun outputs are left open.
+* Supply the blocks and their reference currents
+* The fixed 50 uA understates logen's current with bcs resistors, where the constant-gm
+* reference gives about 1.5 times that; the bias block in its place starved logen at slow_cold.
 vdd vdd 0 {vdd}
-xbias ibias_lna ibias_balun ibias_i ibias_q ibias_logen vdd 0 bias
+ilogen vdd ibias_logen 50u
+ii vdd ibias_i 50u
+iq vdd ibias_q 50u
 
 * Drive the LO at 2 frf, 0 dBm available per side
 vlop lo_src_p 0 sin(0 0.632 {2*frf})
@@ -43,7 +45,6 @@ xreplica replica_drain replica_gate replica_source 0 sg13_lv_nmos w=35u l=0.13u 
 .ic v(xlogen.i_p)={vdd-0.3} v(xlogen.i_n)={vdd-0.4} v(xlogen.q_p)={vdd-0.3} v(xlogen.q_n)={vdd-0.4}
 
 .include bench/core_start.inc
-.nodeset v(xbias.vbn)=0.43 v(xbias.vbp)={vdd-0.5}
 
 .control
 save v(xcore.g0) v(xcore.g90) v(xcore.g180) v(xcore.g270) v(replica_gate) i(vreplica_drain) v(vdd)

@@ -132,6 +132,12 @@ def scratch_config(base_text, options=None, corners=(), benches=(), minutes=None
                 blocks[index] = block.replace("[[bench]]\n", f"[[bench]]\nminutes = {minutes}\n", 1)
         text = "".join(blocks)
 
+    # Drop the project's rows pinned to named corners, such as the ff crossing rows
+    # Their own 'at' would add a second run of rx and quadrature at every scratch corner.
+    blocks = re.split(r"(?m)^(?=\[\[)", text)
+    text = "".join(block for block in blocks
+                   if not (block.startswith("[[spec]]") and re.search(r"(?m)^corners\s*=", block)))
+
     extra = [corner_table(corner) for corner in corners]
     for bench in benches:
         lines = ["[[bench]]"] + [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value}"

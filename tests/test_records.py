@@ -143,3 +143,13 @@ def test_missed_row_is_no_failed_run(tmp_path):
     (tmp_path / "run.out").write_text("quadrature ss_bcs_hot: no figure\n")
     found, failure = records.read_case(case, "quadrature")
     assert failure == "signoff sim exit 1"
+
+
+def test_scratch_config_drops_rows_pinned_to_corners():
+    base = ('[[spec]]\nname = "wide"\nfigure = "rx.gain_db"\nmin = 30\n\n'
+            '[[spec]]\nname = "pinned"\nfigure = "rx.gain_db"\ncorners = ["fast_cold"]\n'
+            'at = {vdd = 1.08}\nmin = 31\n\n[[bench]]\nname = "rx"\ndeck = "bench/rx.sp"\n')
+    text = records.scratch_config(base)
+    print(text)
+    assert 'name = "wide"' in text and 'name = "rx"' in text
+    assert "pinned" not in text

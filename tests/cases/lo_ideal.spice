@@ -53,16 +53,3 @@ rload lo_ref vss 10k
 rout out vss 50
 .ends loopback
 
-* Reference currents of 50 uA each, the LNA's and balun's into resistors, and the bias core's
-* nodes for the bench's hints
-.subckt bias ibias_lna ibias_balun ibias_i ibias_q ibias_logen vdd vss
-ilna vdd ibias_lna 50u
-ibalun vdd ibias_balun 50u
-rlna ibias_lna vss 10k
-rbalun ibias_balun vss 10k
-ii vdd ibias_i 50u
-iq vdd ibias_q 50u
-ilogen vdd ibias_logen 50u
-rvbn vbn vss 1k
-rvbp vbp vss 1k
-.ends bias

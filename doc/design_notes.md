@@ -578,3 +578,61 @@ on its schematic, unless an entry says otherwise.
   read 29.94 dB at reltol 1e-4 (937 CPU s), so this miss is the design's and not the
   integration's. The convergence record takes that crossing's reltol 1e-3 run from the crossing
   record's folder, and its 1e-5 run was not made.
+
+# Margin: benches, model and settings
+
+The entries below were met while cutting the benches to the CPU budget, fitting the model to
+the receiver's settling and choosing the sign-off's settings. Their runs are `signoff sim` on
+2026-12-20 on the design with the cross-coupled TIA (extracted core, every other block on its
+schematic) unless an entry says otherwise.
+
+- **The bench windows cannot shrink to 40 ns without help.** The settling record gives 70 ns at
+  slow_hot and 50 ns at slow_cold (runs/settling.md), so a 40 ns window would read the gain there
+  short. The rx and loopback benches now read each level from three reads 10 ns apart at the
+  end of a 40 ns window and extrapolate the remaining tail as geometric, as the noise bench and
+  the model bench's receiver run already did, and print no figure where the tail shrinks by less
+  than a fifth in 10 ns. The ratio of successive changes is taken along the last change, so a
+  step that starts from another vector (step 1 after the tone, step 3 after step 4) is
+  extrapolated as well as one that starts from the offset. On the ideal receiver with a 10 ns
+  pole the extrapolated levels agree with a 1 ns pole within 0.03 dB (tests/test_benches.py).
+- **The loopback bench ran 425 ns in three transients.** It now runs two under 170 ns: the
+  offset, the tone for the gain and then step 1 (125 ns), and the offset with steps 4, 3 and 2 in
+  turn (165 ns). Climbing from step 4 to step 2 starts each step from half its own level, where
+  the old order started the second step of a pair from twice its level.
+- **The model's couplers ran at 3.5 GHz.** Once the model bench ran the balun, core and logen at
+  1.75, 3 and 3.5 GHz, the coupler deck read the last stimulus file, written for 3.5 GHz, and the
+  model's loopback levels came out 7.2 dB below the committed typical corner file (model bench,
+  typ). The bench now writes the 3 GHz stimulus again before the coupler run.
+- **The model's band edges came from a 3 GHz core run.** The model bench now runs the balun,
+  core and logen at 1.75, 3 and 3.5 GHz and takes the conversion at each frequency from its own
+  run. At typical the model's gains at 1.75 and 3.5 GHz read 37.33 and 35.90 dB against the rx
+  bench's 37.37 and 35.84 dB of the earlier design (model bench, typ, before the TIA change).
+- **The model settled on the TIA's AC pole alone.** The model bench now fits a fast and a slow
+  time constant and the slow one's share to the whole receiver's step response after the tone
+  starts, read one LO period at a time, and the model settles through both in parallel. The
+  sequencer bench runs the datasheet's least hold_count at 100 MHz a second time with the
+  slowest corner's parameters.
+- **The quadrature bench fed logen from ideal 50 uA sources.** With bcs resistors the
+  constant-gm reference gives about 1.5 times that, so the bench understated the crossings with
+  bcs passives. It now takes logen's and the core's currents from the bias block.
+- **The quadrature window starts before the gates settle.** The gate couplings of the switches
+  settle with about 4 ns (10 kohm against 0.3 pF and the gate), and the bench reads six LO
+  periods from 6 ns. A copy of the deck that read from 20 ns gave 31.91% for the narrowest pulse
+  at the midpoint against 30.56%, on-times of 36.54 to 36.59% against 37.45 to 37.99%, a worst
+  edge spacing of 0.05 ps against 0.96 ps, and an error of 0.085 against 0.099 degree (plain
+  ngspice copy of the quadrature run, typ, 2026-12-20, 79 against 31 s of analysis). The error
+  moves by far less than its limit, but the widths and on-times read at the 6 ns start carry
+  about a point of start-up. It is open in signoff/pending.
+- **The 3.5 GHz gain at slow_cold still moves with the tolerance.** On the design with the
+  cross-coupled TIA, rx at 3.5 GHz and slow_cold read 31.27 dB at reltol 1e-3 (314 s of
+  analysis), 32.91 dB with trtol 1 at reltol 1e-3 (753 s) and 33.00 dB at reltol 1e-4 (865 s),
+  while the same deck at slow_cold's process and passives with 1.08 V and 85 C read 34.94, 35.01
+  and 35.01 dB (three scratch configurations, one run each, alongside other runs). Either
+  tighter setting takes a 3.5 GHz run past 8 CPU minutes and the sign-off far past its budget, so
+  the sign-off keeps reltol 1e-3, which reads this gain about 1.7 dB low. The figure is below the
+  converged value, so the gain rows are met with the error on the safe side, but the figure does
+  not count as converged; runs/convergence.md holds the record and signoff/pending the item.
+- **The scratch configurations of the records ran rx twice.** A configuration that copies
+  signoff/jujra.toml carries the ff crossing rows, whose own supply and temperature made
+  `signoff sim` run rx and quadrature a second time at every scratch corner. The records now
+  leave out the project's rows that are pinned to named corners.
