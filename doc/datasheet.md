@@ -155,22 +155,25 @@ is idle again within three cycles.
 
 A step changes on a rising edge of ref_clk and strobe rises (hold_count - 1) cycles later, so
 the least hold_count is the one that lets the outputs settle within that time. The receiver
-settles to within 0.1 dB of a new step in 70 ns at typical and in 110 ns at
+settles to within 0.1 dB of a step from the loopback off in 40 ns at typical and in 70 ns at
 slow_hot, the slowest corner (runs/settling.md, from `make settling`, whole receiver on
-transistors with the extracted core). This is slower than the TIA's own pole, because of a
-slower tail whose cause is not yet settled (doc/design_notes.md).
+transistors with the extracted core). In the test each step after the first starts from the
+level of the step before, about twice its own, and takes a little longer. The sequencer bench
+runs the sequence on the model with the slow_hot parameters, whose step response is fitted to
+the receiver's, and needs hold_count 9 at 100 MHz (strobe 80 ns after the change), where 8
+strobed step 3 0.11 dB short of its settled level.
 
 | ref_clk (MHz) | Least hold_count | Strobe after the step change (ns) |
 |---|---|---|
-| 10 | 3 | 200 |
-| 25 | 4 | 120 |
-| 50 | 7 | 120 |
-| 100 | 12 | 110 |
+| 10 | 2 | 100 |
+| 25 | 3 | 80 |
+| 50 | 5 | 80 |
+| 100 | 9 | 80 |
 
 The sequencer is timed for ref_clk up to 100 MHz (flow/constraint.sdc, a 10 ns period with a 5%
 derate at the slow and fast corners). make tester ran the sequence at 100 MHz with hold_count
-12 on the whole receiver at typical, and each strobed level lay within 0.11 dB of the
-loopback bench (runs/tester_typ.md).
+12 on the whole receiver at typical, before the TIAs were changed for faster settling, and each
+strobed level lay within 0.11 dB of the loopback bench (runs/tester_typ.md).
 
 A single reading carries the receiver's noise at the TIA's full bandwidth, about 0.8 mV rms on
 each channel at typical in a run of the model with its typical parameters at a 1 ns step (a
@@ -238,14 +241,15 @@ The parameter SEED (default 1) seeds the model's noise, so a run repeats exactly
 Each corner's parameters are in model/corners/CORNER/rx_corner.svh, which the model includes.
 You choose a corner with the include path, for example `iverilog -g2012 -I model/corners/slow_hot`
 or `verilator +incdir+model/corners/slow_hot`. The files are written by model/model_bench.py,
-the model bench of the sign-off, from block runs at that corner, and never from the whole
-receiver that the model is compared with:
+the model bench of the sign-off, from block runs at that corner. The gain that the model is
+compared with comes from a whole-receiver run in the same bench, which also gives the step
+response that the model's settling is fitted to; no gain parameter is taken from that run:
 
 | Parameter | Meaning | Block run |
 |---|---|---|
-| GAIN_1G75_DB, GAIN_3G_DB, GAIN_3G5_DB | conversion gain, linear in frequency between the points | LNA with the balun as its load (AC sweep), balun into the core (AC), balun, core and logen at 3 GHz (transient) |
+| GAIN_1G75_DB, GAIN_3G_DB, GAIN_3G5_DB | conversion gain, linear in frequency between the points | LNA with the balun as its load (AC sweep), then balun, core and logen at each of the three frequencies (transient) |
 | PHASE_*_DEG | phase of the output vector | the same runs |
-| TIA_BANDWIDTH_HZ | first-order pole of the outputs | AC transimpedance of the closed TIA, switches frozen |
+| STEP_FAST_S, STEP_SLOW_S, STEP_SLOW_SHARE | two poles in parallel and the slow one's share, the outputs' settling | the whole receiver's step response after a -50 dBm tone starts at 3 GHz, read one LO period at a time |
 | IIP3_V | cubic compression, matched at the TIA's 1 dB compression point | static transfer of the TIA (DC sweep) |
 | NOISE_DENSITY | input-referred noise, white | .noise with the switches frozen, as the noise bench combines it |
 | IQ_GAIN_ERROR_DB, IQ_PHASE_ERROR_DEG | I/Q gain and phase error | TIA transimpedances and the gate waveforms of the core run |
@@ -255,8 +259,6 @@ receiver that the model is compared with:
 
 The model leaves out the LO path (it assumes a clean LO at lo_freq_hz, with no phase noise and
 no leakage), harmonic responses at odd multiples of the LO, flicker noise, even-order
-distortion, and supply and temperature changes within a corner. Its conversion at the band
-edges is taken from the 3 GHz core run through the front end's sweep, so away from 3 GHz it is
-less exact than at 3 GHz (see the results). Its settling is the TIA's first-order pole, which
-is faster than the receiver's slow tail, so take hold times from the loopback test below and
-not from the model.
+distortion, and supply and temperature changes within a corner. Its settling follows the
+receiver's own after a tone starts, so a hold that the model shows settled at the slowest
+corner's parameters is the least hold_count of the loopback test above.
