@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading alone, against th
 specification and the plan. Each fault below comes with the case that shows it, and
 the plan now carries its fix. No limit of the specification was eased. A second
 reading of the plan added finding 10, a review of the first cut on transistors
-added findings 11 to 17, and the second pass over the corners added finding 18.
+added findings 11 to 17, and the second pass over the corners added finding 18. The review of
+the plan's revised budgets added findings 19 to 23, and the runs of that review findings 24 to
+26.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +183,107 @@ added findings 11 to 17, and the second pass over the corners added finding 18.
        slow_cold, and 40 ns at fast_cold, so the tail is longer than the 17 ns first seen. The
        loopback bench's 90 ns windows read step 1 about 0.26 dB short at slow_hot, and the
        datasheet's least hold_count covers 110 ns.
+   * - 19
+     - The CPU budget cannot close once the settings converge. The gain at 3.5 GHz and
+       slow_cold moves 2.5 dB between reltol 1e-3 and 1e-4, so error control sets the step,
+       and a tenfold tighter reltol costs about 3.2 times the steps at order 2. Even with 40 ns
+       windows a 3 GHz rx run would cost about 1.3 times its 545 s.
+     - major
+     - Every bench is priced before it lands, as runs, simulated nanoseconds and CPU seconds a
+       nanosecond at the sign-off's settings. No run may take 8 CPU minutes and the whole of CI
+       80, measured alone, because machines here differ by two in speed.
+     - the CPU table in doc/verification.md and the CPU time that .ci/run prints. Open: the sign-off in CI of commit fd12c25 (2026-12-20, 8 cores, nothing else running)
+       took 216.9 CPU minutes and 2310 s, and its longest run, the loopback bench at fast_cold,
+       1288 CPU s. The priced benches and their CPU a simulated nanosecond are in the table.
+   * - 20
+     - The convergence reference is not converged. With the step set by error control, a 2.5 dB
+       shift from reltol 1e-3 to 1e-4 leaves about 0.25 dB in the 1e-4 figure, above the 0.2 dB
+       tolerance, and halving the step limit changes nothing.
+     - major
+     - Three levels (reltol 1e-3, 1e-4 and 1e-5) at the worst cases. The finest two must agree
+       within 0.1 dB, and the sign-off's setting must read within 0.2 dB (0.1 degree for
+       quadrature) of the finest. The record is made again whenever a receiver netlist changes.
+     - runs/convergence.md (make convergence). Open: runs/convergence.md holds the record on this design. At slow_cold the gain at 3.5 GHz
+       reads 31.27 dB at the sign-off's reltol 1e-3 against about 33.0 dB at the tighter levels,
+       so the sign-off keeps 1e-3, whose error falls on the safe side of the gain rows, and the
+       figure does not count as converged.
+   * - 21
+     - The crossing failures were attacked at the wrong corner. Both failing crossings have bcs
+       passives at 1.08 V and 85 C, where the constant-gm currents are 1.5 times their wcs value
+       and every rppd drop they carry is 22% larger. With bcs in place of wcs at ss, 1.08 V and
+       85 C the gain at 3.5 GHz drops from 32.6 to 28.1 dB and the pulse from 24.3 to 20.0%,
+       while the LO stages were sized at ss and -20 C.
+     - major
+     - DC levels and the LO bias are budgeted at ss and ff with bcs, 1.08 V and 85 C. Pulses are
+       formed from like edges and bounded from above and below at the switches' turn-on level
+       (on for 22 to 28% of the period). The switches are narrowed only where the worst crossing
+       allows, and the ff crossing runs in CI as project rows.
+     - gain_3g5_ff_hot, lo_on_time_min_ff_hot and lo_on_time_max_ff_hot in signoff/jujra.toml,
+       and runs/crossings.md (make crossings) for the other crossings. Closed for the gain: every crossing holds 31 dB at 3.5 GHz (runs/crossings.md, lowest
+       32.53 dB at ss_bcs_cold), and gain_3g5_ff_hot reads 34.36 dB in the sign-off in CI of
+       commit fd12c25. Open for the pulse: the on-times at the turn-on level are 30 to 42% at the
+       corners and crossings, and the narrowest midpoint pulse at ss_bcs_hot is under 20%.
+   * - 22
+     - The LO budget is below the charge it must move. 6.5 mW for drivers, gates and switches is
+       376 fF a phase at 1.2 V and 3 GHz, while the output stage alone switched about 330 fF a
+       phase (switch gates through the coupling cap, its own drains and gates, line and plate).
+     - major
+     - logen at most 13 mW, with 8 mW for drivers, gates and switch gates taken from the charge
+       that each phase switches at the sizes that hold the pulse at the worst crossing. The
+       quadrature sigma split agrees with the 2 degree bound (sigma at most 0.65 ps).
+     - rx's power_logen_mw at typical, and the quadrature bench, which prints each stage's charge
+       a cycle. Open: logen draws 21.45 mW at typical and 3 GHz (rx, sign-off in CI of commit fd12c25),
+       and the quadrature bench at typical gives 0.76, 0.30, 1.23, 2.93 and 0.35 pC a cycle
+       in the divider, buffers, converters, drivers and gates, and lo_ref buffer. The attempts at
+       a cheaper chain are in doc/design_notes.md.
+   * - 23
+     - The tester's hold was checked against a model that settles too fast. The model carried
+       only RfCf and reached 0.1 dB in 24 to 29 ns, while the receiver needed 110 ns at slow_hot,
+       so the sequencer bench accepted holds that strobe unsettled levels.
+     - major
+     - The model's step response is fitted to the receiver's at each corner, with a second time
+       constant where a tail remains, and the sequencer bench runs the least hold_count with the
+       slowest corner's parameters.
+     - the sequencer bench (its least hold_count case on the slow_hot parameters) and the model
+       bench's step_fast_ns, step_slow_ns and model_settle_ns. Closed: the model bench fits 9.3, 15.2, 11.0 and 5.8 ns at typ, slow_hot, slow_cold and
+       fast_cold (sign-off in CI of commit fd12c25), and the sequencer bench with the slow_hot
+       parameters strobed every step within 0.06 dB of its settled level at hold_count 9, where
+       8 left step 3 0.11 dB short, so the datasheet's least hold_count at 100 MHz is 9. make
+       tester was not run at slow_hot.
+   * - 24
+     - Adjacent LO pulses overlap at the switches' turn-on level. The pulse width was taken at the
+       midpoint of each gate's swing (30.6% at typical, 28.8% at fast_cold), but a switch whose
+       source sits at the RF node's 0.33 V conducts from about 0.9 V, below the 1.1 V midpoint at
+       slow_cold. A pulse wider than 25% there overlaps its neighbour, so I and Q share the
+       balun's current for part of every edge, which costs gain and noise. A gap is as harmful,
+       because the current then has nowhere to go.
+     - major
+     - The quadrature bench prints the narrowest and the widest on-time at the switch turn-on
+       level, and the LO generator holds every pulse between 22 and 28% there at every corner
+       and crossing.
+     - lo_on_time_min and lo_on_time_max at every corner, the ff crossing rows, and
+       runs/crossings.md. Open: lo_on_time_max reads 36.1, 41.8, 39.9 and 30.9% at the four corners and 36.5% at
+       the ff crossing (sign-off in CI of commit fd12c25); the rows stand in signoff/pending until
+       the LO generator is redesigned.
+   * - 25
+     - The gain at slow_cold falls off a cliff at the top of the band: 34.50 dB at 3 GHz, 34.12 dB
+       at 3.25 GHz and 30.44 dB at 3.5 GHz, against about 0.5 dB from 3 to 3.5 GHz at every other
+       corner. At reltol 1e-4 the 3.5 GHz figure is 32.93 dB, so part of the cliff is numerical
+       and part is real, and both sit where the LO pulses are least sound.
+     - major
+     - The LO generator is redesigned (finding 24), and the gain at slow_cold may fall at most
+       1 dB from 3.25 to 3.5 GHz.
+     - rx at 3.25 and 3.5 GHz at slow_cold in runs/convergence.md. Open: see runs/convergence.md for rx at 3.25 and 3.5 GHz at slow_cold on this design.
+   * - 26
+     - CI fails on a fresh clone on a slower machine. Two runs of .ci/run on one machine took 49
+       to 50 minutes and 230 to 244 CPU minutes, and in one of them the loopback run at fast_cold
+       passed signoff's 30-minute run limit, so the verdict was SIGNOFF FAIL. On such a machine
+       with 2 cores CI would need about two hours against its 120 minutes.
+     - blocker
+     - No run takes 8 CPU minutes and the whole of CI stays within 80, measured alone on a fresh
+       clone, with the bench windows cut to the receiver's settling once its tail is gone.
+     - the CPU table in doc/verification.md, with the longest run named, and the CPU time that
+       .ci/run prints. Open: .ci/run on a fresh clone of commit fd12c25 passed in 2310 s with 216.9 CPU minutes,
+       and the longest run took 1288 CPU s, about 21 minutes, against signoff's 30-minute limit,
+       where the same run passed it before. The 80 CPU minutes and the 8 minutes a run are not
+       met.

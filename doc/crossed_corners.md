@@ -4,12 +4,10 @@ The four sign-off corners pair slow transistors with a low supply and fast trans
 high one. The ranges of the specification also allow the crossings below, where a block can fail
 for reasons that no sign-off corner shows: a fast process at a low supply and a high temperature,
 a slow process at a high supply, one device type slow and the other fast, and the passives
-against the transistors. Each block's shortest bench and the receiver's rx bench at 3.5 GHz were
-run once at each crossing, outside CI, with `signoff sim` on 2026-12-20 on the design as
-committed with this table, through a scratch configuration (build/cross/cross.toml, not kept)
-that holds the benches of signoff/jujra.toml with these corners and the core extracted as in
-the sign-off. rx, quadrature, startup and s11 simulate the extracted core; tia_loop opens copies
-of the TIA from the core's schematic and lna_loop has no core. The dc bench was not run here.
+against the transistors. `make crossings` (scripts/crossings.py) runs rx at 1.75 and 3.5 GHz, the
+quadrature bench without mismatch, dc and each block's shortest bench at every crossing below,
+outside CI, and writes runs/crossings.md, pass or fail. It reads the crossings from the table
+below.
 
 | Crossing | Process | Resistors and capacitors | Supply (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -22,48 +20,28 @@ of the TIA from the core's schematic and lna_loop has no core. The dc bench was 
 | ff_wcs_cold | ff | wcs | 1.32 | -20 |
 | ff_wcs_hot | ff | wcs | 1.32 | 85 |
 
-## LNA, TIA and bias
+## Results
 
-From lna_loop, tia_loop, startup and s11. Margins are VDS minus VDSAT of the LNA devices, and the
-common-mode error is each TIA's output common mode against its own reference.
+From runs/crossings.md of 2026-12-20 (commit fd12c25, extracted core, every other block on its
+schematic, the sign-off's reltol 1e-3). Every crossing holds the gain at 1.75 GHz and the plan's
+31 dB at 3.5 GHz, every loop keeps at least 45 degrees, S11 stays under -11 dB and every block
+starts.
 
-| Crossing | LNA NMOS / PMOS margin (mV) | LNA loop margin (deg) | TIA margin / CM margin (deg) | TIA bandwidth (MHz) | CM error (mV) | S11 (dB) | started |
-|---|---|---|---|---|---|---|---|
-| ff_low_hot | 271 / 182 | 75.5 | 65.2 / 51.5 | 40.6 | -1.9 | -11.92 | 1 |
-| ss_high_cold | 465 / 409 | 65.3 | 76.0 / 63.3 | 30.7 | +4.6 | -12.04 | 1 |
-| sf | 374 / 299 | 71.0 | 69.2 / 58.4 | 35.3 | -4.8 | -12.25 | 1 |
-| fs | 373 / 303 | 70.1 | 69.4 / 57.9 | 35.8 | +11.4 | -11.92 | 1 |
-| ss_bcs_hot | 304 / 189 | 76.1 | 63.1 / 53.6 | 39.8 | -30.8 | -11.77 | 1 |
-| ss_bcs_cold | 353 / 281 | 70.5 | 66.8 / 54.3 | 43.2 | -16.9 | -12.70 | 1 |
-| ff_wcs_cold | 439 / 399 | 64.5 | 76.0 / 62.2 | 31.0 | +28.7 | -12.12 | 1 |
-| ff_wcs_hot | 384 / 325 | 71.7 | 71.1 / 60.7 | 29.4 | +30.5 | -11.16 | 1 |
+| Crossing | Gain 1.75 GHz (dB) | Gain 3.5 GHz (dB) | Midpoint pulse (%) | On-time at turn-on (%) | TIA margin, differential / CM (deg) | S11 (dB) |
+|---|---|---|---|---|---|---|
+| ff_low_hot | 36.02 | 34.36 | 30.21 | 36.04 to 36.49 | 55.3 / 51.6 | -11.94 |
+| ss_high_cold | 38.15 | 36.70 | 30.90 | 35.48 to 36.04 | 66.0 / 63.6 | -12.06 |
+| sf | 37.70 | 36.24 | 31.83 | 36.62 to 37.16 | 61.2 / 58.7 | -12.28 |
+| fs | 37.46 | 36.15 | 29.41 | 34.55 to 35.07 | 60.5 / 58.2 | -11.95 |
+| ss_bcs_hot | 34.68 | 32.90 | 19.66 | 15.98 to 25.57 | 54.5 / 53.3 | -11.80 |
+| ss_bcs_cold | 34.37 | 32.53 | 29.58 | 33.27 to 34.47 | 57.9 / 54.0 | -12.73 |
+| ff_wcs_cold | 39.35 | 38.09 | 28.09 | 32.08 to 32.34 | 65.7 / 63.0 | -12.14 |
+| ff_wcs_hot | 40.31 | 39.00 | 28.64 | 34.13 to 34.64 | 62.4 / 61.1 | -11.19 |
 
-Every one of these rows holds at every crossing. The first design of the TIA common-mode loop
-left -40.7 mV of error at ss_bcs_hot, from the DC drop of its degeneration; the degeneration now
-sits between two split tails (doc/design_notes.md), and with the 3.1 kohm Rf the error there is
--30.8 mV. No operating point fell back to a transient. tia_loop at ff_wcs_cold still needed
-source stepping, after gmin stepping failed.
-
-## Receiver gain and LO generator
-
-From rx at 3.5 GHz and the quadrature bench without mismatch, at 3.5 GHz.
-
-| Crossing | Gain, 3.5 GHz (dB) | Narrowest pulse (%) | I/Q phase error (deg) |
-|---|---|---|---|
-| ff_low_hot | 29.86 | 30.10 | 0.076 |
-| ss_high_cold | 36.45 | 30.79 | 0.115 |
-| sf | 35.57 | 31.72 | 0.099 |
-| fs | 35.94 | 29.29 | 0.100 |
-| ss_bcs_hot | 28.09 | 19.95 | 0.004 |
-| ss_bcs_cold | 32.59 | 29.47 | 0.051 |
-| ff_wcs_cold | 37.96 | 28.00 | 0.093 |
-| ff_wcs_hot | 38.40 | 28.55 | 0.101 |
-
-
-Two crossings miss: the gain at 3.5 GHz is 29.86 dB at ff_low_hot and 28.09 dB at ss_bcs_hot
-against the specification's 30 dB, and the narrowest pulse at ss_bcs_hot is 19.95% against the
-project's own 20%, with the pulses reaching only 0.98 to 1.18 V at the gates there. Both misses
-pair a 1.08 V supply and 85 C with bcs passives, the pairing that the sign-off corners leave out:
-slow_hot (ss, wcs) gives 32.63 dB at 3.5 GHz in the sign-off run. They are not mended. The locked
-corners cannot hold a crossing as a row of the project's own, so both stand in signoff/pending as
-open items under keys of their own, with these figures.
+The record fails on the LO pulses. At every crossing but ss_bcs_hot the widest pulse is on for
+more than the plan's 28% at the switch turn-on level, and at ss_bcs_hot the narrowest pulse is
+19.66% wide at the midpoint of its swing and on for 15.98% at the turn-on level. The quadrature
+bench feeds logen a fixed 50 uA, while the constant-gm reference gives about 1.5 times that with
+bcs resistors, so at the two crossings with bcs passives it understates the pulses. The dc bench
+at fs failed: gmin and source stepping both failed, and the transient operating point had not
+finished after 18 minutes, when the run was stopped. Both are open in signoff/pending.

@@ -46,56 +46,70 @@ outputs drive a next stage of about 1 pF a side.
 
 ## Performance
 
-Every figure below is from one run, the sign-off that CI made of commit 2f69458 on 2026-12-20
-(`signoff run signoff/jujra.toml`), which ended with SIGNOFF PASS. The core (mixer and TIAs)
-is its drawn and extracted layout with the fingers of each device merged, and every other
-block is its schematic with estimated wire loads. The model's figures come from the model
-bench, which fits the model to block runs at the same corner. Typical is tt, 1.2 V, 27 C.
-slow_hot is ss, 1.08 V, 85 C and slow_cold ss, 1.08 V, -20 C, both with wcs passives, and
-fast_cold is ff, 1.32 V, -20 C with bcs passives.
+Every figure below is from one run, the sign-off that `.ci/run` made on a fresh clone of commit
+fd12c25 on 2026-12-20 (`signoff run signoff/jujra.toml`), which ended with SIGNOFF OPEN: every
+row of the specification is met, and the project's own rows for the widest LO pulse at the
+switch turn-on level are missed (signoff/pending). The core (mixer and TIAs) is its drawn and
+extracted layout with the fingers of each device merged, and every other block is its schematic
+with estimated wire loads. The model's figures come from the model bench, which fits the model
+to block runs at the same corner. Typical is tt, 1.2 V, 27 C. slow_hot is ss, 1.08 V, 85 C and
+slow_cold ss, 1.08 V, -20 C, both with wcs passives, and fast_cold is ff, 1.32 V, -20 C with bcs
+passives.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.37 | 35.20 | 35.73 | 37.71 | rx | extracted core |
-| Conversion gain, 3 GHz (dB) | at least 30 | 36.35 | 33.19 | 34.50 | 36.91 | rx | extracted core |
-| Conversion gain, 3.5 GHz (dB) | at least 30 | 35.84 | 32.63 | 30.44 | 36.56 | rx | extracted core |
-| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.07 | 0.40 | 0.12 | 0.02 | rx | extracted core |
-| S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.10 | -10.58 | -11.25 | -13.17 | s11 | extracted core |
-| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.96 | 9.44 | 8.42 | 6.74 | noise | extracted core |
-| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.52, worst of 30 samples | 0.08 | 0.04 | 0.09 | quadrature | logen, extracted core as its load |
-| Narrowest LO pulse, 3.5 GHz (%) | at least 20 | 30.6 | 24.3 | 29.6 | 28.8 | quadrature | logen, extracted core as its load |
-| Power, 3 GHz (mW) | at most 36 at typical | 35.84 | 27.51 | 22.44 | 45.45 | rx | extracted core |
-| Loopback step 1, referred to the input (dBV) | spread at most 3 dB | -53.77 | -55.65 | -55.31 | -54.37 | loopback | extracted core |
-| Loopback step 2 (dBV) | spread at most 3 dB | -59.25 | -60.43 | -60.61 | -59.20 | loopback | extracted core |
-| Loopback step 3 (dBV) | spread at most 3 dB | -66.44 | -68.36 | -67.83 | -66.16 | loopback | extracted core |
-| Loopback step 4 (dBV) | spread at most 3 dB | -71.87 | -73.28 | -73.29 | -72.45 | loopback | extracted core |
-| TIA phase margin, differential (deg) | at least 45 | 69.3 | 75.2 | 72.6 | 70.0 | tia_loop | open TIA copies, schematic |
-| TIA phase margin, common mode (deg) | at least 45 | 58.1 | 62.2 | 63.6 | 51.5 | tia_loop | open TIA copies, schematic |
-| TIA closed-loop bandwidth (MHz) | at least 20 | 35.7 | 24.6 | 29.4 | 45.2 | tia_loop | extracted core |
+| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.54 | 36.78 | 35.84 | 37.76 | rx | extracted core |
+| Conversion gain, 3 GHz (dB) | at least 30 | 36.61 | 35.47 | 34.59 | 36.98 | rx | extracted core |
+| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 36.15 | 34.94 | 31.27 | 36.61 | rx | extracted core |
+| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.25 | 0.05 | 0.00 | rx | extracted core |
+| S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.13 | -10.60 | -11.26 | -13.19 | s11 | extracted core |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.95 | 9.23 | 8.24 | 6.75 | noise | extracted core |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.47 worst of 30 samples |  |  |  | quadrature | logen, extracted core as its load |
+| Narrowest LO pulse at the midpoint, 3.5 GHz (%) | at least 20 | 30.7 | 24.4 | 29.8 | 28.8 | quadrature | logen, extracted core as its load |
+| Narrowest LO pulse at the turn-on level (%) | at least 22 | 35.6 | 31.9 | 36.9 | 30.8 | quadrature | logen, extracted core as its load |
+| Widest LO pulse at the turn-on level (%) | at most 28 | 36.1 | 41.8 | 39.9 | 30.9 | quadrature | logen, extracted core as its load |
+| Power, 3 GHz (mW) | at most 36, typical | 35.77 |  |  |  | rx | extracted core |
+| TIA phase margin, differential (deg) | at least 45 | 60.7 | 61.9 | 65.0 | 59.6 | tia_loop | open TIA copies, schematic |
+| TIA phase margin, common mode (deg) | at least 45 | 58.4 | 62.2 | 63.2 | 52.6 | tia_loop | open TIA copies, schematic |
+| TIA closed-loop bandwidth (MHz) | at least 20 | 41.5 | 32.3 | 34.1 | 52.8 | tia_loop | extracted core |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | lna_loop | schematic |
 | Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | startup | extracted core |
-| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.13 | 0.04 | 0.34 | 0.06 | model | model, and the whole receiver with the extracted core |
-| Model gain, 3 GHz (dB) | at least 30 | 36.30 | 33.41 | 34.42 | 36.86 | model | model |
-| Model S11, worst of the band (dB) | at most -10 | -12.10 | -10.58 | -11.25 | -13.17 | model_input | model |
-| IIP3, 3 GHz (dBm), stretch | at least -20 | -15.35 | -14.41 | -14.41 | -14.67 | model | model |
-| Dynamic range, -30 dBm to the floor in 1 MHz (dB), stretch | at least 70 | 76.46 | 74.42 | 75.20 | 76.86 | model | model |
+| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -53.80 | -55.32 | -55.09 | -54.26 | loopback | extracted core |
+| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -59.38 | -60.89 | -60.62 | -59.12 | loopback | extracted core |
+| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -66.52 | -68.26 | -67.95 | -66.09 | loopback | extracted core |
+| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -71.97 | -74.00 | -73.57 | -72.33 | loopback | extracted core |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.10 | 0.08 | 0.21 | 0.03 | model | model, and the whole receiver with the extracted core |
+| Model gain, 3 GHz (dB) | at least 30 | 36.50 | 35.39 | 34.45 | 36.93 | model | model |
+| Model S11, worst of the band (dB) | at most -10 | -12.13 | -10.61 | -11.27 | -13.19 | model_input | model |
+| IIP3, 3 GHz (dBm), stretch | at least -20 | -15.35 | -15.73 | -14.14 | -14.64 | model | model |
+| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.59 | 74.99 | 75.56 | 76.88 | model | model |
 
-The loopback spread across the corners is 1.88, 1.41, 2.20 and 1.42 dB for steps 1 to 4. The
+The loopback spread across the corners is 1.52, 1.77, 2.17 and 2.02 dB for steps 1 to 4. The
 noise figure is an estimate from .noise with the mixer switches frozen in one phase, scaled by
 the measured conversion gain, because ngspice has no periodic noise analysis. The quadrature
 error at typical is the worst of 30 mismatch samples with fixed seeds. The other corners have
-no mismatch and show the systematic error. Power at typical splits into bias 0.42 mW, LNA
-6.10 mW, balun 3.17 mW, core 4.64 mW and logen 21.51 mW.
+no mismatch and show the systematic error. The on-times are read at the switch turn-on level,
+the gate voltage at which a bench-side copy of one switch at the RF node's mean level carries
+0.1 uA times W/L with 50 mV across it. Power at typical splits into bias 0.42 mW, LNA 6.10 mW,
+balun 3.17 mW, core 4.63 mW and logen 21.45 mW. At the ff crossing (fast_cold's process and
+passives at 1.08 V and 85 C) the gain at 3.5 GHz is 34.36 dB and the pulses are on for 36.0 to
+36.5% at the turn-on level.
 
-The model's gain away from 3 GHz is less exact, because the core's conversion is measured at
-3 GHz alone (model bench, same run):
+The model's conversion is measured at 1.75, 3 and 3.5 GHz, so its gain follows the receiver's
+across the band (model bench and rx, same run):
 
-| Model gain (dB) | typ | slow_hot | slow_cold | fast_cold |
+| Gain (dB) | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| 1.75 GHz, model | 36.92 | 34.11 | 35.26 | 37.43 |
-| 1.75 GHz, receiver | 37.37 | 35.20 | 35.73 | 37.71 |
-| 3.5 GHz, model | 36.01 | 33.08 | 34.03 | 36.61 |
-| 3.5 GHz, receiver | 35.84 | 32.63 | 30.44 | 36.56 |
+| 1.75 GHz, model | 37.48 | 36.72 | 35.85 | 37.67 |
+| 1.75 GHz, receiver | 37.54 | 36.78 | 35.84 | 37.76 |
+| 3.5 GHz, model | 36.09 | 34.88 | 32.63 | 36.55 |
+| 3.5 GHz, receiver | 36.15 | 34.94 | 31.27 | 36.61 |
+
+The receiver's 31.27 dB at 3.5 GHz and slow_cold is not converged: tighter tolerances read about
+33.0 dB there (runs/convergence.md), against which the model agrees within 0.4 dB. The model's
+settling is fitted to the receiver's step response at each corner, a single pole of 9.3, 15.2,
+11.0 and 5.8 ns at typ, slow_hot, slow_cold and fast_cold, which settles to 0.1 dB in 41, 68, 49
+and 26 ns.
 
 The sequencer and its routed layout, from the same run:
 
@@ -108,7 +122,8 @@ The sequencer and its routed layout, from the same run:
 | Routing and antenna violations | 0 | 0 | flow |
 
 The drawn core passes its own configuration (`signoff run signoff/core.toml`, SIGNOFF PASS):
-zero DRC errors, an LVS match and a closed-loop TIA bandwidth of at least 24.4 MHz.
+zero DRC errors, an LVS match and a closed-loop TIA bandwidth of at least 32.2 MHz (slow_hot)
+with at most 0.04 dB of peaking.
 
 ## Plots
 
@@ -187,23 +202,23 @@ must then cover the settling time plus the averaging window, for example hold_co
 Each step is judged on its output vector magnitude less the offset, in dBV of the differential
 peak. The limits span the levels of the four sign-off corners (the corner spread) with a guard
 band of 1 dB on each side. The guard band covers the LO and coupler mismatch, which the corner
-runs do not include, the loopback bench's shorter reading at slow_hot (about 0.25 dB below the
-settled level), and the tester's own accuracy. The level of each step relative to step 1
+runs do not include, the extrapolation of the settling tail in the loopback bench, and the
+tester's own accuracy. The level of each step relative to step 1
 depends only on the coupler's capacitor ratios and the buffer, so it gets a tighter check with a
 guard band of 0.5 dB.
 
 | Step | Output at the four corners (dBV) | Low limit (dBV) | High limit (dBV) | Low limit (mV) | High limit (mV) |
 |---|---|---|---|---|---|
-| 1 | -22.46 to -17.42 | -23.5 | -16.4 | 67 | 151 |
-| 2 | -27.25 to -22.30 | -28.3 | -21.3 | 38 | 86 |
-| 3 | -35.18 to -29.25 | -36.2 | -28.2 | 15.5 | 38.9 |
-| 4 | -40.10 to -35.53 | -41.1 | -34.5 | 8.8 | 18.8 |
+| 1 | -20.50 to -17.19 | -21.6 | -16.1 | 83.2 | 157 |
+| 2 | -26.04 to -22.14 | -27.1 | -21.1 | 44.2 | 88.1 |
+| 3 | -33.37 to -29.11 | -34.4 | -28.1 | 19.1 | 39.4 |
+| 4 | -38.99 to -35.36 | -40.0 | -34.3 | 10.0 | 19.3 |
 
 | Ratio | At the four corners (dB) | Low limit (dB) | High limit (dB) |
 |---|---|---|---|
-| step 2 to step 1 | -5.49 to -4.78 | -6.0 | -4.2 |
-| step 3 to step 1 | -12.71 to -11.79 | -13.3 | -11.2 |
-| step 4 to step 1 | -18.11 to -17.64 | -18.7 | -17.1 |
+| step 2 to step 1 | -5.57 to -4.86 | -6.1 | -4.3 |
+| step 3 to step 1 | -12.94 to -11.83 | -13.5 | -11.3 |
+| step 4 to step 1 | -18.67 to -18.08 | -19.2 | -17.5 |
 
 The output levels are the loopback bench's step levels plus its own conversion gain at each
 corner (loopback bench, sign-off run), so they are what the tester reads. Each limit is rounded

@@ -612,9 +612,17 @@ schematic) unless an entry says otherwise.
   starts, read one LO period at a time, and the model settles through both in parallel. The
   sequencer bench runs the datasheet's least hold_count at 100 MHz a second time with the
   slowest corner's parameters.
-- **The quadrature bench fed logen from ideal 50 uA sources.** With bcs resistors the
-  constant-gm reference gives about 1.5 times that, so the bench understated the crossings with
-  bcs passives. It now takes logen's and the core's currents from the bias block.
+- **The bias block starved logen in the quadrature bench.** The bench feeds logen and the core
+  from fixed 50 uA references, which understate logen's current with bcs resistors, where the
+  constant-gm reference gives about 1.5 times that. With the bias block in their place the LO
+  died at slow_cold (gate highs of 0.56 to 1.08 V, no error or pulse width printed), and the
+  worst quadrature error of the 30 samples at typical rose to 3.23 degrees, over the
+  specification's 3 (a trial sign-off run in a clone of commit 9247b15, alongside other runs).
+  The same bench with the fixed references gave 29.78% and 0.047 degree at slow_cold and 2.47
+  degrees worst of 30 at typical (`signoff sim` through a scratch configuration). The receiver
+  benches, which feed logen from the bias block, show the LO running at slow_cold (31.27 dB at
+  3.5 GHz), so the cause lies in the bench's start or in the open LNA and balun outputs, and
+  was not found. The bench keeps its fixed references.
 - **The quadrature window starts before the gates settle.** The gate couplings of the switches
   settle with about 4 ns (10 kohm against 0.3 pF and the gate), and the bench reads six LO
   periods from 6 ns. A copy of the deck that read from 20 ns gave 31.91% for the narrowest pulse

@@ -13,17 +13,18 @@ Each bench is a plain ngspice deck in bench/ that signoff runs at every corner. 
 whole-receiver deck feeds the antenna port through 50 ohm, the 0.5 nH bond wire (Q of 20 at the
 RF) and the 60 fF pad, and the LO from a 50 ohm a side sine at twice the RF with 0 dBm available
 a side (bench/front.inc). The decks start the divider from a defined state (bench/start.inc).
-Each window in which a level is read is as long as the receiver's settling to 0.1 dB at the
-slowest corner (runs/settling.md), and each level is the mean over whole LO periods at the end
-of its window.
+Each level is the mean over whole LO periods at the end of its window. The receiver settles to
+0.1 dB in 70 ns at slow_hot (runs/settling.md), longer than the 40 ns windows, so the rx,
+loopback and noise benches and the model bench's receiver run extrapolate the tail that remains
+from three reads 10 ns apart.
 
 | Bench | Prints | How |
 |---|---|---|
-| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, 20 ns of lead-in, a 25 ns window with the RF off, then 40 ns at -50 dBm; at 3 GHz a second run at -30 dBm with the tone delayed so that the whole vector lies on I |
-| loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, two transients under 170 ns: the offset, the tone for the gain and then step 1 (125 ns), and the offset with steps 4, 3 and 2 in turn (165 ns), 40 ns a window; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
+| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, 20 ns of lead-in, a 25 ns window with the RF off, then 40 ns at -50 dBm, with the settled vector extrapolated from three reads 10 ns apart at the end and no figure where the tail shrinks by less than a fifth in 10 ns; at 3 GHz a second run at -30 dBm with the tone delayed so that the whole vector lies on I |
+| loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, two transients under 170 ns: the offset, the tone for the gain and then step 1 (125 ns), and the offset with steps 4, 3 and 2 in turn (165 ns), 40 ns a window, each level extrapolated from three reads as in rx; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
 | s11 | s11_db | AC at the antenna port with the mixer switches frozen, lo0 on |
 | noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck: 25 ns with the RF off, then 40 ns at -50 dBm, with the settled vector extrapolated from three reads 10 ns apart at the end; the bench prints no figure when the tail shrinks by less than a fifth in 10 ns |
-| quadrature | error_deg, pulse_width_pct, skew_ps, on_min_pct, on_max_pct, turn_on_v, each logen stage's charge a cycle and power_logen_mw | logen fed by the bias block and loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees; the on-times are read at the switch turn-on level, which a bench-side copy of one switch gives at the RF node's mean level |
+| quadrature | error_deg, pulse_width_pct, skew_ps, on_min_pct, on_max_pct, turn_on_v, each logen stage's charge a cycle and power_logen_mw | logen fed from a fixed 50 uA reference and loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees; the on-times are read at the switch turn-on level, which a bench-side copy of one switch gives at the RF node's mean level |
 | tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
 | lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |
 | startup | started | supply ramp from 0 V; the reference, LNA, balun and both CMFB loops reach their operating points, and each TIA's output common mode lies within 50 mV of its own reference |
@@ -55,7 +56,43 @@ or fail.
 bench/records.toml holds the decks of make tester and make settling, which run whole-receiver
 transients longer than 170 ns.
 
-@CPU@
+## CPU time
+
+Each run's CPU time in the sign-off run (`.ci/run` on a fresh clone of commit fd12c25,
+2026-12-20, nothing else running, signoff's default parallelism on 8 cores), from
+scripts/cpu_table.py. A run is timed by what it printed where that covers the whole run, and
+otherwise by the wall clock from its start to the end of its log, because ngspice restarts its
+analysis time at every reset. The model bench's block runs are counted in its CPU time but not
+in its simulated nanoseconds.
+
+| Bench | Runs | Simulated (ns) | CPU (s) | Longest run (s) | Longest run | CPU per simulated ns (s) | Timed by |
+|---|---|---|---|---|---|---|---|
+| rx | 13 | 1345 | 4124 | 711 | rx/fast_cold_frf_3000000000.0 | 3.06 | wall clock |
+| loopback | 4 | 1160 | 3394 | 1288 | loopback/fast_cold | 2.93 | wall clock |
+| model | 4 | 271, 12 transients unread | 2356 | 864 | model/fast_cold | 8.7 | printed |
+| quadrature | 35 | 270 | 1667 | 64 | quadrature/typ_sample_19 | 6.18 | printed |
+| noise | 4 | 260 | 913 | 364 | noise/fast_cold | 3.51 | wall clock |
+| flow | 1 | 0 | 148 | 148 | flow/typ | no transient | wall clock |
+| model_input (faults/lna_feedback_model/run) | 4 | 0 | 68 | 25 | model_input/slow_cold | no transient | printed |
+| model_input | 4 | 0 | 67 | 25 | model_input/slow_cold | no transient | printed |
+| s11 | 4 | 0 | 30 | 8 | s11/fast_cold | no transient | wall clock |
+| s11 (faults/lna_feedback_length/run) | 4 | 0 | 30 | 8 | s11/typ | no transient | wall clock |
+| startup | 4 | 12000 | 13 | 4 | startup/fast_cold | 0.00108 | printed |
+| tia_loop | 4 | 0 | 9 | 3 | tia_loop/fast_cold | no transient | printed |
+| sequencer | 1 | 0 | 9 | 9 | sequencer/typ | no transient | wall clock |
+| tia_loop (faults/tia_cross_dimension/run) | 4 | 0 | 8 | 3 | tia_loop/fast_cold | no transient | printed |
+| sequencer (faults/strobe_early/run) | 1 | 0 | 8 | 8 | sequencer/typ | no transient | wall clock |
+| lna_loop | 4 | 0 | 6 | 2 | lna_loop/typ | no transient | printed |
+| all | 95 | | 12850 | | | | |
+
+The whole of `.ci/run` took 2310 s of wall time and 216.9 CPU minutes (215.5 user and 1.4
+system), with the core's configuration and the short tests. The plan allows 80 CPU minutes and
+8 CPU minutes a run. The longest runs are the loopback bench at fast_cold (1288 s), rx at 3 GHz
+at fast_cold (711 s) and the model bench at fast_cold (864 s), and every run at fast_cold costs
+more than at the other corners. The budget is open in signoff/pending. On this machine the
+sign-off of the design before this step took 230 to 244 CPU minutes (review finding 26), so the
+cut windows and the loopback bench's two transients bought about 10%, which the faster TIA loop
+and the model's two more core runs partly spent.
 
 ## Short tests
 
