@@ -88,11 +88,13 @@ in its simulated nanoseconds.
 The whole of `.ci/run` took 2310 s of wall time and 216.9 CPU minutes (215.5 user and 1.4
 system), with the core's configuration and the short tests. The plan allows 80 CPU minutes and
 8 CPU minutes a run. The longest runs are the loopback bench at fast_cold (1288 s), rx at 3 GHz
-at fast_cold (711 s) and the model bench at fast_cold (864 s), and every run at fast_cold costs
-more than at the other corners. The budget is open in signoff/pending. On this machine the
-sign-off of the design before this step took 230 to 244 CPU minutes (review finding 26), so the
-cut windows and the loopback bench's two transients bought about 10%, which the faster TIA loop
-and the model's two more core runs partly spent.
+at fast_cold (711 s) and the model bench at fast_cold (864 s). fast_cold costs the most of the
+four corners in the rx, loopback, model and noise benches, two to two and a half times as much
+as slow_hot. The budget is open in signoff/pending. The review's two runs of the design before this step,
+on a machine of this kind, took 230 to 244 CPU minutes (design review, finding 26), so the
+sign-off is about 10% cheaper, although the rx and loopback benches now simulate 30 to 40% fewer
+nanoseconds. The model bench's two more core runs take part of the difference, and the rest was
+not traced.
 
 ## Short tests
 
