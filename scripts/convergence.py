@@ -173,16 +173,9 @@ def record(rows, failures, setting, verdict, context):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", default="signoff/jujra.toml")
-    parser.add_argument("--crossings", default="doc/crossed_corners.md")
+    records.add_common_arguments(parser, "convergence", 240)
     parser.add_argument("--levels", default=",".join(level_name(level) for level in LEVELS))
     parser.add_argument("--cases", help="only these cases, with commas between them (a partial record)")
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--from-runs", action="store_true",
-                        help="judge the run folders of an earlier run again, without running")
-    parser.add_argument("--timeout", type=float, default=240, help="minutes a run")
-    parser.add_argument("--out", default="build/records/convergence")
-    parser.add_argument("--record", default="runs/convergence.md")
     args = parser.parse_args()
     root = records.ROOT
 

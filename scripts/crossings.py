@@ -140,16 +140,9 @@ def record(crossings, results, context):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", default="signoff/jujra.toml")
-    parser.add_argument("--crossings", default="doc/crossed_corners.md")
+    records.add_common_arguments(parser, "crossings", 60)
     parser.add_argument("--only", help="only these crossings, with commas between them (a partial record)")
     parser.add_argument("--benches", help="only these benches of the list, with commas between them (a partial record)")
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--from-runs", action="store_true",
-                        help="judge the run folders of an earlier run again, without running")
-    parser.add_argument("--timeout", type=float, default=60, help="minutes a run")
-    parser.add_argument("--out", default="build/records/crossings")
-    parser.add_argument("--record", default="runs/crossings.md")
     args = parser.parse_args()
     root = records.ROOT
 

@@ -282,3 +282,15 @@ def netlist_note(config):
     if schematic:
         parts.append(", ".join(schematic) + " on the schematic")
     return "; ".join(parts) or "no blocks listed"
+
+
+def add_common_arguments(parser, name, timeout_minutes):
+    """The options that both records take; name picks their run folder and record file."""
+    parser.add_argument("--config", default="signoff/jujra.toml")
+    parser.add_argument("--crossings", default="doc/crossed_corners.md")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--from-runs", action="store_true",
+                        help="judge the run folders of an earlier run again, without running")
+    parser.add_argument("--timeout", type=float, default=timeout_minutes, help="minutes a run")
+    parser.add_argument("--out", default=f"build/records/{name}")
+    parser.add_argument("--record", default=f"runs/{name}.md")

@@ -644,3 +644,10 @@ schematic) unless an entry says otherwise.
   signoff/jujra.toml carries the ff crossing rows, whose own supply and temperature made
   `signoff sim` run rx and quadrature a second time at every scratch corner. The records now
   leave out the project's rows that are pinned to named corners.
+- **The settling record's least hold_count was one cycle short.** The record holds a step from
+  the loopback off and gives 70 ns at slow_hot, hold_count 8 at 100 MHz. In the test each step
+  after the first starts from the step before, about twice its level, and the sequencer bench on
+  the model with the slow_hot parameters strobed step 3 0.11 dB short of its settled level at
+  hold_count 8 and every step within 0.06 dB at 9 (bench/sequencer.sh, 2026-12-20). The
+  datasheet's least hold_count at 100 MHz is 9, and the bench runs it with the slowest corner's
+  parameters.
