@@ -56,7 +56,7 @@ bcs).
 | Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.25 | 0.05 | 0.00 | extracted core | met |
 | S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.13 | -10.60 | -11.26 | -13.19 | extracted core | met |
 | DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.95 | 9.23 | 8.24 | 6.75 | extracted core | met |
-| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.47 worst of 30 samples | | | | extracted core load | met |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.47 worst of 30 samples | 0.07 | 0.05 | 0.09 | extracted core load | met |
 | Narrowest LO pulse at the midpoint, 3.5 GHz (%), own row | at least 20 | 30.7 | 24.4 | 29.8 | 28.8 | extracted core load | met |
 | Narrowest LO pulse at the turn-on level (%), own row | at least 22 | 35.6 | 31.9 | 36.9 | 30.8 | extracted core load | met |
 | Widest LO pulse at the turn-on level (%), own row | at most 28 | 36.1 | 41.8 | 39.9 | 30.9 | extracted core load | missed, open |
@@ -78,7 +78,8 @@ bcs).
 
 At the ff crossing (fast_cold's process and passives at 1.08 V and 85 C) the same run reads
 34.36 dB at 3.5 GHz (own row, at least 31 dB) and LO pulses on for 36.0 to 36.5% at the switch
-turn-on level (own rows, 22 to 28%). The sequencer bench had no failure and the reset test no
+turn-on level (own rows, 22 to 28%). The worst edge spacing (skew_ps) of the 30 mismatch samples
+is 5.97 ps beside their 2.47 degrees. The sequencer bench had no failure and the reset test no
 unknown output, and the routed sequencer has 4.76 ns of setup and 0.13 ns of hold slack with no
 violation. Power at typical splits into bias 0.42 mW, LNA 6.10 mW, balun 3.17 mW, core 4.63 mW
 and logen 21.45 mW. The drawn core passed its own configuration in the same CI run (SIGNOFF

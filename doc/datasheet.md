@@ -64,7 +64,7 @@ passives.
 | Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.25 | 0.05 | 0.00 | rx | extracted core |
 | S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.13 | -10.60 | -11.26 | -13.19 | s11 | extracted core |
 | DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.95 | 9.23 | 8.24 | 6.75 | noise | extracted core |
-| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.47 worst of 30 samples |  |  |  | quadrature | logen, extracted core as its load |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.47 worst of 30 samples | 0.07 | 0.05 | 0.09 | quadrature | logen, extracted core as its load |
 | Narrowest LO pulse at the midpoint, 3.5 GHz (%) | at least 20 | 30.7 | 24.4 | 29.8 | 28.8 | quadrature | logen, extracted core as its load |
 | Narrowest LO pulse at the turn-on level (%) | at least 22 | 35.6 | 31.9 | 36.9 | 30.8 | quadrature | logen, extracted core as its load |
 | Widest LO pulse at the turn-on level (%) | at most 28 | 36.1 | 41.8 | 39.9 | 30.9 | quadrature | logen, extracted core as its load |
