@@ -20,7 +20,7 @@ sequencer steps it from the tester's reference clock while the tester reads I an
 |---|---|---|
 | rf_in | input | antenna, 50 ohm, through the bond wire and pad |
 | lo2x_p, lo2x_n | input | differential LO at twice the RF (3.5 to 7 GHz), 0 dBm available a side from 50 ohm |
-| ip, in | output | I channel, differential, common mode 0.47 to 0.62 V over the corners, 0.55 V at typical (doc/dc_levels.md) |
+| ip, in | output | I channel, differential, common mode 0.48 to 0.63 V over the corners, 0.55 V at typical (doc/dc_levels.md) |
 | qp, qn | output | Q channel, as I |
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ref_clk | input | sequencer clock, up to 100 MHz |
