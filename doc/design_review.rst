@@ -203,9 +203,13 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
      - Three levels (reltol 1e-3, 1e-4 and 1e-5) at the worst cases. The finest two must agree
        within 0.1 dB, and the sign-off's setting must read within 0.2 dB (0.1 degree for
        quadrature) of the finest. The record is made again whenever a receiver netlist changes.
-     - runs/convergence.md (make convergence). Open: runs/convergence.md holds the record on this design. At slow_cold the gain at 3.5 GHz
-       reads 31.27 dB at the sign-off's reltol 1e-3 against about 33.0 dB at the tighter levels,
-       so the sign-off keeps 1e-3, whose error falls on the safe side of the gain rows, and the
+     - runs/convergence.md (make convergence). Open: runs/convergence.md of 2026-12-20 (rx at 3.5 GHz at slow_cold, ff_low_hot and
+       ss_bcs_hot, rx at 3.25 GHz at slow_cold, noise, quadrature, the model's receiver run and
+       startup, at reltol 1e-3, 1e-4 and 1e-5; the loopback case was not run). The finest two
+       levels agree within 0.1 dB in every case, and the sign-off's 1e-3 reads within 0.08 dB of
+       the finest in every case but one: the gain at 3.5 GHz and slow_cold reads 31.27 dB
+       against 32.91 dB. The tighter settings cost about three times the CPU time, so the
+       sign-off keeps 1e-3, whose error there falls on the safe side of the gain rows, and that
        figure does not count as converged.
    * - 21
      - The crossing failures were attacked at the wrong corner. Both failing crossings have bcs
@@ -273,7 +277,10 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
      - major
      - The LO generator is redesigned (finding 24), and the gain at slow_cold may fall at most
        1 dB from 3.25 to 3.5 GHz.
-     - rx at 3.25 and 3.5 GHz at slow_cold in runs/convergence.md. Open: see runs/convergence.md for rx at 3.25 and 3.5 GHz at slow_cold on this design.
+     - rx at 3.25 and 3.5 GHz at slow_cold in runs/convergence.md. Open: at reltol 1e-5 the gain at slow_cold is 34.25 dB at 3.25 GHz and 32.91 dB at
+       3.5 GHz, a fall of 1.33 dB against the 1 dB allowed, and at the sign-off's 1e-3 it falls
+       2.90 dB, of which 1.64 dB is integration error (runs/convergence.md). The rest goes with
+       the LO pulses, which are not yet redesigned.
    * - 26
      - CI fails on a fresh clone on a slower machine. Two runs of .ci/run on one machine took 49
        to 50 minutes and 230 to 244 CPU minutes, and in one of them the loopback run at fast_cold

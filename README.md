@@ -87,7 +87,9 @@ PASS: DRC, LVS, extraction and its bandwidth row).
 
 The receiver settles within 0.1 dB of a loopback step in 40 ns at typical and 70 ns at slow_hot
 (runs/settling.md). The gain at 3.5 GHz and slow_cold reads 31.27 dB at the sign-off's reltol
-1e-3 and about 33.0 dB at tighter settings, so that figure is not converged (runs/convergence.md).
+1e-3 against 33.00 and 32.91 dB at 1e-4 and 1e-5, so that figure is not converged; every other
+case of the convergence record reads within 0.08 dB of its finest level at the sign-off's setting
+(runs/convergence.md).
 The open items, each with its figure, are in signoff/pending. The whole of `.ci/run` took 38.5
 minutes and 216.9 CPU minutes on 8 cores, far over the plan's 80 (doc/verification.md).
 

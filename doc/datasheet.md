@@ -105,8 +105,8 @@ across the band (model bench and rx, same run):
 | 3.5 GHz, model | 36.09 | 34.88 | 32.63 | 36.55 |
 | 3.5 GHz, receiver | 36.15 | 34.94 | 31.27 | 36.61 |
 
-The receiver's 31.27 dB at 3.5 GHz and slow_cold is not converged: tighter tolerances read about
-33.0 dB there (runs/convergence.md), against which the model agrees within 0.4 dB. The model's
+The receiver's 31.27 dB at 3.5 GHz and slow_cold is not converged: reltol 1e-4 and 1e-5 read
+33.00 and 32.91 dB there (runs/convergence.md), against which the model agrees within 0.3 dB. The model's
 settling is fitted to the receiver's step response at each corner, a single pole of 9.3, 15.2,
 11.0 and 5.8 ns at typ, slow_hot, slow_cold and fast_cold, which settles to 0.1 dB in 41, 68, 49
 and 26 ns.

@@ -637,7 +637,8 @@ schematic) unless an entry says otherwise.
   while the same deck at slow_cold's process and passives with 1.08 V and 85 C read 34.94, 35.01
   and 35.01 dB (three scratch configurations, one run each, alongside other runs). Either
   tighter setting takes a 3.5 GHz run past 8 CPU minutes and the sign-off far past its budget, so
-  the sign-off keeps reltol 1e-3, which reads this gain about 1.7 dB low. The figure is below the
+  the sign-off keeps reltol 1e-3, which reads this gain 1.64 dB below its 32.91 dB at reltol 1e-5
+  (runs/convergence.md). The figure is below the
   converged value, so the gain rows are met with the error on the safe side, but the figure does
   not count as converged; runs/convergence.md holds the record and signoff/pending the item.
 - **The scratch configurations of the records ran rx twice.** A configuration that copies
