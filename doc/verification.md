@@ -53,8 +53,9 @@ or fail.
 | `make tester` | runs/tester_typ.md | the sequencer, built by `ngspice vlnggen` from Verilator and co-simulated through d_cosim, stepping the loopback of the whole receiver on transistors (scripts/tester.py) |
 | `make iip3` | runs/iip3_typ.md | the two-tone record on the model at typical (model/iip3.py) |
 
-bench/records.toml holds the decks of make tester and make settling, which run whole-receiver
-transients longer than 170 ns.
+bench/records.toml holds the decks of make tester and make settling. The tester's deck runs a
+550 ns whole-receiver transient, longer than 170 ns, and the settling deck runs two of 140 and
+135 ns.
 
 ## CPU time
 
