@@ -226,7 +226,8 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        and runs/crossings.md (make crossings) for the other crossings. Closed for the gain: every crossing holds 31 dB at 3.5 GHz (runs/crossings.md, lowest
        32.53 dB at ss_bcs_cold), and gain_3g5_ff_hot reads 34.36 dB in the sign-off in CI of
        commit fd12c25. Open for the pulse: the widest pulse is on for 30.9 to 41.8% at the
-       turn-on level at the corners and 32.3 to 37.2% at the crossings, and at ss_bcs_hot the
+       turn-on level at the corners and 32.3 to 37.2% at the seven crossings other than ss_bcs_hot,
+       and at ss_bcs_hot the
        narrowest is 19.66% wide at its midpoint (runs/crossings.md).
    * - 22
      - The LO budget is below the charge it must move. 6.5 mW for drivers, gates and switches is
