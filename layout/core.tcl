@@ -228,7 +228,7 @@ mos cm_load pmos 20 0.5 4          ;# XMcm_left, XMcm_right, XMcm_mirror
 # TIA resistors
 # Long ones are drawn as equal segments in series, which LVS merges back.
 res feedback 2 23.5                ;# XRf_p, XRf_n
-res zero 2 1                       ;# XRzero_p, XRzero_n
+res zero 2 1.6                     ;# XRzero_p, XRzero_n
 res sink_degen 1.3 3.75            ;# XRsink_p, XRsink_n
 res mirror_degen 1 3.75            ;# XRref, XRpfeed
 res sense 0.5 19.25                ;# XRsense_p, XRsense_n, two segments each
@@ -239,8 +239,8 @@ res cm_bottom 0.5 24               ;# XRcm_bottom, four segments
 
 # TIA capacitors
 cap cf 33.8                        ;# XCf_p, XCf_n
-cap miller 27.39                   ;# XCmiller_p, XCmiller_n
-cap cross 15.81                    ;# XCcross_p, XCcross_n
+cap miller 25.98                   ;# XCmiller_p, XCmiller_n
+cap cross 18.03                    ;# XCcross_p, XCcross_n
 cap cin 36.5                       ;# XCin_a, XCin_b
 cap cm_ref_cap 25.8                ;# XCcm_ref
 

@@ -85,14 +85,14 @@ XMsource_n drive_n pbias vdd vdd sg13_lv_pmos w=130u l=0.5u ng=26 $ matches XMso
 
 * Compensate with Miller caps
 * Part of each Miller cap is cross-coupled to the other output. The differential loop then sees
-* 0.75 pF and runs fast enough to hold the inputs below the mixer's switched-capacitor shunt,
+* 0.525 pF and runs fast enough to hold the inputs below the mixer's switched-capacitor shunt,
 * while the common-mode loop still sees 1.5 pF and keeps its margin and DC gain.
-XRzero_p stage1_p zero_p vss rppd w=2u l=1u b=0 $ near 1/gm of the output stage
-XCmiller_p zero_p drive_p cap_cmim w=27.39u l=27.39u $ 1.125 pF, 1.5 pF with XCcross_n for the common mode as before
-XRzero_n stage1_n zero_n vss rppd w=2u l=1u b=0 $ matches XRzero_p
-XCmiller_n zero_n drive_n cap_cmim w=27.39u l=27.39u $ matches XCmiller_p
-XCcross_p zero_p drive_n cap_cmim w=15.81u l=15.81u $ 0.375 pF leaves 0.75 pF for the differential loop
-XCcross_n zero_n drive_p cap_cmim w=15.81u l=15.81u $ matches XCcross_p
+XRzero_p stage1_p zero_p vss rppd w=2u l=1.6u b=0 $ above 1/gm of the output stage, its zero buys back the margin of the smaller differential cap
+XCmiller_p zero_p drive_p cap_cmim w=25.98u l=25.98u $ 1.0125 pF, 1.5 pF with XCcross_n for the common mode as before
+XRzero_n stage1_n zero_n vss rppd w=2u l=1.6u b=0 $ matches XRzero_p
+XCmiller_n zero_n drive_n cap_cmim w=25.98u l=25.98u $ matches XCmiller_p
+XCcross_p zero_p drive_n cap_cmim w=18.03u l=18.03u $ 0.4875 pF leaves 0.525 pF for the differential loop
+XCcross_n zero_n drive_p cap_cmim w=18.03u l=18.03u $ matches XCcross_p
 
 * Feed back through Rf and Cf
 XRf_p sum_p out_p vss rppd w=2u l=23.5u b=0 $ 3.1 kohm, the gain the front end leaves to the TIA at slow_cold and 3.5 GHz

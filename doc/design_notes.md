@@ -652,3 +652,37 @@ schematic) unless an entry says otherwise.
   hold_count 8 and every step within 0.06 dB at 9 (bench/sequencer.sh, 2026-12-20). The
   datasheet's least hold_count at 100 MHz is 9, and the bench runs it with the slowest corner's
   parameters.
+
+# Margin: TIA compensation
+
+The step tests below drive the balun, core and bias at slow_hot and 3 GHz with four ideal 25%
+pulse trains (20 ps edges, 0 to vdd) on the core's LO ports, the core on its schematic, and read
+the I/Q vector over each LO period after the tone starts (plain ngspice copies of the model
+bench's core deck, 100 ns tone, 2026-12-21). The present compensation settled to 0.1 dB in 44.5
+ns there.
+
+- **More first-stage gain slowed the step.** First-stage loads, keep-alive sources and the CMFB
+  diode at twice their length (and width) raised the TIA's low-frequency gain but settled in
+  48.3 ns, with the final level 0.26 dB lower. The loop is limited by its unity-gain frequency,
+  not its DC gain.
+- **Less Cin did not help.** Half of Cin (1 pF a capacitor) settled in 46.1 ns.
+- **A smaller differential Miller cap helped, at a cost in margin.** Both Miller caps at 0.7
+  times their size settled in 37.8 ns, but the common-mode loop fell to 36.6 degrees at fast_cold
+  (tia_loop, schematic), because it sees the sum of the two caps. Moving capacitance from the
+  own-side to the cross-coupled cap keeps the common mode at 1.5 pF while the differential loop
+  sees less: 0.525 pF settled in 38.4 ns, 0.375 pF in 35.3 ns. The larger step cost the most
+  margin (47.1 degrees at fast_cold with the 1.0 um zero resistors).
+- **The fix.** XCmiller is 1.0125 pF and XCcross 0.4875 pF, so the differential loop sees 0.525
+  pF and the common-mode loop 1.5 pF, and XRzero is 1.6 um long, whose zero buys back the margin.
+  The step settled in 38.7 ns. tia_loop on the extracted core gave phase margins of 58.7, 61.8,
+  63.1 and 56.4 degrees and common-mode margins of 59.6, 63.1, 64.4 and 54.4 degrees at typ,
+  slow_hot, slow_cold and fast_cold (2026-12-21), and at the eight crossings of
+  doc/crossed_corners.md at least 53.7 and 52.6 degrees (ss_bcs_hot and ff_low_hot). `make core`
+  passed (DRC, LVS, the core's row and its fault). The planted faults that name the Miller
+  capacitor's side follow the new sizes, and with the cross caps drawn at the own-side size
+  tia_loop read 26.8 to 33.2 degrees at the four corners.
+- **With the LO generator the tail shrank but did not go.** The settling deck at slow_hot
+  (`signoff sim bench/records.toml settling --corner slow_hot`, extracted core, 279 s of
+  analysis, 2026-12-21) read the level 0.59, 0.26, 0.12 and 0.055 dB short of its final value at
+  40, 50, 60 and 70 ns after the step, against 0.88, 0.42, 0.20 and 0.093 dB before, so it still
+  settles in 70 ns on a 10 ns grid. The rest is the LO pulses' overlap at slow_hot.
