@@ -31,11 +31,13 @@ PRODUCTS = (0.8e6, 1.4e6)
 NOISE_SAMPLES = 65536
 TONE_SAMPLES = 20000
 S11_POINTS = 141
-SETTLE = 10e-9
+SETTLE = 8e-9
+TONE_FIRST = 16e-9
+TONE_CHECK = 4e-9
 TONE_ON = 40e-9
-BAND = (("1G75", 1.75e9), ("3G", 3e9), ("3G5", 3.5e9))
-TAIL_STEP = 10e-9
-ERRORS = re.compile(r"^\s*error|simulation interrupted|timestep too small|aborted", re.IGNORECASE)
+TAIL_STOP = 0.47
+BAND = (("3G", 3e9), ("1G75", 1.75e9), ("3G5", 3.5e9))
+ERRORS = re.compile(r"^\s*error|interrupted due to error|timestep too small|aborted", re.IGNORECASE)
 
 
 def cpu_seconds():
@@ -97,29 +99,53 @@ def at_frequency(rf, name, frequency):
     return complex(real, imaginary)
 
 
-def write_drive(folder, scalars, rf, frequency):
-    """The stimulus include of the block decks for one frequency."""
-    drive = abs(at_frequency(rf, "lna", frequency)) * amplitude(LEVEL_DBM)
-    (folder / "drive.inc").write_text(
-        f".param frf={frequency:g}\n.param tsettle={SETTLE:g}\n.param ton={TONE_ON:g}\n"
-        f".param drive_pk={drive:.6e}\n.param drive_dc={scalars['lna_level']:.6f}\n"
-        f".param drive_r={max(scalars['z_lna_re'], 1.0):.3f}\n"
-        ".csparam frf={frf}\n.csparam tsettle={tsettle}\n.csparam ton={ton}\n")
+def write_drive(folder, scalars, rf):
+    """The stimulus include of the block decks: the band in run order, 3 GHz first."""
+    lines = [f".param tsettle={SETTLE:g}", f".param tfirst={TONE_FIRST:g}",
+             f".param tcheck_step={TONE_CHECK:g}", f".param ton={TONE_ON:g}", f".param tail_stop={TAIL_STOP:g}",
+             f".param drive_dc={scalars['lna_level']:.6f}", f".param drive_r={max(scalars['z_lna_re'], 1.0):.3f}"]
+    for index, (label, frequency) in enumerate(BAND):
+        suffix = str(index + 1) if index else ""
+        drive = abs(at_frequency(rf, "lna", frequency)) * amplitude(LEVEL_DBM)
+        lines += [f".param frf{suffix}={frequency:g}", f".param drive_pk{suffix}={drive:.6e}"]
+    names = ["frf", "frf2", "frf3", "drive_pk", "drive_pk2", "drive_pk3", "drive_dc", "tsettle", "tfirst",
+             "tcheck_step", "ton", "tail_stop"]
+    lines += [f".csparam {name}={{{name}}}" for name in names]
+    (folder / "drive.inc").write_text("\n".join(lines) + "\n")
 
 
 def measure_core(folder, scalars, rf, cpu):
-    """Run the balun, core and LO generator at each band frequency, and the couplers at 3 GHz."""
-    core = {}
-    for label, frequency in BAND:
-        write_drive(folder, scalars, rf, frequency)
-        spice(folder, "core.sp", cpu, label)
-        (folder / "core_tran.dat").rename(folder / f"core_tran_{label}.dat")
-        core[label] = read_table(folder / f"core_tran_{label}.dat",
-                                 ["time", "vi", "vq", "vin", "irf", "g0", "g90", "g180", "g270"])
-    write_drive(folder, scalars, rf, FREQUENCY)
+    """Run the balun, core and logen through the band in one transient, and the couplers at 3 GHz."""
+    write_drive(folder, scalars, rf)
+    log = spice(folder, "core.sp", cpu)
+    run, core = read_core(folder / "core_tran.dat", log)
     spice(folder, "loopback.sp", cpu)
     loopback = read_table(folder / "loopback_tran.dat", ["time", "step1", "step2", "step3", "step4"])
-    return core, loopback
+    return run, core, loopback
+
+
+def read_core(table, log):
+    """The core run's waveforms, and the start and end of each tone by band label."""
+    names = [f"segment{index}_{end}" for index in range(1, len(BAND) + 1) for end in ("start", "stop")]
+    found = read_data_lines(log, names)
+    run = read_table(table, ["time", "vi", "vq", "vin", "irf", "g0", "g90", "g180", "g270"])
+    core = {}
+    for index, (label, frequency) in enumerate(BAND, start=1):
+        start, stop = found[f"segment{index}_start"], found[f"segment{index}_stop"]
+        if not SETTLE <= start < stop <= run["time"][-1]:
+            raise ExtractionError(f"core run: tone {index} from {start:g} to {stop:g} s lies outside the run")
+        core[label] = (start, stop)
+    return run, core
+
+
+def tail_reads(time, vi, vq, start, stop, frequency):
+    """The I/Q vector at a half, three quarters and the whole of a tone, each over whole LO periods."""
+    average = math.floor(4e-9 * frequency) / frequency
+    quarter = (stop - start) / 4.0
+    if quarter < average * (1.0 - 1e-6):
+        raise ExtractionError(f"a tone of {stop - start:g} s is too short for its reads")
+    return [complex(window_average(time, vi, end - average, end), window_average(time, vq, end - average, end))
+            for end in (stop - 2 * quarter, stop - quarter, stop)]
 
 
 def settled(values):
@@ -137,40 +163,36 @@ def measure_receiver(folder, cpu):
     log = spice(folder, "receiver.sp", cpu)
     found = read_data_lines(log, ["receiver_gain_db", "receiver_i_off", "receiver_q_off",
                                   "receiver_i_on", "receiver_q_on", "receiver_tail_ratio",
-                                  "receiver_tone_start"])
+                                  "receiver_tone_start", "receiver_tone_stop"])
     if abs(found["receiver_tail_ratio"]) >= 0.8:
         raise ExtractionError(f"the receiver's output does not settle (tail ratio {found['receiver_tail_ratio']:.2f})")
     run = read_table(folder / "receiver_tran.dat", ["time", "vi", "vq"])
     offset = complex(found["receiver_i_off"], found["receiver_q_off"])
     final = complex(found["receiver_i_on"], found["receiver_q_on"]) - offset
     delays, shares = step_response(run["time"], run["vi"], run["vq"], offset, final,
-                                   found["receiver_tone_start"], run["time"][-1], FREQUENCY)
+                                   found["receiver_tone_start"], found["receiver_tone_stop"], FREQUENCY)
     found["step"] = fit_step(delays, shares)
-    bound = 1.0 - 10.0 ** (-0.1 / 20.0)
-    outside = [delay for delay, share in zip(delays, shares) if abs(1.0 - share) > bound]
-    found["receiver_settle_ns"] = 1e9 * (max(outside) if outside else 0.0)
+    found["receiver_tone_ns"] = 1e9 * (found["receiver_tone_stop"] - found["receiver_tone_start"])
     return found
 
 
-def fit(scalars, rf, baseband_i, baseband_q, static, core, loopback, celsius):
+def fit(scalars, rf, baseband_i, baseband_q, static, run, core, loopback, celsius):
     """Fit the model's parameters from the block runs."""
     parameters = {}
     figures = {}
 
     # Chain the LNA's sweep onto the balun and core conversion at each band frequency
-    # Each core run averages whole LO periods at the end of its windows and extrapolates the tail.
-    # The vector turns against the drive's phase, so the gain multiplies the conjugate envelope.
-    stop = SETTLE + TONE_ON
+    # Each tone's reads average whole LO periods and extrapolate the tail, against the offset read
+    # at the end of the lead-in. The vector turns against the drive's phase, so the gain multiplies
+    # the conjugate envelope.
+    time = run["time"]
+    lead = math.floor(4e-9 * FREQUENCY) / FREQUENCY
+    offset = complex(window_average(time, run["vi"], SETTLE - lead, SETTLE),
+                     window_average(time, run["vq"], SETTLE - lead, SETTLE))
     for label, frequency in BAND:
-        run = core[label]
-        time = run["time"]
+        start, stop = core[label]
         periods = math.floor(4e-9 * frequency)
-        average = periods / frequency
-        offset = complex(window_average(time, run["vi"], SETTLE - average, SETTLE),
-                         window_average(time, run["vq"], SETTLE - average, SETTLE))
-        readings = [complex(window_average(time, run["vi"], end - average, end),
-                            window_average(time, run["vq"], end - average, end)) - offset
-                    for end in (stop - 2 * TAIL_STEP, stop - TAIL_STEP, stop)]
+        readings = [reading - offset for reading in tail_reads(time, run["vi"], run["vq"], start, stop, frequency)]
         vector = settled(readings)
         drive = phasor(time, run["vin"], frequency, stop, periods)
         conversion = vector / drive.conjugate()
@@ -178,13 +200,14 @@ def fit(scalars, rf, baseband_i, baseband_q, static, core, loopback, celsius):
         parameters[f"GAIN_{label}_DB"] = 20.0 * math.log10(abs(gain))
         parameters[f"PHASE_{label}_DEG"] = math.degrees(cmath.phase(gain))
         figures[f"core_tail_{label.lower()}_db"] = 20.0 * math.log10(abs(vector) / abs(readings[-1]))
+        figures[f"core_tone_{label.lower()}_ns"] = 1e9 * (stop - start)
         if label == "3G":
             current = phasor(time, run["irf"], frequency, stop, periods)
             figures["core_conversion_kohm"] = 1e-3 * abs(vector / current)
             parameters["IQ_PHASE_ERROR_DEG"] = quadrature_error(time, run["g0"], run["g90"], run["g180"],
                                                                 run["g270"], frequency, stop, periods)
-            parameters["OFFSET_I_V"] = offset.real
-            parameters["OFFSET_Q_V"] = offset.imag
+    parameters["OFFSET_I_V"] = offset.real
+    parameters["OFFSET_Q_V"] = offset.imag
     gain_3g = 10.0 ** (parameters["GAIN_3G_DB"] / 20.0)
     figures["lna_gain"] = abs(at_frequency(rf, "lna", FREQUENCY))
     figures["balun_gm_ms"] = 1e3 * abs(at_frequency(rf, "gm", FREQUENCY))
@@ -306,8 +329,8 @@ def main():
     prepare(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
     scalars, rf, baseband_i, baseband_q, static = measure_front(folder, cpu)
-    core, loopback = measure_core(folder, scalars, rf, cpu)
-    parameters, figures = fit(scalars, rf, baseband_i, baseband_q, static, core, loopback, celsius)
+    run, core, loopback = measure_core(folder, scalars, rf, cpu)
+    parameters, figures = fit(scalars, rf, baseband_i, baseband_q, static, run, core, loopback, celsius)
     receiver = measure_receiver(folder, cpu)
 
     # Settle the model as the receiver settles after the tone starts
@@ -317,7 +340,7 @@ def main():
     figures["step_slow_ns"] = 1e9 * slow
     figures["step_slow_share"] = share
     figures["model_settle_ns"] = 1e9 * settling_time(fast, slow, share)
-    figures["receiver_settle_ns"] = receiver["receiver_settle_ns"]
+    figures["receiver_tone_ns"] = receiver["receiver_tone_ns"]
 
     run = (f"run folder {os.path.relpath(folder, ROOT)} ({os.environ.get('SIGNOFF_PROCESS', '')}, "
            f"{os.environ.get('SIGNOFF_VDD', '')} V, {os.environ['SIGNOFF_TEMP']} C)")

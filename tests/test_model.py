@@ -319,3 +319,172 @@ def test_step_response_reads_one_period_at_a_time():
     assert np.max(np.abs(shares - expected)) < 2e-3
     with pytest.raises(ExtractionError):
         step_response(time, vi, vq, complex(0.3, 0), complex(0.02, -0.01), start, 21e-9, frequency)
+
+
+# Reads of a tone at a half, three quarters and the whole of its time
+def test_tail_reads_extrapolate_a_single_pole():
+    import model_bench
+    frequency = 3e9
+    time = np.linspace(0, 40e-9, 120001)
+    start, stop = 12e-9, 32e-9
+    final = complex(0.03, -0.02)
+    rise = np.where(time > start, 1 - np.exp(-(time - start) / 6e-9), 0.0)
+    # the LO ripple averages out over whole periods
+    ripple = 0.005 * np.sin(2 * np.pi * frequency * time)
+    offset = complex(1e-3, 2e-3)
+    vi = offset.real + final.real * rise + ripple
+    vq = offset.imag + final.imag * rise - ripple
+    reads = model_bench.tail_reads(time, vi, vq, start, stop, frequency)
+    # the last read averages 1 - e^(-t/6 ns) over 4 ns up to 20 ns
+    share = 1 - 6e-9 / 4e-9 * (np.exp(-16e-9 / 6e-9) - np.exp(-20e-9 / 6e-9))
+    assert reads[2] - offset == pytest.approx(final * share, rel=1e-3)
+    found = model_bench.settled([read - offset for read in reads])
+    print(f"settled {found:.5f}, last read {reads[2] - offset:.5f}")
+    assert found == pytest.approx(final, rel=1e-3)
+
+
+def test_tail_reads_refuse_a_short_tone_or_a_tone_past_the_run():
+    import model_bench
+    time = np.linspace(0, 40e-9, 4001)
+    with pytest.raises(ExtractionError):
+        model_bench.tail_reads(time, time, time, 12e-9, 24e-9, 3e9)
+    with pytest.raises(ExtractionError):
+        model_bench.tail_reads(time, time, time, 30e-9, 50e-9, 3e9)
+
+
+# The band in one core run, on ideal cells whose squared drive settles through one pole
+IDEAL_CORE = {"ideal_balun": 4.0, "ideal_k": 20.0, "ideal_q": -0.5, "ideal_tau": 4e-9}
+
+
+def run_core_deck(folder, tau):
+    import benchrun
+    import model_bench
+    # an LNA gain rising with frequency gives each tone its own drive
+    rf = {"frequency": np.array([1e9, 4e9]), "lna_re": np.array([1.0, 4.0]), "lna_im": np.zeros(2)}
+    (folder / "model").mkdir()
+    model_bench.write_drive(folder, {"lna_level": 0.6, "z_lna_re": 20.0}, rf)
+    replacements = {".include corner.inc": "* ideal cells from the test",
+                    ".include drive.inc": f".include {folder / 'drive.inc'}"}
+    params = dict(IDEAL_CORE, ideal_tau=tau, drive_dc=0.6)
+    figures, log = benchrun.run("model/core", folder, replacements, params, cells="tests/cases/core_ideal.spice")
+    (folder / "core.log").write_text(log)
+    return model_bench.read_core(folder / "core_tran.dat", folder / "core.log"), rf
+
+
+@pytest.mark.parametrize("tau, tone", [(4e-9, 16e-9), (10e-9, 32e-9)])
+def test_core_deck_steps_through_the_band(tmp_path, tau, tone):
+    import model_bench
+    from extract import amplitude, window_average
+    (run, core), rf = run_core_deck(tmp_path, tau)
+    start = model_bench.SETTLE
+    offset = complex(window_average(run["time"], run["vi"], start - 4e-9, start),
+                     window_average(run["time"], run["vq"], start - 4e-9, start))
+    for label, frequency in model_bench.BAND:
+        begin, end = core[label]
+        print(f"{label}: tone from {begin * 1e9:.1f} to {end * 1e9:.1f} ns")
+        # a single pole changes by e^(-T/4 tau) a quarter, within tail_stop first at this tone time
+        assert begin == pytest.approx(start) and end - begin == pytest.approx(tone)
+        start = end
+        reads = model_bench.tail_reads(run["time"], run["vi"], run["vq"], begin, end, frequency)
+        found = model_bench.settled([read - offset for read in reads])
+        drive = np.interp(frequency, rf["frequency"], rf["lna_re"]) * amplitude(model_bench.LEVEL_DBM)
+        level = IDEAL_CORE["ideal_k"] * (IDEAL_CORE["ideal_balun"] * drive) ** 2 / 2
+        assert found == pytest.approx(complex(level, IDEAL_CORE["ideal_q"] * level), rel=5e-3)
+        # the LO of each tone runs at twice its frequency: 24, 28 or 14 rising crossings in 4 ns
+        inside = (run["time"] > end - 4e-9) & (run["time"] <= end)
+        lo = run["g0"][inside]
+        rising = np.count_nonzero((lo[:-1] < 0) & (lo[1:] >= 0))
+        assert abs(rising - 2 * frequency * 4e-9) <= 1
+
+
+def test_core_deck_holds_a_slow_tail_to_the_longest_tone_and_is_refused(tmp_path):
+    import model_bench
+    (run, core), rf = run_core_deck(tmp_path, 100e-9)
+    for label, frequency in model_bench.BAND:
+        begin, end = core[label]
+        assert end - begin == pytest.approx(model_bench.TONE_ON)
+    # a 100 ns pole shrinks by only 10% a quarter, too slow to extrapolate
+    reads = model_bench.tail_reads(run["time"], run["vi"], run["vq"], *core["3G"], 3e9)
+    with pytest.raises(ExtractionError):
+        model_bench.settled(reads)
+
+
+def test_core_reading_refuses_missing_tones_and_columns(tmp_path):
+    import model_bench
+    time = np.linspace(0, 100e-9, 11)
+    columns = ["time", "vi", "vq", "vin", "irf", "g0", "g90", "g180", "g270"]
+    table = "\n".join([" ".join(columns)] + [" ".join([f"{t:g}"] + ["0"] * 8) for t in time])
+    (tmp_path / "core_tran.dat").write_text(table + "\n")
+    tones = [f"data segment{index}_{end} {value:g}" for index, (first, last) in
+             enumerate([(12e-9, 32e-9), (32e-9, 52e-9), (52e-9, 72e-9)], start=1)
+             for end, value in (("start", first), ("stop", last))]
+    (tmp_path / "core.log").write_text("\n".join(tones) + "\n")
+    model_bench.read_core(tmp_path / "core_tran.dat", tmp_path / "core.log")
+    (tmp_path / "short.log").write_text("\n".join(tones[:-1]) + "\n")
+    with pytest.raises(ExtractionError):
+        model_bench.read_core(tmp_path / "core_tran.dat", tmp_path / "short.log")
+    (tmp_path / "late.log").write_text("\n".join(tones[:-1] + ["data segment3_stop 1.2e-07"]) + "\n")
+    with pytest.raises(ExtractionError):
+        model_bench.read_core(tmp_path / "core_tran.dat", tmp_path / "late.log")
+    (tmp_path / "narrow.dat").write_text(table.replace(" g270", "") + "\n")
+    with pytest.raises(ExtractionError):
+        model_bench.read_core(tmp_path / "narrow.dat", tmp_path / "core.log")
+
+
+# The receiver deck's tone on the ideal receiver, held until its tail can be extrapolated
+IDEAL_MODEL_RX = {".include corner.inc": "* the ideal receiver needs no corner",
+                  ".include spice/rx.spice": ".include tests/cases/rx_ideal.spice",
+                  ".include bench/start.inc": "* the ideal receiver has no divider to start"}
+IDEAL_RX_PARAMS = {"ideal_clp": 1e-12, "ideal_gain": 40, "ideal_rnoise": 1e-3, "ideal_rin": 50, "ideal_lshunt": 1,
+                   "ideal_phase": 30, "ideal_sat": 1e3, "ideal_step1": 0, "ideal_step2": 0, "ideal_step3": 0,
+                   "ideal_step4": 0}
+
+
+def run_receiver_deck(folder, clp):
+    import benchrun
+    (folder / "model").mkdir()
+    figures, log = benchrun.run("model/receiver", folder, IDEAL_MODEL_RX, dict(IDEAL_RX_PARAMS, ideal_clp=clp))
+    (folder / "receiver.log").write_text(log)
+    return extract.read_data_lines(folder / "receiver.log", ["receiver_gain_db", "receiver_tail_ratio",
+                                                             "receiver_tone_start", "receiver_tone_stop"])
+
+
+@pytest.mark.parametrize("clp, tone", [(5e-12, 20e-9), (8e-12, 30e-9)])
+def test_receiver_deck_stops_once_the_tail_extrapolates(tmp_path, clp, tone):
+    found = run_receiver_deck(tmp_path, clp)
+    # 1 kohm and clp make the pole; matched 50 ohm behind the bond wire and pad
+    omega = 2 * math.pi * 3e9
+    source = 50 + omega * 0.5e-9 / 20 + 1j * omega * 0.5e-9
+    load = 1 / (1 / 50 + 1j * omega * 60e-15)
+    expected = 20 * math.log10(40 * 2 * abs(load / (source + load)))
+    print(f"clp {clp:g}: tone {1e9 * (found['receiver_tone_stop'] - found['receiver_tone_start']):.1f} ns, "
+          f"gain {found['receiver_gain_db']:.3f} dB, expected {expected:.3f}")
+    assert found["receiver_tone_stop"] - found["receiver_tone_start"] == pytest.approx(tone)
+    assert found["receiver_tail_ratio"] == pytest.approx(math.exp(-tone / 4 / (1e3 * clp)), abs=0.01)
+    assert found["receiver_gain_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_receiver_deck_holds_a_slow_tail_to_the_longest_tone(tmp_path):
+    found = run_receiver_deck(tmp_path, 100e-12)
+    assert found["receiver_tone_stop"] - found["receiver_tone_start"] == pytest.approx(40e-9)
+    assert found["receiver_tail_ratio"] > 0.8
+
+
+def test_receiver_deck_follows_a_turning_vector(tmp_path):
+    # Cross-coupling the I and Q low-passes puts the pole at -(1 + j 0.3)/5 ns, so the vector turns
+    # as it settles, to the gain less 10 log(1 + 0.3^2). Magnitudes alone would read 0.06 dB high.
+    ideal = (ROOT / "tests" / "cases" / "rx_ideal.spice").read_text()
+    turning = ideal.replace("clp_q lp_q vss {ideal_clp}\n", "clp_q lp_q vss {ideal_clp}\n"
+                            "bturn_i vss lp_i i = 0.3*v(lp_q)/1k\nbturn_q vss lp_q i = -0.3*v(lp_i)/1k\n")
+    assert turning != ideal
+    (tmp_path / "rx_turning.spice").write_text(turning)
+    plain = run_receiver_deck(tmp_path, 5e-12)
+    replacements = dict(IDEAL_MODEL_RX)
+    replacements[".include spice/rx.spice"] = f".include {tmp_path / 'rx_turning.spice'}"
+    import benchrun
+    figures, log = benchrun.run("model/receiver", tmp_path, replacements, dict(IDEAL_RX_PARAMS, ideal_clp=5e-12))
+    (tmp_path / "turning.log").write_text(log)
+    found = extract.read_data_lines(tmp_path / "turning.log", ["receiver_gain_db", "receiver_tone_stop"])
+    print(f"gain {found['receiver_gain_db']:.4f} dB turning, {plain['receiver_gain_db']:.4f} dB straight")
+    assert found["receiver_tone_stop"] == pytest.approx(plain["receiver_tone_stop"])
+    assert found["receiver_gain_db"] == pytest.approx(plain["receiver_gain_db"] - 10 * math.log10(1.09), abs=0.01)
