@@ -62,7 +62,7 @@ save v(ip) v(in) v(qp) v(qn) v(lna_out) i(vsense_p) i(vsense_n) v(xcore.g0) v(xc
 * multiple of 4 ns, where the old and new LO have both run whole periods, so the divider enters
 * the next frequency in the state that a fresh start from its initial condition would reach.
 * The model bench orders the band 3, 1.75 and 3.5 GHz. 3.5 GHz comes last because at slow_cold the
-* divider does not divide cleanly at 7 GHz (its gate fundamental swings from 0.05 to 0.97 V between
+* divider does not divide cleanly at 7 GHz (its gate fundamental swings from 0.17 to 0.97 V between
 * 4 ns windows), and no other tone should start from that state.
 let frequencies = vector(3)
 let frequencies[0] = frf

@@ -652,3 +652,88 @@ schematic) unless an entry says otherwise.
   hold_count 8 and every step within 0.06 dB at 9 (bench/sequencer.sh, 2026-12-20). The
   datasheet's least hold_count at 100 MHz is 9, and the bench runs it with the slowest corner's
   parameters.
+
+# Model bench cut to the CPU budget
+
+The entries below were met while cutting the model bench to the CPU budget. Their runs are
+`signoff sim signoff/jujra.toml model --corner CORNER -j 1` on 2026-12-21 on commit 70f8b5e with
+the bench changes of this section (extracted core, every other block on its schematic), one
+thread a run while other runs shared the machine (load average 5 to 7 on 8 cores), unless an
+entry says otherwise. The reference is the sign-off run of commit fd12c25 (2026-12-20), whose
+netlists are the same.
+
+- **The model bench ran 215 ns a corner in four transients.** Three core runs of 10 ns lead-in and
+  40 ns tone and a receiver run of 25 ns and 40 ns took 864 s at fast_cold in the sign-off run. The
+  core run is now one transient that starts the LO at 3 GHz, reads the offset at the end of an 8
+  ns lead-in and then steps the LO and the tone to 1.75 and 3.5 GHz. Each tone in both decks is
+  held only until its tail can be extrapolated. The deck pauses at checks (`stop when`, `resume`)
+  from 16 ns and moves on once the last quarter of the tone time changed the output by at most
+  tail_stop of the quarter before, or at 40 ns. tail_stop is 0.47 in the core run (three time
+  constants of one pole) and 0.4 in the receiver run (3.7). A corner that settles slowly therefore
+  keeps the 40 ns windows, and fast_cold runs 20, 16 and 24 ns tones and a 24 ns receiver tone.
+- **The LO steps on a 4 ns grid.** The core run's checks fall on multiples of 4 ns, where the LO
+  at 6, 3.5 and 7 GHz and the tones have all run whole periods, so the divider enters each
+  frequency in the state that a fresh start from its initial condition reaches. At fast_cold the
+  band-edge phases read within 0.3 degree of the separate runs. At slow_cold the difference of
+  gates g0 and g180 at 1.75 GHz after the step has the fresh run's phase (-101.1 against -101.3
+  degrees, model bench, slow_cold, 3.5 GHz before 1.75 GHz).
+- **3.5 GHz at slow_cold has no settled value.** The divider does not divide cleanly at 7 GHz at
+  slow_cold: in 4 ns windows of the sign-off run's fresh 3.5 GHz core run the fundamental of g0
+  less g180 swings between 0.17 and 0.97 V. The conversion there wanders, and its model gain
+  follows the window. It read 32.63 dB with a 2.93 dB extrapolated tail in the sign-off run, 23.28
+  dB when 3.5 GHz followed 3 GHz, and 19.82 dB with a 7.17 dB tail when it came last (28 ns
+  tone), against 31.27 dB from rx. The band now ends at 3.5 GHz so that no other tone starts
+  from that state. The slow_cold corner file is not regenerated. The figure depends on the LO
+  generator, whose redesign is in hand.
+- **Magnitudes misread a turning vector.** The receiver deck extrapolated the tail from the ratio
+  of the vector's sizes. With a 20 ns tone it read the fast_cold gain at 37.10 dB against 36.95
+  dB in the sign-off run and pushed agreement_db to 0.12 dB (model bench, fast_cold), because the
+  vector still turns while it settles. The deck now takes the complex ratio of the changes, as
+  settled() does. On the sign-off run's receiver waveforms, tones of 40 down to 20 ns read the
+  typical gain at 36.557 to 36.599 dB with the complex ratio and at 36.592 to 36.791 dB with the
+  sizes (slow_hot 35.41 to 35.52 dB against 35.48 to 35.67 dB). At the 40 ns cap the complex ratio reads the gain 0.07 dB
+  lower at slow_hot and slow_cold, and the fitted time constant 0.2 ns shorter.
+- **The step fit needs more of the step than the gain.** With tail_stop 0.47 in the receiver run
+  the fast_cold tone ended at 20 ns and the fitted time constant read 6.18 ns (5.98 ns with the
+  complex ratio) against 5.84 ns, 0.65 ns more settling. At 0.4 the tone runs 24 ns and the fit
+  reads 5.94 ns. The fit keeps the whole step from the tone's start to at least 3.7 time
+  constants, one LO period a read.
+- **The first fast_cold run refused a 16 ns tone.** tail_reads() compared a quarter of the tone,
+  (28 - 12)/4 ns, with the 4 ns read, and the quarter came out below it in floating point (model
+  bench, fast_cold, extracted core). The comparison now allows a part in a million.
+- **The pauses print "simulation interrupted".** The model bench counted that line as an error.
+  It now matches "interrupted due to error", as signoff does, and every figure still needs the
+  deck's closing data lines.
+- **The lead-ins are shorter.** The core run reads its offset at 8 ns (10 ns before). Between 8
+  and 10 ns the offsets of the sign-off run's core runs still moved by 0.1 to 0.2 mV, which moves
+  the 3 GHz gain by 0.03 dB at most. The receiver run reads its offset at 20 ns (25 ns before). At slow_cold the offset still
+  moves by 0.3 mV between 20 and 25 ns, which reads the gain up to 0.05 dB high, and by 0.75 mV
+  from 10 ns, so the window is not cut further. The band edges take the 3 GHz offset, which at
+  slow_cold differed from their own by up to 0.7 mV.
+- **The I/Q phase error is read earlier.** IQ_PHASE_ERROR_DEG comes from the gates at the end of
+  the 3 GHz tone, 28 ns at fast_cold against 50 ns before, and reads 0.10 against 0.17 degree
+  there.
+- **receiver_settle_ns is gone.** It was the last read outside 0.1 dB within the tone, so it
+  read the window at every corner but fast_cold, and now at every corner. The settling comes from
+  runs/settling.md and the model's fit (model_settle_ns).
+- **The rows hold within 0.07 dB of the sign-off run, and the settling fit within 0.2 ns.** The
+  final runs (CPU in doc/verification.md) read:
+
+  | Figure | typ | slow_hot | slow_cold | fast_cold |
+  |---|---|---|---|---|
+  | agreement_db | 0.070 (0.097) | 0.020 (0.085) | 0.143 (0.207) | 0.016 (0.027) |
+  | gain_db | 36.501 (36.495) | 35.421 (35.394) | 34.510 (34.454) | 36.957 (36.927) |
+  | s11_db | -12.130 (-12.130) | -10.609 (-10.609) | -11.266 (-11.266) | -13.189 (-13.189) |
+  | iip3_dbm | -15.357 (-15.351) | -15.757 (-15.729) | -14.198 (-14.141) | -14.672 (-14.635) |
+  | dynamic_range_db | 76.596 (76.591) | 74.998 (74.991) | 75.549 (75.564) | 76.884 (76.881) |
+  | receiver_gain_db | 36.571 (36.592) | 35.441 (35.479) | 34.653 (34.661) | 36.973 (36.954) |
+  | step_fast_ns | 9.31 (9.28) | 15.39 (15.21) | 10.84 (11.00) | 5.94 (5.84) |
+  | model_settle_ns | 41.65 (41.49) | 68.85 (68.01) | 48.46 (49.20) | 26.57 (26.10) |
+
+  The sign-off run's figures are in parentheses. Every fit has a single time constant, as
+  before. model_settle_ns is 4.47 time constants, so it moves by 0.83 ns at slow_hot and 0.74 ns
+  at slow_cold, within the 60 to 70 ns and 40 to 50 ns that runs/settling.md brackets. Apart
+  from 3.5 GHz at slow_cold, the band-edge gains moved by 0.12 dB at most, the phases by 1.7
+  degrees at most and the offsets by 0.16 mV at most. The corner files of typ, slow_hot and fast_cold under model/corners/ are
+  regenerated from these runs, and the sequencer bench passes with them. The slow_cold file keeps
+  the sign-off run's parameters because of its 3.5 GHz gain.

@@ -15,8 +15,9 @@ RF) and the 60 fF pad, and the LO from a 50 ohm a side sine at twice the RF with
 a side (bench/front.inc). The decks start the divider from a defined state (bench/start.inc).
 Each level is the mean over whole LO periods at the end of its window. The receiver settles to
 0.1 dB in 70 ns at slow_hot (runs/settling.md), longer than the 40 ns windows, so the rx,
-loopback and noise benches and the model bench's receiver run extrapolate the tail that remains
-from three reads 10 ns apart.
+loopback and noise benches extrapolate the tail that remains from three reads 10 ns apart. The
+model bench's transients hold each tone only until its tail can be extrapolated (see "The model
+bench" below).
 
 | Bench | Prints | How |
 |---|---|---|
@@ -30,7 +31,7 @@ from three reads 10 ns apart.
 | startup | started | supply ramp from 0 V; the reference, LNA, balun and both CMFB loops reach their operating points, and each TIA's output common mode lies within 50 mV of its own reference |
 | core_ac (core configuration) | bandwidth_mhz, peaking_db | AC transimpedance of each TIA of the drawn core behind the balun, one LO phase frozen |
 | dc | DC levels of every block | operating point; scripts/dc_table.py writes doc/dc_levels.md |
-| model | agreement_db, iip3_dbm, dynamic_range_db, gain_db, s11_db, and the fitted step response | command bench (model/model_bench.py): block runs at the corner in bench/model/ (front end and TIAs by AC, .noise and a DC sweep with the switches frozen; balun, core and logen at 1.75, 3 and 3.5 GHz; the four couplers), then one whole-receiver transient at 3 GHz and -50 dBm whose gain the model is compared with and whose step response the model's settling is fitted to; the parameters are written as the corner's include file and the model runs in Icarus |
+| model | agreement_db, iip3_dbm, dynamic_range_db, gain_db, s11_db, and the fitted step response | command bench (model/model_bench.py): block runs at the corner in bench/model/ (front end and TIAs by AC, .noise and a DC sweep with the switches frozen; one transient of the balun, core and logen that steps the LO and the tone through 3, 1.75 and 3.5 GHz; the four couplers), then one whole-receiver transient at 3 GHz and -50 dBm whose gain the model is compared with and whose step response the model's settling is fitted to; the parameters are written as the corner's include file and the model runs in Icarus |
 | model_input | s11_db | the model's input reflection alone, from the front end's AC sweep at the corner; a short run that carries the model_s11 row and its planted fault |
 | sequencer | failures, unknown_outputs | command bench (bench/sequencer.sh, no corners): the self-checking bench around the model in Icarus, once with the typical parameters and once at the datasheet's least hold_count with the slowest corner's, and the reset test, which counts unknown bits of every sequencer signal after reset |
 | flow | setup_slack_ns, hold_slack_ns, violations | command bench (flow/run.sh, no corners): the kit's stock ORFS flow on ihp-sg13g2 with the slow and fast corners, a 5% derate and a 10 ns ref_clk; figures from the flow's own reports |
@@ -97,6 +98,39 @@ sign-off is about 10% cheaper, although the rx and loopback benches now simulate
 nanoseconds. The model bench's two more core runs take part of the difference, and the rest was
 not traced.
 
+## The model bench
+
+The model bench runs two transients a corner. The core run starts the LO at 3 GHz, reads the
+offset at 8 ns and then steps the LO and the tone to 1.75 and 3.5 GHz. The receiver run reads its
+offset at 20 ns and then starts the tone. Each tone is held until the last quarter of its time
+changed the output by at most tail_stop of the quarter before, or for 40 ns. tail_stop is 0.47 in
+the core run, which is three time constants of a single pole, and 0.4 in the receiver run (3.7),
+whose step response the model's settling is fitted to. The checks fall every 4 ns from 16 ns in
+the core run, so that every change of frequency finds the divider as a fresh start would, and
+every 2 ns in the receiver run. The settled vector is extrapolated from reads at a half, three
+quarters and the whole of the tone time, with the complex ratio of the two changes. A corner
+that settles slowly therefore keeps the 40 ns tones, and fast_cold runs about half of the time
+that it ran before.
+
+Each corner's run below is `signoff sim signoff/jujra.toml model --corner CORNER -j 1` on
+2026-12-21, on the netlists of the sign-off run, with other runs sharing the machine (load
+average 5 to 7 on 8 cores). CPU is the sum of the bench's printed parts (cpu_front_s to
+cpu_model_s), and the sign-off run's is summed the same way.
+
+| Corner | Tones at 3, 1.75 and 3.5 GHz (ns) | Receiver tone (ns) | Simulated (ns) | CPU (s) | Sign-off run: simulated (ns) | Sign-off run: CPU (s) |
+|---|---|---|---|---|---|---|
+| typ | 32, 24, 32 | 36 | 152 | 463 | 215 | 600 |
+| slow_hot | 40, 36, 40 | 40 | 184 | 378 | 215 | 420 |
+| slow_cold | 36, 28, 28 | 40 | 160 | 424 | 215 | 476 |
+| fast_cold | 20, 16, 24 | 24 | 112 | 538 | 215 | 850 |
+| all | | | 608 | 1803 | 860 | 2347 |
+
+fast_cold is still over the 480 s that a run may take. Its core run took 277 s for 68 ns and its
+receiver run 229 s for 44 ns, 4.1 and 5.2 s a simulated nanosecond, where the sign-off run's core
+and receiver runs took 3.6 and 4.2 s. At the sign-off run's rates the bench would take about 470 s
+at fast_cold. The rows, the fitted step response and the accuracy of each change are in the design
+notes ("Model bench cut to the CPU budget").
+
 ## Short tests
 
 `make unit` runs the short tests in tests/. They hold every block to the kit's devices and
@@ -118,7 +152,14 @@ and data lines, the worst reflection at either end, phasors, the I/Q error in bo
 compression point on either side, the intercept 9.6 dB above it, the noise factor and density,
 tone amplitudes in both rotations, the tail extrapolation, a step response read one LO period
 at a time, and a fit of two time constants given in either order or of one alone, with missing
-and garbled inputs refused. The model itself runs in Icarus against known gain, phase,
+and garbled inputs refused. The model bench's decks run on ideal cells: the core deck steps its
+LO and tone through the band and holds each tone for the time that a 4 or 10 ns pole needs, with
+each tone's settled level and LO frequency checked, and a 100 ns pole held to 40 ns and refused.
+The receiver deck stops at the time that a 5 or 8 ns pole needs with the gain of the ideal
+receiver, follows a vector that turns as it settles, and holds a 100 ns pole to 40 ns. The reads
+at a half, three quarters and the whole of a tone recover a single pole under LO ripple, and a
+tone too short for its reads, a tone past the run and a core log or table with a tone or column
+missing are refused. The model itself runs in Icarus against known gain, phase,
 reflection, loopback and limiting, and in Verilator with the same results as in Icarus. The
 tester, settling, convergence and crossing records, the CPU table and the datasheet plots have
 their own known answers and refusals.
