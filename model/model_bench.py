@@ -104,7 +104,7 @@ def write_drive(folder, scalars, rf):
     lines = [f".param tsettle={SETTLE:g}", f".param tfirst={TONE_FIRST:g}",
              f".param tcheck_step={TONE_CHECK:g}", f".param ton={TONE_ON:g}", f".param tail_stop={TAIL_STOP:g}",
              f".param drive_dc={scalars['lna_level']:.6f}", f".param drive_r={max(scalars['z_lna_re'], 1.0):.3f}"]
-    for index, (label, frequency) in enumerate(BAND):
+    for index, (_, frequency) in enumerate(BAND):
         suffix = str(index + 1) if index else ""
         drive = abs(at_frequency(rf, "lna", frequency)) * amplitude(LEVEL_DBM)
         lines += [f".param frf{suffix}={frequency:g}", f".param drive_pk{suffix}={drive:.6e}"]
@@ -329,8 +329,8 @@ def main():
     prepare(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
     scalars, rf, baseband_i, baseband_q, static = measure_front(folder, cpu)
-    run, core, loopback = measure_core(folder, scalars, rf, cpu)
-    parameters, figures = fit(scalars, rf, baseband_i, baseband_q, static, run, core, loopback, celsius)
+    core_run, core, loopback = measure_core(folder, scalars, rf, cpu)
+    parameters, figures = fit(scalars, rf, baseband_i, baseband_q, static, core_run, core, loopback, celsius)
     receiver = measure_receiver(folder, cpu)
 
     # Settle the model as the receiver settles after the tone starts
