@@ -125,10 +125,11 @@ cpu_model_s), and the sign-off run's is summed the same way.
 | fast_cold | 20, 16, 24 | 24 | 112 | 538 | 215 | 850 |
 | all | | | 608 | 1803 | 860 | 2347 |
 
-fast_cold is still over the 480 s that a run may take. Its core run took 277 s for 68 ns and its
-receiver run 229 s for 44 ns, 4.1 and 5.2 s a simulated nanosecond, where the sign-off run's core
-and receiver runs took 3.6 and 4.2 s. At the sign-off run's rates the bench would take about 470 s
-at fast_cold. The rows, the fitted step response and the accuracy of each change are in the design
+fast_cold is still over the 480 s that a run may take while the machine is this busy. Its core
+run took 277 s for 68 ns and its receiver run 229 s for 44 ns, 4.1 and 5.2 s a simulated
+nanosecond, where the sign-off run's core and receiver runs took 3.6 and 4.2 s. Run side by side
+at fast_cold on 2026-12-21, this bench took 534 s and the bench of commit 70f8b5e 995 s, so the
+bench takes 54% of its former CPU time, which is 457 s of the sign-off run's 850 s. The rows, the fitted step response and the accuracy of each change are in the design
 notes ("Model bench cut to the CPU budget").
 
 ## Short tests
