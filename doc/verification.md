@@ -101,16 +101,16 @@ not traced.
 ## The model bench
 
 The model bench runs two transients a corner. The core run starts the LO at 3 GHz, reads the
-offset at 8 ns and then steps the LO and the tone to 1.75 and 3.5 GHz. The receiver run reads its
-offset at 20 ns and then starts the tone. Each tone is held until the last quarter of its time
-changed the output by at most tail_stop of the quarter before, or for 40 ns. tail_stop is 0.47 in
-the core run, which is three time constants of a single pole, and 0.4 in the receiver run (3.7),
-whose step response the model's settling is fitted to. The checks fall every 4 ns from 16 ns in
-the core run, so that every change of frequency finds the divider as a fresh start would, and
-every 2 ns in the receiver run. The settled vector is extrapolated from reads at a half, three
-quarters and the whole of the tone time, with the complex ratio of the two changes. A corner
-that settles slowly therefore keeps the 40 ns tones, and fast_cold runs about half of the time
-that it ran before.
+offset at 8 ns and then steps the LO and the tone to 1.75 and 3.5 GHz. The receiver run reads
+its offset at 20 ns and then starts the tone. Each tone is held until the last quarter of its
+time changed the output by at most tail_stop of the quarter before, or for 40 ns. tail_stop is
+0.47 in the core run, which is three time constants of a single pole, and 0.4 (3.7 time
+constants) in the receiver run, whose step response the model's settling is fitted to. The
+checks fall every 4 ns from 16 ns in the core run, so that every change of frequency finds the
+divider as a fresh start would, and every 2 ns in the receiver run. The settled vector is
+extrapolated from reads at a half, three quarters and the whole of the tone time, with the
+complex ratio of the two changes. A corner that settles slowly therefore keeps the 40 ns tones,
+and fast_cold runs about half of the time that it ran before.
 
 Each corner's run below is `signoff sim signoff/jujra.toml model --corner CORNER -j 1` on
 2026-12-21, on the netlists of the sign-off run, with other runs sharing the machine (load
@@ -129,8 +129,9 @@ fast_cold is still over the 480 s that a run may take while the machine is this 
 run took 277 s for 68 ns and its receiver run 229 s for 44 ns, 4.1 and 5.2 s a simulated
 nanosecond, where the sign-off run's core and receiver runs took 3.6 and 4.2 s. Run side by side
 at fast_cold on 2026-12-21, this bench took 534 s and the bench of commit 70f8b5e 995 s, so the
-bench takes 54% of its former CPU time, which is 457 s of the sign-off run's 850 s. The rows, the fitted step response and the accuracy of each change are in the design
-notes ("Model bench cut to the CPU budget").
+bench takes 54% of its former CPU time, which is 457 s of the sign-off run's 850 s. The rows,
+the fitted step response and the accuracy of each change are in the design notes ("Model bench
+cut to the CPU budget").
 
 ## Short tests
 
