@@ -2,26 +2,23 @@
 .include spice/rx.spice
 
 * Stimulus settings
+* The lead-in reads the offset while the LO starts, and the tone follows it, as in the rx bench.
 .param frf=3e9
-.param tsettle=0
-.param twin=25n
-* The tone window is the rx bench's, without its 20 ns lead-in, and the settled vector is
-* extrapolated from three reads 10 ns apart at its end, taking any remaining tail as geometric.
-.param ton=40n
-.param tread=10n
+.param tlead=28n
+.param ton=30n
+.param tread=5n
 .param pss=-50
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
 .csparam frf={frf}
-.csparam tsettle={tsettle}
-.csparam twin={twin}
+.csparam tlead={tlead}
 .csparam ton={ton}
 .csparam tread={tread}
 .csparam vpk={vpk}
 
 .include bench/front.inc
 
-* Antenna tone from the second window, and the noise input
-vrf antenna 0 dc 0 ac 1 sin(0 {vpk} {frf} {tsettle+twin} 0 0)
+* Antenna tone after the lead-in, and the noise input
+vrf antenna 0 dc 0 ac 1 sin(0 {vpk} {frf} {tlead} 0 0)
 
 * Switch freeze, open during the conversion run
 * The mixer gates are AC-coupled, so a static LO leaves every switch at the gate bias. These
@@ -52,54 +49,77 @@ save v(ip) v(in) v(qp) v(qn) v(xrx.xcore.g0) v(temper_c)
 * Run the receiver for its conversion gain and gate levels
 let period = 1/frf
 let tavg = floor(4e-9*frf)*period
-let t1 = tsettle + twin
-let t2 = tsettle + twin + ton
-let a1 = t1 - tavg
+let t2 = tlead + ton
 let a2 = t2 - tavg
 let tmax = 1/(30*frf)
 tran $&tmax $&t2 0 $&tmax
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
-meas tran i_off avg vi from=$&a1 to=$&t1
-meas tran q_off avg vq from=$&a1 to=$&t1
-let tb = t2 - tread
-let ab = tb - tavg
-let ta = t2 - 2*tread
-let aa = ta - tavg
-meas tran i_a avg vi from=$&aa to=$&ta
-meas tran q_a avg vq from=$&aa to=$&ta
-meas tran i_b avg vi from=$&ab to=$&tb
-meas tran q_b avg vq from=$&ab to=$&tb
-meas tran i_c avg vi from=$&a2 to=$&t2
-meas tran q_c avg vq from=$&a2 to=$&t2
 
-* Extrapolate the settled vector from the three reads
-let size_a = sqrt((i_a - i_off)^2 + (q_a - q_off)^2)
-let size_b = sqrt((i_b - i_off)^2 + (q_b - q_off)^2)
-let size_c = sqrt((i_c - i_off)^2 + (q_c - q_off)^2)
-let ratio = 0
-if abs(size_b - size_a) gt 1e-6*size_c
-  let ratio = (size_c - size_b)/(size_b - size_a)
+* Extrapolate the offset and the tone from three reads 5 ns apart
+* The tail turns as it shrinks, because the mixer couples I into Q, so the ratio of successive
+* changes is taken as a complex number on the I/Q plane. Window 0 ends the lead-in, window 1 the
+* tone.
+let level_i = vector(2)
+let level_q = vector(2)
+let ratio = vector(2)
+let i_prev = 0
+let q_prev = 0
+foreach window 0 1
+  let tc = tlead + $window*ton
+  let ta = tc - 2*tread
+  let tb = tc - tread
+  let aa = ta - tavg
+  let ab = tb - tavg
+  let ac = tc - tavg
+  meas tran i_a avg vi from=$&aa to=$&ta
+  meas tran q_a avg vq from=$&aa to=$&ta
+  meas tran i_b avg vi from=$&ab to=$&tb
+  meas tran q_b avg vq from=$&ab to=$&tb
+  meas tran i_c avg vi from=$&ac to=$&tc
+  meas tran q_c avg vq from=$&ac to=$&tc
+  let di_ab = i_b - i_a
+  let dq_ab = q_b - q_a
+  let di_bc = i_c - i_b
+  let dq_bc = q_c - q_b
+  let step_ab = di_ab^2 + dq_ab^2
+  let re = 0
+  let im = 0
+  if step_ab gt 1e-6*((i_c - i_prev)^2 + (q_c - q_prev)^2)
+    let re = (di_bc*di_ab + dq_bc*dq_ab)/step_ab
+    let im = (dq_bc*di_ab - di_bc*dq_ab)/step_ab
+  end
+  let den = (1 - re)^2 + im^2
+  let share_re = (re*(1 - re) - im^2)/den
+  let share_im = im/den
+  let level_i[$window] = i_c + di_bc*share_re - dq_bc*share_im
+  let level_q[$window] = q_c + di_bc*share_im + dq_bc*share_re
+  let ratio[$window] = sqrt(re^2 + im^2)
+  let i_prev = i_c
+  let q_prev = q_c
 end
-let tail_ok = abs(ratio) lt 0.8
-let share = ratio/(1 - ratio)
-let i_on = i_c + (i_c - i_b)*share
-let q_on = q_c + (q_c - q_b)*share
-echo "tail_ratio = $&ratio"
+let r = ratio[0]
+echo "tail_ratio_offset = $&r"
+let r = ratio[1]
+echo "tail_ratio = $&r"
+let tail_ok = (ratio[0] lt 0.8) and (ratio[1] lt 0.8)
+
+* Read the gate levels and the temperature
 let g0 = v(xrx.xcore.g0)
 meas tran g_high max g0 from=$&a2 to=$&t2
 meas tran g_low min g0 from=$&a2 to=$&t2
-meas tran celsius avg v(temper_c) from=0 to=$&t1
+meas tran celsius avg v(temper_c) from=0 to=$&t2
 
 * Per-sideband voltage gain from the open-circuit source to the I channel
-* A tail that shrinks by less than a fifth in 10 ns is too slow to extrapolate, and then the
+* A tail that shrinks by less than a fifth in 5 ns is too slow to extrapolate, and then the
 * bench prints no figure.
-let gain_oc = sqrt((i_on - i_off)^2 + (q_on - q_off)^2)/vpk
-let conversion_gain_db = 20*log10(gain_oc)
+let gain_oc = sqrt((level_i[1] - level_i[0])^2 + (level_q[1] - level_q[0])^2)/vpk
+let tail_ok = tail_ok and (gain_oc gt 0)
 if tail_ok
+  let conversion_gain_db = 20*log10(gain_oc)
   echo "conversion_gain_db = $&conversion_gain_db"
 else
-  echo "The conversion vector does not settle in the window (tail ratio $&ratio)"
+  echo "The offset or the tone does not settle in its window"
 end
 set keep_tail_ok = "$&tail_ok"
 set keep_gain_oc = "$&gain_oc"

@@ -9,7 +9,8 @@ import benchrun
 IDEAL_RX = {".include spice/rx.spice": ".include tests/cases/rx_ideal.spice",
             ".include bench/start.inc": "* the ideal receiver has no divider to start"}
 IDEAL = {"ideal_clp": 1e-12, "ideal_gain": 40, "ideal_rnoise": 1e-3, "ideal_rin": 50, "ideal_lshunt": 1, "ideal_phase": 30, "ideal_sat": 1e3,
-         "ideal_step1": 70e-6, "ideal_step2": 35e-6, "ideal_step3": 17.5e-6, "ideal_step4": 8.75e-6}
+         "ideal_step1": 70e-6, "ideal_step2": 35e-6, "ideal_step3": 17.5e-6, "ideal_step4": 8.75e-6,
+         "ideal_cross": 0, "ideal_offset_i": 0, "ideal_offset_q": 0, "ideal_ramp": 0, "ideal_ramp_from": 0, "ideal_ramp_to": 1}
 
 
 def front_impedances(frf):
@@ -62,19 +63,46 @@ def test_rx_compression_lands_on_one_channel(tmp_path, phase):
     assert abs(math.sin(math.radians(one(figures, "rotation_residual_deg")))) < 0.05
 
 
-def test_rx_gain_extrapolates_a_slow_tail(tmp_path):
-    # a 10 ns pole leaves 1.8% of the vector at the end of the 40 ns window; the three reads recover it
-    fast, log = benchrun.run("rx", tmp_path, IDEAL_RX, IDEAL, {"frf": 3e9})
-    slow, log = benchrun.run("rx", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=10e-12), {"frf": 3e9})
-    print(f"gain {one(fast, 'gain_db'):.3f} dB with a 1 ns pole, {one(slow, 'gain_db'):.3f} dB with 10 ns, "
+@pytest.mark.parametrize("cross", [0, 0.5, -0.5])
+def test_rx_gain_extrapolates_a_slow_tail(tmp_path, cross):
+    # a 10 ns pole leaves 5% of the vector at the end of the 30 ns window; the three reads recover it,
+    # also when the tail turns in either sense
+    params = dict(IDEAL, ideal_cross=cross)
+    fast, log = benchrun.run("rx", tmp_path, IDEAL_RX, params, {"frf": 3e9})
+    slow, log = benchrun.run("rx", tmp_path, IDEAL_RX, dict(params, ideal_clp=10e-12), {"frf": 3e9})
+    print(f"cross {cross}: gain {one(fast, 'gain_db'):.3f} dB with a 1 ns pole, {one(slow, 'gain_db'):.3f} dB with 10 ns, "
           f"tail ratio {one(slow, 'tail_ratio'):.3f}, compression {one(slow, 'compression_db'):.3f} dB")
-    assert one(slow, "tail_ratio") == pytest.approx(math.exp(-1), abs=0.01)
+    assert one(slow, "tail_ratio") == pytest.approx(math.exp(-0.5), abs=0.01)
+    assert one(fast, "gain_db") == pytest.approx(expected_gain_db(40 / abs(1 - 1j * cross), 3e9), abs=0.1)
     assert one(slow, "gain_db") == pytest.approx(one(fast, "gain_db"), abs=0.02)
+    assert one(slow, "vector_phase_deg") == pytest.approx(one(fast, "vector_phase_deg"), abs=0.2)
     assert one(slow, "compression_db") == pytest.approx(one(fast, "compression_db"), abs=0.02)
 
 
+def test_rx_subtracts_the_offset(tmp_path):
+    clean, log = benchrun.run("rx", tmp_path, IDEAL_RX, IDEAL, {"frf": 3e9})
+    params = dict(IDEAL, ideal_offset_i=0.02, ideal_offset_q=-0.01)
+    offset, log = benchrun.run("rx", tmp_path, IDEAL_RX, params, {"frf": 3e9})
+    print(f"offset {one(offset, 'offset_i_mv'):.3f}, {one(offset, 'offset_q_mv'):.3f} mV, "
+          f"gain {one(offset, 'gain_db'):.3f} against {one(clean, 'gain_db'):.3f} dB")
+    assert one(offset, "offset_i_mv") == pytest.approx(20, abs=0.01)
+    assert one(offset, "offset_q_mv") == pytest.approx(-10, abs=0.01)
+    assert one(offset, "gain_db") == pytest.approx(one(clean, "gain_db"), abs=0.01)
+    assert one(offset, "compression_db") == pytest.approx(one(clean, "compression_db"), abs=0.01)
+
+
+@pytest.mark.parametrize("start, end", [(0, 28e-9), (28e-9, 58.1e-9)])
+def test_rx_refuses_a_ramp_in_either_window(tmp_path, start, end):
+    # a ramp gives a tail ratio of 1, in the lead-in that reads the offset or in the tone window
+    params = dict(IDEAL, ideal_ramp=0.01, ideal_ramp_from=start, ideal_ramp_to=end)
+    figures, log = benchrun.run("rx", tmp_path, IDEAL_RX, params, {"frf": 3e9})
+    print(f"ramp from {start * 1e9:g} to {end * 1e9:g} ns:", sorted(figures))
+    assert "gain_db" not in figures and "compression_db" not in figures
+    assert "power_mw" in figures
+
+
 def test_rx_refuses_an_unsettled_tail(tmp_path):
-    # a 100 ns pole shrinks by only 10% in 10 ns, too slow to extrapolate
+    # a 100 ns pole shrinks by only 5% in 5 ns, too slow to extrapolate
     figures, log = benchrun.run("rx", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=100e-12), {"frf": 3e9})
     assert "gain_db" not in figures and "compression_db" not in figures
 
@@ -112,19 +140,54 @@ def test_loopback_steps_in_either_order(tmp_path):
     assert one(figures, "step4_dbv") - one(figures, "step1_dbv") == pytest.approx(20 * math.log10(8), abs=0.1)
 
 
-def test_loopback_levels_extrapolate_a_slow_tail(tmp_path):
-    # a 10 ns pole leaves each window 1.8% short of the change; the three reads recover it
-    fast, log = benchrun.run("loopback", tmp_path, IDEAL_RX, IDEAL)
-    slow, log = benchrun.run("loopback", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=10e-12))
+@pytest.mark.parametrize("cross", [0, 0.5, -0.5])
+def test_loopback_levels_extrapolate_a_slow_tail(tmp_path, cross):
+    # a 10 ns pole leaves the 22 ns windows 11% short of the change; the three reads recover it, also
+    # when the tail turns in either sense
+    params = dict(IDEAL, ideal_cross=cross)
+    fast, log = benchrun.run("loopback", tmp_path, IDEAL_RX, params)
+    slow, log = benchrun.run("loopback", tmp_path, IDEAL_RX, dict(params, ideal_clp=10e-12))
     for step in range(1, 5):
-        print(f"step {step}: {one(fast, f'step{step}_dbv'):.3f} dBV with a 1 ns pole, "
+        print(f"cross {cross}, step {step}: {one(fast, f'step{step}_dbv'):.3f} dBV with a 1 ns pole, "
               f"{one(slow, f'step{step}_dbv'):.3f} dBV with 10 ns")
         assert one(slow, f"step{step}_dbv") == pytest.approx(one(fast, f"step{step}_dbv"), abs=0.03)
+        assert one(slow, f"tail_ratio_step{step}") == pytest.approx(math.exp(-0.5), abs=0.01)
+    assert one(slow, "gain_db") == pytest.approx(one(fast, "gain_db"), abs=0.03)
 
 
 def test_loopback_refuses_an_unsettled_tail(tmp_path):
     figures, log = benchrun.run("loopback", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=100e-12))
     assert not any(f"step{step}_dbv" in figures for step in range(1, 5))
+
+
+def test_loopback_subtracts_the_offset(tmp_path):
+    clean, log = benchrun.run("loopback", tmp_path, IDEAL_RX, IDEAL)
+    offset, log = benchrun.run("loopback", tmp_path, IDEAL_RX, dict(IDEAL, ideal_offset_i=0.005, ideal_offset_q=-0.02))
+    for step in range(1, 5):
+        assert one(offset, f"step{step}_dbv") == pytest.approx(one(clean, f"step{step}_dbv"), abs=0.01)
+
+
+@pytest.mark.parametrize("window, refused", [(0, [1, 2, 3, 4]), (2, [2]), (5, [1, 2, 3, 4])])
+def test_loopback_refuses_the_levels_that_a_ramp_reaches(tmp_path, window, refused):
+    # windows: 0 the offset, 1 to 4 the steps, 5 the tone; the offset and the tone reach every level
+    ends = [28e-9, 58e-9, 80e-9, 102e-9, 124e-9, 146.1e-9]
+    start = 0 if window == 0 else ends[window - 1]
+    end = ends[window]
+    clean, log = benchrun.run("loopback", tmp_path, IDEAL_RX, IDEAL)
+    params = dict(IDEAL, ideal_ramp=0.01, ideal_ramp_from=start, ideal_ramp_to=end)
+    figures, log = benchrun.run("loopback", tmp_path, IDEAL_RX, params)
+    print(f"ramp in window {window}:", sorted(name for name in figures if name.endswith("_dbv")))
+    for step in range(1, 5):
+        if step in refused:
+            assert f"step{step}_dbv" not in figures
+        else:
+            assert one(figures, f"step{step}_dbv") == pytest.approx(one(clean, f"step{step}_dbv"), abs=0.01)
+
+
+def test_loopback_without_output_gives_no_levels(tmp_path):
+    figures, log = benchrun.run("loopback", tmp_path, IDEAL_RX, dict(IDEAL, ideal_gain=0))
+    print("dead receiver:", sorted(figures))
+    assert not any(f"step{step}_dbv" in figures for step in range(1, 5)) and "gain_db" not in figures
 
 
 @pytest.mark.parametrize("clp, expected", [(1e-12, 10), (5e-12, 30), (10e-12, 50)])
@@ -145,21 +208,37 @@ def test_settling_never_settled(tmp_path):
     assert one(figures, "settle_ns") == 120
 
 
-def test_noise_gain_extrapolates_a_slow_tail(tmp_path):
-    # a 10 ns pole leaves 1.8% of the vector at the last read; the three reads recover it
-    fast, log = benchrun.run("noise", tmp_path, IDEAL_RX, IDEAL)
-    slow, log = benchrun.run("noise", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=10e-12))
-    print(f"conversion gain {one(fast, 'conversion_gain_db'):.3f} dB with a 1 ns pole, "
+@pytest.mark.parametrize("cross", [0, 0.5])
+def test_noise_gain_extrapolates_a_slow_tail(tmp_path, cross):
+    # a 10 ns pole leaves 5% of the vector at the last read; the three reads recover it
+    params = dict(IDEAL, ideal_cross=cross)
+    fast, log = benchrun.run("noise", tmp_path, IDEAL_RX, params)
+    slow, log = benchrun.run("noise", tmp_path, IDEAL_RX, dict(params, ideal_clp=10e-12))
+    print(f"cross {cross}: conversion gain {one(fast, 'conversion_gain_db'):.3f} dB with a 1 ns pole, "
           f"{one(slow, 'conversion_gain_db'):.3f} dB with 10 ns, tail ratio {one(slow, 'tail_ratio'):.3f}")
-    assert one(slow, "tail_ratio") == pytest.approx(math.exp(-1), abs=0.01)
+    assert one(slow, "tail_ratio") == pytest.approx(math.exp(-0.5), abs=0.01)
     assert one(slow, "conversion_gain_db") == pytest.approx(one(fast, "conversion_gain_db"), abs=0.02)
     assert one(slow, "nf_db") == pytest.approx(one(fast, "nf_db"), abs=0.02)
 
 
 def test_noise_refuses_an_unsettled_tail(tmp_path):
-    # a 100 ns pole shrinks by only 10% in 10 ns, too slow to extrapolate
+    # a 100 ns pole shrinks by only 5% in 5 ns, too slow to extrapolate
     figures, log = benchrun.run("noise", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=100e-12))
     assert "conversion_gain_db" not in figures and "nf_db" not in figures
+
+
+@pytest.mark.parametrize("start, end", [(0, 28e-9), (28e-9, 58.1e-9)])
+def test_noise_refuses_a_ramp_in_either_window(tmp_path, start, end):
+    params = dict(IDEAL, ideal_ramp=0.01, ideal_ramp_from=start, ideal_ramp_to=end)
+    figures, log = benchrun.run("noise", tmp_path, IDEAL_RX, params)
+    print(f"ramp from {start * 1e9:g} to {end * 1e9:g} ns:", sorted(figures))
+    assert "conversion_gain_db" not in figures and "nf_db" not in figures
+
+
+def test_noise_without_output_gives_no_figure(tmp_path):
+    figures, log = benchrun.run("noise", tmp_path, IDEAL_RX, dict(IDEAL, ideal_gain=0))
+    print("dead receiver:", sorted(figures))
+    assert "nf_db" not in figures
 
 
 def test_noise_figure_combination(tmp_path):

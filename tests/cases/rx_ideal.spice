@@ -2,6 +2,10 @@
 * Written for the tests alone: a matched 50 ohm input, an ideal I/Q mixer at the bench's
 * frf with gain ideal_gain and phase ideal_phase, a first-order low-pass, tanh limiting at ideal_sat, fixed rail
 * loads and ideal loopback currents. The deck that includes it sets those parameters.
+* ideal_cross couples I into Q in the low-pass, so that its tail turns as it shrinks (pole at
+* -(1 - j ideal_cross)/(1k ideal_clp), settled vector divided by 1 - j ideal_cross). ideal_offset_i
+* and ideal_offset_q add a fixed output offset, and ideal_ramp a linear ramp on I between
+* ideal_ramp_from and ideal_ramp_to that drops back to zero at its end.
 .subckt rx rf_in lo2x_p lo2x_n lb_step1 lb_step2 lb_step3 lb_step4 ip in qp qn vdd vss
 
 * Input match
@@ -29,12 +33,18 @@ rlp_i mix_i lp_i 1k noisy=0
 clp_i lp_i vss {ideal_clp}
 rlp_q mix_q lp_q 1k noisy=0
 clp_q lp_q vss {ideal_clp}
-bip ip_drive vss v = 0.55 + {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2
-bin in_drive vss v = 0.55 - {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2
+gcross_i lp_i vss lp_q vss {ideal_cross/1k}
+gcross_q vss lp_q lp_i vss {ideal_cross/1k}
+
+* Output offset and ramp
+bdrift_i drift_i vss v = {ideal_offset_i} + ((time > {ideal_ramp_from}) && (time < {ideal_ramp_to}) ? {ideal_ramp}*(time - {ideal_ramp_from})/({ideal_ramp_to} - {ideal_ramp_from}) : 0)
+bdrift_q drift_q vss v = {ideal_offset_q}
+bip ip_drive vss v = 0.55 + {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2 + v(drift_i)/2
+bin in_drive vss v = 0.55 - {ideal_sat}*tanh(v(lp_i)/{ideal_sat})/2 - v(drift_i)/2
 rnoise_ip ip_drive ip {ideal_rnoise}
 rnoise_in in_drive in {ideal_rnoise}
-bqp qp vss v = 0.55 + {ideal_sat}*tanh(v(lp_q)/{ideal_sat})/2
-bqn qn vss v = 0.55 - {ideal_sat}*tanh(v(lp_q)/{ideal_sat})/2
+bqp qp vss v = 0.55 + {ideal_sat}*tanh(v(lp_q)/{ideal_sat})/2 + v(drift_q)/2
+bqn qn vss v = 0.55 - {ideal_sat}*tanh(v(lp_q)/{ideal_sat})/2 - v(drift_q)/2
 
 * Noiseless RF outputs for the frozen-switch analyses, and gate nodes to strap
 erfp rfp vss rf_in vss 5

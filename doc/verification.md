@@ -13,17 +13,21 @@ Each bench is a plain ngspice deck in bench/ that signoff runs at every corner. 
 whole-receiver deck feeds the antenna port through 50 ohm, the 0.5 nH bond wire (Q of 20 at the
 RF) and the 60 fF pad, and the LO from a 50 ohm a side sine at twice the RF with 0 dBm available
 a side (bench/front.inc). The decks start the divider from a defined state (bench/start.inc).
-Each level is the mean over whole LO periods at the end of its window. The receiver settles to
-0.1 dB in 70 ns at slow_hot (runs/settling.md), longer than the 40 ns windows, so the rx,
-loopback and noise benches and the model bench's receiver run extrapolate the tail that remains
-from three reads 10 ns apart.
+Each level is the mean over whole LO periods (about 4 ns) at the end of its window. The receiver
+settles to 0.1 dB in 70 ns at slow_hot (runs/settling.md), longer than any window, so the rx,
+loopback and noise benches extrapolate the tail that remains from three reads 5 ns apart. The
+tail turns on the I/Q plane as it shrinks, because the mixer couples I into Q, so the ratio of
+successive changes is taken as a complex number. A level is not printed where the magnitude of
+that ratio is 0.8 or more, and neither is any figure that depends on it. Each deck starts with a
+28 ns lead-in with no input, which reads the offset in the same way while the LO starts. The
+model bench's receiver run keeps its own three reads 10 ns apart.
 
 | Bench | Prints | How |
 |---|---|---|
-| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, 20 ns of lead-in, a 25 ns window with the RF off, then 40 ns at -50 dBm, with the settled vector extrapolated from three reads 10 ns apart at the end and no figure where the tail shrinks by less than a fifth in 10 ns; at 3 GHz a second run at -30 dBm with the tone delayed so that the whole vector lies on I |
-| loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, two transients under 170 ns: the offset, the tone for the gain and then step 1 (125 ns), and the offset with steps 4, 3 and 2 in turn (165 ns), 40 ns a window, each level extrapolated from three reads as in rx; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
+| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, the offset in the lead-in, then 30 ns at -50 dBm (58 ns in all), with the power averaged over the last 4 ns; at 3 GHz a second run of the same length at -30 dBm, with the tone delayed by less than one RF period so that the whole vector lies on I, read against the first run's offset |
+| loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, one transient of 146 ns: the offset in the lead-in, step 1 for 30 ns, steps 2, 3 and 4 for 22 ns each and the tone at -50 dBm for the gain in the last 22 ns; step 1, the largest level, takes the window after the lead-in because the conversion still settles from the start there; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
 | s11 | s11_db | AC at the antenna port with the mixer switches frozen, lo0 on |
-| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck: 25 ns with the RF off, then 40 ns at -50 dBm, with the settled vector extrapolated from three reads 10 ns apart at the end; the bench prints no figure when the tail shrinks by less than a fifth in 10 ns |
+| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck, timed as the first run of rx (58 ns) |
 | quadrature | error_deg, pulse_width_pct, skew_ps, on_min_pct, on_max_pct, turn_on_v, each logen stage's charge a cycle and power_logen_mw | logen fed from a fixed 50 uA reference and loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees; the on-times are read at the switch turn-on level, which a bench-side copy of one switch gives at the RF node's mean level |
 | tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
 | lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |
