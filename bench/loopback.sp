@@ -11,6 +11,7 @@
 .param tfirst=30n
 .param tstep=22n
 .param tread=5n
+.param tread_lead=7n
 .param pss=-50
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
 .param tone_at={tlead+tfirst+3*tstep}
@@ -19,6 +20,7 @@
 .csparam tfirst={tfirst}
 .csparam tstep={tstep}
 .csparam tread={tread}
+.csparam tread_lead={tread_lead}
 .csparam pss={pss}
 
 .include bench/front.inc
@@ -49,10 +51,11 @@ tran $&tmax $&tend 0 $&tmax
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 
-* Extrapolate each window's settled vector from three reads 5 ns apart
+* Extrapolate each window's settled vector from three reads
 * The tail turns as it shrinks, because the mixer couples I into Q, so the ratio of successive
-* changes is taken as a complex number on the I/Q plane. Window 0 is the offset, 1 to 4 the steps
-* and 5 the tone.
+* changes is taken as a complex number on the I/Q plane. The reads are 5 ns apart, and 7 ns in
+* the lead-in, where the start-up leaves a slower tail (0.75 in 5 ns at slow_hot). Window 0 is
+* the offset, 1 to 4 the steps and 5 the tone.
 let level_i = vector(6)
 let level_q = vector(6)
 let ratio = vector(6)
@@ -60,8 +63,9 @@ let i_prev = 0
 let q_prev = 0
 foreach window 0 1 2 3 4 5
   let tc = tlead + ($window gt 0)*(tfirst + ($window - 1)*tstep)
-  let ta = tc - 2*tread
-  let tb = tc - tread
+  let spacing = tread + ($window eq 0)*(tread_lead - tread)
+  let ta = tc - 2*spacing
+  let tb = tc - spacing
   let aa = ta - tavg
   let ab = tb - tavg
   let ac = tc - tavg
@@ -103,8 +107,8 @@ let r = ratio[5]
 echo "tail_ratio_tone = $&r"
 
 * Gain from the available voltage to the I/Q vector
-* A tail that shrinks by less than a fifth in 5 ns is too slow to extrapolate, and no level that
-* depends on it is printed.
+* A tail ratio of 0.8 or more is too slow to extrapolate, and no level that depends on that
+* window is printed.
 let i_off = level_i[0]
 let q_off = level_q[0]
 let vavail = sqrt(2*50*1e-3*10^(pss/10))

@@ -7,12 +7,14 @@
 .param tlead=28n
 .param ton=30n
 .param tread=5n
+.param tread_lead=7n
 .param pss=-50
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
 .csparam frf={frf}
 .csparam tlead={tlead}
 .csparam ton={ton}
 .csparam tread={tread}
+.csparam tread_lead={tread_lead}
 .csparam vpk={vpk}
 
 .include bench/front.inc
@@ -56,10 +58,11 @@ tran $&tmax $&t2 0 $&tmax
 let vi = v(ip) - v(in)
 let vq = v(qp) - v(qn)
 
-* Extrapolate the offset and the tone from three reads 5 ns apart
+* Extrapolate the offset and the tone from three reads
 * The tail turns as it shrinks, because the mixer couples I into Q, so the ratio of successive
-* changes is taken as a complex number on the I/Q plane. Window 0 ends the lead-in, window 1 the
-* tone.
+* changes is taken as a complex number on the I/Q plane. The reads are 5 ns apart, and 7 ns in
+* the lead-in, where the start-up leaves a slower tail (0.75 in 5 ns at slow_hot). Window 0 ends
+* the lead-in, window 1 the tone.
 let level_i = vector(2)
 let level_q = vector(2)
 let ratio = vector(2)
@@ -67,8 +70,9 @@ let i_prev = 0
 let q_prev = 0
 foreach window 0 1
   let tc = tlead + $window*ton
-  let ta = tc - 2*tread
-  let tb = tc - tread
+  let spacing = tread + ($window eq 0)*(tread_lead - tread)
+  let ta = tc - 2*spacing
+  let tb = tc - spacing
   let aa = ta - tavg
   let ab = tb - tavg
   let ac = tc - tavg
@@ -111,8 +115,7 @@ meas tran g_low min g0 from=$&a2 to=$&t2
 meas tran celsius avg v(temper_c) from=0 to=$&t2
 
 * Per-sideband voltage gain from the open-circuit source to the I channel
-* A tail that shrinks by less than a fifth in 5 ns is too slow to extrapolate, and then the
-* bench prints no figure.
+* A tail ratio of 0.8 or more is too slow to extrapolate, and then the bench prints no figure.
 let gain_oc = sqrt((level_i[1] - level_i[0])^2 + (level_q[1] - level_q[0])^2)/vpk
 let tail_ok = tail_ok and (gain_oc gt 0)
 if tail_ok

@@ -107,8 +107,10 @@ not traced.
 labelled parasitic estimates, and run the measurement code of the benches on ideal stand-ins
 with known answers (tests/cases/): gain at two frequencies, power by block, compression with
 the vector on one channel at two phases, the extrapolation of a slow tail in the rx, loopback
-and noise benches and the refusal of one too slow to extrapolate, loopback levels in both
-orders, the combined noise figure, S11 with its worst at either end of the band, the I/Q phase
+and noise benches, straight or turning in either sense, and the refusal of one too slow to
+extrapolate, an output offset, a ramp in each window that withholds just the figures that depend
+on that window, loopback levels in both orders, a dead receiver in each bench, the combined
+noise figure, S11 with its worst at either end of the band, the I/Q phase
 error with one channel or one gate late in both senses of rotation, the narrowest pulse in both
 orders, the on-times at the switch turn-on level with 22% and 28% pulses in both orders, a gate
 held on and a dead gate, the turn-on level following the RF node, each logen stage's charge, a
