@@ -7,11 +7,11 @@
 * start. Steps 2 to 4 follow in falling order, and the tone for the gain runs from the end of
 * step 4 to the end of the run.
 .param frf=3e9
-.param tlead=28n
+.param tlead=30n
 .param tfirst=30n
 .param tstep=22n
 .param tread=5n
-.param tread_lead=7n
+.param tread_lead=6n
 .param pss=-50
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
 .param tone_at={tlead+tfirst+3*tstep}
@@ -53,7 +53,7 @@ let vq = v(qp) - v(qn)
 
 * Extrapolate each window's settled vector from three reads
 * The tail turns as it shrinks, because the mixer couples I into Q, so the ratio of successive
-* changes is taken as a complex number on the I/Q plane. The reads are 5 ns apart, and 7 ns in
+* changes is taken as a complex number on the I/Q plane. The reads are 5 ns apart, and 6 ns in
 * the lead-in, where the start-up leaves a slower tail (0.75 in 5 ns at slow_hot). Window 0 is
 * the offset, 1 to 4 the steps and 5 the tone.
 let level_i = vector(6)

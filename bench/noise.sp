@@ -4,10 +4,10 @@
 * Stimulus settings
 * The lead-in reads the offset while the LO starts, and the tone follows it, as in the rx bench.
 .param frf=3e9
-.param tlead=28n
+.param tlead=30n
 .param ton=30n
 .param tread=5n
-.param tread_lead=7n
+.param tread_lead=6n
 .param pss=-50
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
 .csparam frf={frf}
@@ -60,7 +60,7 @@ let vq = v(qp) - v(qn)
 
 * Extrapolate the offset and the tone from three reads
 * The tail turns as it shrinks, because the mixer couples I into Q, so the ratio of successive
-* changes is taken as a complex number on the I/Q plane. The reads are 5 ns apart, and 7 ns in
+* changes is taken as a complex number on the I/Q plane. The reads are 5 ns apart, and 6 ns in
 * the lead-in, where the start-up leaves a slower tail (0.75 in 5 ns at slow_hot). Window 0 ends
 * the lead-in, window 1 the tone.
 let level_i = vector(2)

@@ -91,7 +91,7 @@ def test_rx_subtracts_the_offset(tmp_path):
     assert one(offset, "compression_db") == pytest.approx(one(clean, "compression_db"), abs=0.01)
 
 
-@pytest.mark.parametrize("start, end", [(0, 28e-9), (28e-9, 58.1e-9)])
+@pytest.mark.parametrize("start, end", [(0, 30e-9), (30e-9, 60.1e-9)])
 def test_rx_refuses_a_ramp_in_either_window(tmp_path, start, end):
     # a ramp gives a tail ratio of 1, in the lead-in that reads the offset or in the tone window
     params = dict(IDEAL, ideal_ramp=0.01, ideal_ramp_from=start, ideal_ramp_to=end)
@@ -170,7 +170,7 @@ def test_loopback_subtracts_the_offset(tmp_path):
 @pytest.mark.parametrize("window, refused", [(0, [1, 2, 3, 4]), (2, [2]), (5, [1, 2, 3, 4])])
 def test_loopback_refuses_the_levels_that_a_ramp_reaches(tmp_path, window, refused):
     # windows: 0 the offset, 1 to 4 the steps, 5 the tone; the offset and the tone reach every level
-    ends = [28e-9, 58e-9, 80e-9, 102e-9, 124e-9, 146.1e-9]
+    ends = [30e-9, 60e-9, 82e-9, 104e-9, 126e-9, 148.1e-9]
     start = 0 if window == 0 else ends[window - 1]
     end = ends[window]
     clean, log = benchrun.run("loopback", tmp_path, IDEAL_RX, IDEAL)
@@ -227,7 +227,7 @@ def test_noise_refuses_an_unsettled_tail(tmp_path):
     assert "conversion_gain_db" not in figures and "nf_db" not in figures
 
 
-@pytest.mark.parametrize("start, end", [(0, 28e-9), (28e-9, 58.1e-9)])
+@pytest.mark.parametrize("start, end", [(0, 30e-9), (30e-9, 60.1e-9)])
 def test_noise_refuses_a_ramp_in_either_window(tmp_path, start, end):
     params = dict(IDEAL, ideal_ramp=0.01, ideal_ramp_from=start, ideal_ramp_to=end)
     figures, log = benchrun.run("noise", tmp_path, IDEAL_RX, params)
