@@ -652,3 +652,65 @@ schematic) unless an entry says otherwise.
   hold_count 8 and every step within 0.06 dB at 9 (bench/sequencer.sh, 2026-12-20). The
   datasheet's least hold_count at 100 MHz is 9, and the bench runs it with the slowest corner's
   parameters.
+
+# Receiver benches and the CPU budget
+
+The entries below were met while cutting the rx, loopback and noise benches to the CPU budget.
+Their runs are on 2026-12-21 on the netlists of commit 70f8b5e (core extracted, every other block
+on its schematic), alongside other work on the machine. Figures that name a bench come from
+`signoff sim` of that bench with one thread. The two data runs are plain ngspice copies of the
+sign-off run's loopback deck at slow_hot and fast_cold that write out the I and Q outputs: a
+30 ns lead-in, then the tone and steps 1 to 4 in turn, 50 ns a window at slow_hot (280 ns,
+599 CPU s) and 40 ns at fast_cold (230 ns, 1087 CPU s). They are not kept.
+
+- **A tail ratio taken along the last change reads a turning tail with a bias that depends on
+  the order.** In the data runs the remaining tail turned on the I/Q plane by about 10 degrees
+  in 10 ns at slow_hot and 30 degrees at fast_cold. With the ratio taken along the last change,
+  step 1 moved by 0.12 dB at slow_hot when the reads ended at 40 instead of 50 ns, and step 2 read
+  -61.12 dBV after step 1 against -60.89 dBV in the sign-off run, where it follows step 3. The
+  ratio is now the complex quotient of the last two changes. On the same data it reads every
+  step change within 0.5% of its 50 ns value from windows of 22 ns with reads 5 ns apart, at both
+  corners. It reads the slow_hot gain at 3 GHz about 0.1 dB below the old one.
+- **A tone in the lead-in reads the gain high at slow_hot.** The first one-transient loopback
+  deck ran the tone from the start, so that the largest level would take up the start-up, and
+  read the offset last. At slow_hot it read the gain at 35.73 dB against 35.46 dB in the sign-off
+  run and every step 0.41 to 0.50 dB low (loopback, slow_hot, 296 CPU s), while at fast_cold it
+  agreed within 0.07 dB (loopback, fast_cold, 646 CPU s). The conversion only starts once the LO
+  runs, and the tone's window still carried that start (tail ratio 0.77 in 5 ns). The decks now
+  leave the first 30 ns without input and read the offset there.
+- **The offset still moves 30 ns after the start at slow_hot.** In the slow_hot data run it
+  peaked at 0.43 mV on I 12 ns after the start and was 0.17 and 0.06 mV on I and Q at 30 ns.
+  The sign-off read it without extrapolation at 45 ns. The lead-in's offset is now extrapolated
+  like every level. With a 28 ns lead-in and reads 5 ns apart its tail ratio was 0.75 to 0.76 at
+  slow_hot and 3 GHz (loopback, noise and rx), close to the 0.8 at which every figure of the run
+  is withheld. Reads 7 ns apart gave 0.66 at 3 GHz, but at 3.5 GHz, where the offset falls from
+  2.2 mV at 12 ns almost linearly for 15 ns, they gave 0.92 and rx printed no gain (rx, slow_hot,
+  3.5 GHz). The lead-in is now 30 ns with reads 6 ns apart, from 14 ns on, which gives 0.73 at
+  3 GHz and 0.65 at 3.5 GHz (rx, slow_hot, 184 and 126 CPU s).
+- **Step 1 at slow_hot reads 0.14 dB below the sign-off run.** With the 30 ns lead-in, step 1
+  read -55.46 dBV against -55.32 dBV (loopback, slow_hot, 343 CPU s), and -55.40 dBV with a 28 ns
+  lead-in. The slow_hot data run gives -55.47 dBV for the same level from 50 ns windows with the
+  complex ratio, while its ratio along the last change moved that level by 0.12 dB between
+  reads ending at 40 and at 50 ns. The difference therefore lies in the sign-off run's reading
+  of step 1, not in the receiver, and the 30 ns lead-in is kept.
+- **The ideal receiver refused its own settled tone at 1.75 GHz.** Each read ends on the first
+  output point past its window, up to 15 ps late, so a settled level still moved by 0.06% from
+  read to read, and the ratio of two such changes came out 0.9996 (tests/test_benches.py). The
+  ratio is now taken as zero where the first two reads differ by less than 0.1% of the window's
+  change, which leaves at most 0.04 dB of tail uncorrected.
+- **The 3 GHz compression run repeated the lead-in.** With the offset read in the lead-in, a
+  second transient for the -30 dBm tone took 58 ns again, and rx at 3 GHz and fast_cold took 526
+  CPU s in two transients. The deck now pauses at the end of the small tone (`stop when`), sets
+  the cosine and sine parts of a behavioural -30 dBm source from the measured vector, and
+  resumes for a 22 ns window (rx, fast_cold, 3 GHz, 80 ns, 398 CPU s). Compression then read
+  0.06 and 0.02 dB at fast_cold in two runs against 0.00 dB in the sign-off run, and 0.20 to
+  0.23 dB against 0.25 dB at slow_hot in three runs whose offsets differed by tens of
+  microvolts, so the large window reads up to 0.04 dB apart from run to run.
+- **The one loopback run does not fit 8 CPU minutes at fast_cold.** fast_cold costs 4.5 to 5
+  CPU seconds a simulated nanosecond on this machine (4.73 in the fast_cold data run), so 8
+  minutes allow about 100 ns. The six levels need 146 to 148 ns with the windows that slow_hot
+  needs, priced at 148 x 4.7 = 696 s. Runs with a 28 ns lead-in took 656 and 733 CPU s at
+  fast_cold (loopback, fast_cold, lead-in reads 5 and 7 ns apart) and the final deck 768 s,
+  against 1288 s for the two transients of the sign-off run. Windows of 18 to 20 ns read the
+  slow_hot changes 0.5 to 1.2% off in the slow_hot data run, which is more than the rows can
+  spare. The run stays over the limit until the cost of a nanosecond falls.

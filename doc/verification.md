@@ -19,15 +19,17 @@ loopback and noise benches extrapolate the tail that remains from three reads 5 
 tail turns on the I/Q plane as it shrinks, because the mixer couples I into Q, so the ratio of
 successive changes is taken as a complex number. A level is not printed where the magnitude of
 that ratio is 0.8 or more, and neither is any figure that depends on it. Each deck starts with a
-28 ns lead-in with no input, which reads the offset in the same way while the LO starts. The
-model bench's receiver run keeps its own three reads 10 ns apart.
+30 ns lead-in with no input, which reads the offset in the same way while the LO starts, from
+reads 6 ns apart because the start-up leaves a slower tail. Note that a tone in the lead-in is
+read wrongly, because the conversion only starts once the LO runs. The model bench's receiver
+run keeps its own three reads 10 ns apart.
 
 | Bench | Prints | How |
 |---|---|---|
-| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, the offset in the lead-in, then 30 ns at -50 dBm (58 ns in all), with the power averaged over the last 4 ns; at 3 GHz a second run of the same length at -30 dBm, with the tone delayed by less than one RF period so that the whole vector lies on I, read against the first run's offset |
-| loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, one transient of 146 ns: the offset in the lead-in, step 1 for 30 ns, steps 2, 3 and 4 for 22 ns each and the tone at -50 dBm for the gain in the last 22 ns; step 1, the largest level, takes the window after the lead-in because the conversion still settles from the start there; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
+| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, one transient: the offset in the lead-in, then 30 ns at -50 dBm (60 ns in all), with the power averaged over the last 4 ns; at 3 GHz the run pauses there, sets a -30 dBm tone in the phase that puts the whole vector on I, and reads it in a third window of 22 ns (82 ns in all) |
+| loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, one transient of 148 ns: the offset in the lead-in, step 1 for 30 ns, steps 2, 3 and 4 for 22 ns each and the tone at -50 dBm for the gain in the last 22 ns; step 1, the largest level, takes the window after the lead-in because the conversion still settles from the start there; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
 | s11 | s11_db | AC at the antenna port with the mixer switches frozen, lo0 on |
-| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck, timed as the first run of rx (58 ns) |
+| noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck, timed as the rx bench without its large tone (60 ns) |
 | quadrature | error_deg, pulse_width_pct, skew_ps, on_min_pct, on_max_pct, turn_on_v, each logen stage's charge a cycle and power_logen_mw | logen fed from a fixed 50 uA reference and loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees; the on-times are read at the switch turn-on level, which a bench-side copy of one switch gives at the RF node's mean level |
 | tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
 | lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |
@@ -43,6 +45,27 @@ The noise figure is an estimate: ngspice has no periodic noise analysis, and its
 silent in transient. The estimate adds the front end's noise at the RF, its noise at three
 times the LO folded at one ninth of the power, and the baseband noise at the I output referred
 through the conversion gain.
+
+The rx, loopback and noise decks above were timed one run at a time with `signoff sim` and
+one thread on 2026-12-21, on the netlists of the sign-off run, alongside other work on the
+machine. Each CPU time is ngspice's own (the noise deck by its process, because it resets before
+its noise analyses).
+
+| Bench | Corner | Simulated (ns) | CPU (s) |
+|---|---|---|---|
+| loopback | fast_cold | 148 | 768 |
+| loopback | slow_hot | 148 | 342 |
+| rx, 3 GHz | fast_cold | 82 | 377 |
+| rx, 3 GHz | slow_hot | 82 | 183 |
+| rx, 3.5 GHz | slow_hot | 60 | 125 |
+| noise | fast_cold | 60 | 242 |
+| noise | slow_hot | 60 | 129 |
+
+The sign-off run took 1288 and 578 s for the loopback bench at fast_cold and slow_hot, 711 s for
+rx at 3 GHz and fast_cold, 163 s for rx at 3.5 GHz and slow_hot and 364 s for noise at
+fast_cold. The loopback run at fast_cold stays over the plan's 8 CPU minutes, because six levels
+need 148 ns with windows that hold 0.1 dB at slow_hot, and fast_cold costs about 5 CPU s a
+nanosecond.
 
 ## Records outside the sign-off
 
