@@ -5,7 +5,7 @@
 .param frf=3e9
 .param tsettle=15n
 .param twin=25n
-* The first run reads the offset and the gain as the loopback bench does. The second holds
+* The first run reads the offset and the gain at the end of 25 ns windows. The second holds
 * step 1 from tsettle for 120 ns and reads its level every 10 ns, three times the settling
 * that the plan allows, so that a late drift still shows.
 .param ton=100n

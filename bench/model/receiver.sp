@@ -3,14 +3,14 @@
 .include corner.inc
 .include spice/rx.spice
 
-* Stimulus settings of the rx bench's first transient, less its 20 ns lead-in
+* Stimulus settings
 * The divider starts from a defined state. The offset is read at the end of a 20 ns window with
 * the RF off. At slow_cold it still moves by 0.3 mV between 20 and 25 ns and by 0.75 mV from 10 ns
 * (1.4% of the -50 dBm vector), so the window is not cut further.
 .param frf=3e9
 .param tsettle=0
 .param twin=20n
-* The tone runs until its tail can be extrapolated, at most the rx bench's 40 ns. Reads at a half,
+* The tone runs until its tail can be extrapolated, at most 40 ns. Reads at a half,
 * three quarters and the whole of the tone time give the change in each of the last two quarters.
 * The run stops at the first check, every 2 ns from 16 ns, where the last quarter's change is at
 * most tail_stop of the one before, which is 3.7 time constants of a single pole. The step fit
