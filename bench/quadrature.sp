@@ -44,6 +44,13 @@ xreplica replica_drain replica_gate replica_source 0 sg13_lv_nmos w=35u l=0.13u 
 * start near their own mean levels and settle within the first 6 ns.
 .ic v(xlogen.i_p)={vdd-0.3} v(xlogen.i_n)={vdd-0.4} v(xlogen.q_p)={vdd-0.3} v(xlogen.q_n)={vdd-0.4}
 
+* Start the mixer gate couplings near their running level
+* Each LO output starts at about the mean of its pulse train, so that the 4 ns coupling of each
+* switch gate starts close to its running offset. Started from the operating point, the gate
+* lows at typical still sat at 0.65 V at 6 ns against 0.56 V once settled at 20 ns, which read
+* the on-time at the turn-on level about 1% wide.
+.ic v(lo0)={0.3*vdd} v(lo90)={0.3*vdd} v(lo180)={0.3*vdd} v(lo270)={0.3*vdd}
+
 .include bench/core_start.inc
 
 .control

@@ -63,13 +63,16 @@ Cwire_qn q_n vss 10f $ wire estimate
 
 * Bias the converter gates one threshold above each rail
 * Each diode carries the converter's current density, so the converters idle at a tracked
-* class-AB current with both devices just on, whatever the corner.
+* class-AB current with both devices just on, whatever the corner. The twelve gate resistors
+* on each bias node close a loop through the duty cycle of the stages. With 600 fF on the
+* nodes it rang at about 5 ns at slow_cold, where the reference gives 33 uA, and the pulses
+* came and went, so each node now carries 3.75 pF.
 XMgn_src vbn pref vdd_convert vdd_convert sg13_lv_pmos w=12u l=0.5u ng=2 $ 150 uA, three times XMcbp
 XMgn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 37 uA/um, the converter NMOS length
-XCgn vbn vss cap_cmim w=20u l=20u $ 600 fF, stiff against the injection of 12 gate resistors
+XCgn vbn vss cap_cmim w=50u l=50u $ 3.75 pF, damps the ringing of the shared bias at slow_cold
 XMgp_snk vbp ibias vss vss sg13_lv_nmos w=6u l=0.5u ng=1 $ 150 uA, three times XMbias
 XMgp vbp vbp vdd_convert vdd_convert sg13_lv_pmos w=8u l=0.13u ng=2 $ twice XMgn, as the converter ratio
-XCgp vdd_convert vbp cap_cmim w=20u l=20u $ as XCgn, to the rail the PMOS refer to
+XCgp vdd_convert vbp cap_cmim w=50u l=50u $ as XCgn, to the rail the PMOS refer to
 
 * Buffer the I and Q latches
 * The pairs answer to the difference of the latch outputs alone, so the buffered phases cross
@@ -101,12 +104,10 @@ Cwire_lo180 lo180 vss 20f $ wire estimate
 Cwire_lo270 lo270 vss 20f $ wire estimate
 
 * Buffer the reference tap of phase 0
-* The second stage drives lo_ref alone; the three other taps carry a cap equal to its gates.
+* The second stage drives lo_ref alone. The three other taps carry no stand-in for its gates,
+* which moves the quadrature error by less than 0.1 degree.
 XMrp lo_ref ref0 vdd_ref vdd_ref sg13_lv_pmos w=16u l=0.13u ng=4 $ full swing into lo_ref's wire and the loopback NAND at ss, 3.5 GHz
 XMrn lo_ref ref0 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ half the PMOS width
-XCref90 ref90 vss cap_cmim w=5.2u l=5.2u $ 41 fF, the switching charge of the gates of XMrp and XMrn (scratch deck)
-XCref180 ref180 vss cap_cmim w=5.2u l=5.2u $ as XCref90
-XCref270 ref270 vss cap_cmim w=5.2u l=5.2u $ as XCref90
 Cwire_ref0 ref0 vss 3f $ wire estimate, second stage beside the cell
 Cwire_ref90 ref90 vss 3f $ as Cwire_ref0
 Cwire_ref180 ref180 vss 3f $ as Cwire_ref0
@@ -154,19 +155,19 @@ XMn3 c3 gn3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ fanout of three into the p
 XMp3 c3 gp3 vdd_convert vdd_convert sg13_lv_pmos w=24u l=0.13u ng=6 $ twice the NMOS
 
 * Drive the phase
-XMdp own c3 vdd_drive vdd_drive sg13_lv_pmos w=40u l=0.13u ng=10 $ two pulse gates and a tap, about 150 fF with wire
-XMdn own c3 vss vss sg13_lv_nmos w=13u l=0.13u ng=4 $ a third of the PMOS, so the phases stay above 50% at slow_hot
+XMdp own c3 vdd_drive vdd_drive sg13_lv_pmos w=20u l=0.13u ng=10 $ two pulse gates and a tap, about 90 fF with wire
+XMdn own c3 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ under a third of the PMOS, phases near 58% at slow_cold for full pulses
 Cwire_own own vss 10f $ wire estimate
 
 * Gate the 25% pulse
 * The phase that starts the pulse drives the NMOS next to the output, so that the falling edge sees a discharged stack.
 * XMga only holds the output high while the next pulse is awaited, so it is kept small to unload the phase node.
-XMga nand own vdd_drive vdd_drive sg13_lv_pmos w=8u l=0.13u ng=2 $ holds the output only
-XMgb nand other vdd_drive vdd_drive sg13_lv_pmos w=32u l=0.13u ng=8 $ ends the pulse, output stage at fanout of two
-XMgc nand own mid vss sg13_lv_nmos w=28u l=0.13u ng=7 $ series pair as strong as one PMOS
-XMgd mid other vss vss sg13_lv_nmos w=28u l=0.13u ng=7 $ matches XMgc
-XMop lo nand vdd_drive vdd_drive sg13_lv_pmos w=48u l=0.13u ng=12 $ the gate charge at ss, 1.08 V, -20 C in 30 ps
-XMon lo nand vss vss sg13_lv_nmos w=36u l=0.13u ng=9 $ pulse end as sharp as its start, 25 to 30% at the gates
+XMga nand own vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u ng=2 $ holds the output only
+XMgb nand other vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ ends the pulse, output stage at fanout of three
+XMgc nand own mid vss sg13_lv_nmos w=16u l=0.13u ng=7 $ series pair as strong as XMgb
+XMgd mid other vss vss sg13_lv_nmos w=16u l=0.13u ng=7 $ matches XMgc
+XMop lo nand vdd_drive vdd_drive sg13_lv_pmos w=32u l=0.13u ng=12 $ gate high within 0.05 V of vdd at slow_cold
+XMon lo nand vss vss sg13_lv_nmos w=20u l=0.13u ng=9 $ pulse end a little sharper than its start
 
 * Tap the 50% phase
 * Only the first tap stage sits in each cell, so all four phases carry the same tap load.

@@ -652,3 +652,65 @@ schematic) unless an entry says otherwise.
   hold_count 8 and every step within 0.06 dB at 9 (bench/sequencer.sh, 2026-12-20). The
   datasheet's least hold_count at 100 MHz is 9, and the bench runs it with the slowest corner's
   parameters.
+
+# Leaner LO generator
+
+The entries below were met while the LO generator was cut down for power. Scratch decks are
+plain ngspice copies of the quadrature run (`signoff sim`, 2026-12-21) with logen swapped and
+internal nodes saved, or copies of the rx run at slow_cold and 3.5 GHz with internal nodes
+saved. Each rx copy carries the extracted core and every other block on its schematic. Unless
+an entry says otherwise, the quadrature copies feed logen the current that the bias block gives
+at that corner (below), not the bench's fixed 50 uA.
+
+- **The quadrature bench feeds logen more than the receiver does at slow_cold.** An operating
+  point of spice/bias.spice into logen's reference diode gives 50.2 uA at typical, 49.5 uA at
+  slow_hot, 32.9 uA at slow_cold, 52.8 uA at fast_cold, 69.7 uA at the ff crossing and 65.1 uA
+  at the ss crossing with bcs passives (ngspice, 2026-12-21). Each converter's idle density
+  follows that current, so at slow_cold the receiver's LO runs a third leaner than the bench's.
+  With 32.9 uA a copy of the quadrature deck read from 20 ns gave pulses 33.5% wide with the
+  present generator, and pulses that never passed 0.23 V with a cell whose converters drive the
+  pulse gate directly. The bench keeps its fixed 50 uA, because its window at 6 ns comes before
+  the LO settles at 32.9 uA, so slow_cold is judged on the rx bench.
+- **The shared converter bias rang at slow_cold.** In the rx copy at slow_cold and 3.5 GHz, phase
+  0's third converter stage moved between 45 and 61% duty cycle from one 2.5 ns sample to the
+  next and its pulse between none and 48% wide (lo0 peaks of 0.02 to 1.14 V) on the present
+  generator, whose gain read 31.27 dB there. Quadrature copies with 32.9 uA and 100 periods
+  showed the same on the present generator at the rx bench's step limit (a period over 30), and
+  on the leaner one below at that limit and at a period over 128, so the ringing is the
+  circuit's and not the integration's. It is a loop through the twelve gate
+  resistors on each bias node and the duty cycle of the stages behind them. Gate resistors of
+  20 kohm in place of 5 kohm made it slower and larger (duty 35 to 60%). With 3.75 pF on vbn
+  and vbp in place of 600 fF the duty held within 49 to 52%, and the present generator with
+  that change alone read 33.59 dB (rx copy, slow_cold, 3.5 GHz), close to the 33.00 dB that
+  reltol 1e-4 gave before, so the ringing is likely what kept that figure from converging.
+- **Pulse gates fed straight from the converters lost their pulses.** Without the phase driver
+  the third converter stage drove a smaller pulse gate (NAND 4, 16 and 16/16 um, output
+  inverter 28/20 um). At slow_hot and slow_cold the phases reached only 0.3 to 1.0 V with 50 ps
+  edges, and the pulse gate output never fell below 0.26 V, so the pulses peaked at 0.3 to 0.4 V
+  (quadrature copy, 50 uA, 1.08 V). A stronger NAND pull-down stretched the pulses past 50%,
+  because its 8 um pull-up then ended them late. The margin between the two was under 2 um.
+- **A NOR output stage was too slow.** A NOR of the opposite and the next phase driving the
+  gate directly (PMOS 32/32 um in series, NMOS 8 um) loaded each phase with 80 um of gates, and
+  the phases reached only 0.8 V at typical (quadrature copy, typical).
+- **DC-coupled inverters after two converter stages stopped at slow_hot.** With the third
+  converter stage replaced by two inverters, the first inverter swung only 0 to 0.59 V behind a
+  second stage that reached 0.2 to 1.05 V, and no pulse formed (quadrature copy, slow_hot).
+- **Dropping the first converter stage left too little overlap.** With the buffer loads raised
+  to 1.3 kohm for a 0.65 V swing and the first stage removed, the phases came out at 49.5% and
+  no pulse formed with a 6.5 or 8 um driver NMOS; at 5 um the phase lows stayed at 0.2 to 0.3 V
+  (quadrature copies, slow_hot at 50 uA and slow_cold at 32.9 uA read from 20 ns).
+- **A leaner drive needs the stiffer bias.** With the driver at 24/8 um, the NAND at 4, 16 and
+  16/16 um and the output inverter at 32/20 um, the rx copy at slow_cold and 3.5 GHz read about
+  22 dB and never settled, because the ringing above took whole pulses away. With the 3.75 pF
+  bias caps, a 20/6 um driver read 32.62 dB and an 18/5.5 um driver with a 14 um NAND and a
+  28/18 um output inverter 31.18 dB (rx copies, slow_cold, 3.5 GHz). The first is kept.
+- **A third less converter bias stopped slow_hot.** With XMgn_src and XMgp_snk at 100 uA and the
+  stiffer bias, the pulses at slow_hot peaked at 0.57 V (quadrature copy, slow_hot, 50 uA).
+- **The quadrature bench read the on-times before the gate couplings settled.** Started from
+  the operating point, the gate lows at typical sat at 0.65 V at 6 ns against 0.56 V at 20 ns,
+  and the on-time read 35.6 to 36.1% against 34.9% (present generator, quadrature copy,
+  typical). The bench now starts each LO output at 0.3 of vdd, near the mean of its pulse train.
+- **lo_ref does not reach ground at slow_cold and 3.5 GHz.** In the rx copies at slow_cold and
+  3.5 GHz lo_ref swung from 0.6 to 0.7 V up to 1.14 V with both the present and the leaner
+  generator, because the tap follows a phase that is 58% high with 50 ps edges. The loopback
+  bench runs at 3 GHz and was not rerun, so this stays open.
