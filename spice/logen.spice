@@ -103,11 +103,12 @@ Cwire_lo90 lo90 vss 20f $ wire estimate
 Cwire_lo180 lo180 vss 20f $ wire estimate
 Cwire_lo270 lo270 vss 20f $ wire estimate
 
-* Buffer the reference tap of phase 0
-* The second stage drives lo_ref alone. The three other taps carry no stand-in for its gates,
+* Buffer the reference tap in phase with phase 0
+* The tap of the 180 degree cell follows its converter, which is in phase with phase 0. The
+* second stage drives lo_ref alone, and the three other taps carry no stand-in for its gates,
 * which moves the quadrature error by less than 0.1 degree.
-XMrp lo_ref ref0 vdd_ref vdd_ref sg13_lv_pmos w=16u l=0.13u ng=4 $ full swing into lo_ref's wire and the loopback NAND at ss, 3.5 GHz
-XMrn lo_ref ref0 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ half the PMOS width
+XMrp lo_ref ref180 vdd_ref vdd_ref sg13_lv_pmos w=16u l=0.13u ng=4 $ full swing into lo_ref's wire and the loopback NAND at ss, 3.5 GHz
+XMrn lo_ref ref180 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ half the PMOS width
 Cwire_ref0 ref0 vss 3f $ wire estimate, second stage beside the cell
 Cwire_ref90 ref90 vss 3f $ as Cwire_ref0
 Cwire_ref180 ref180 vss 3f $ as Cwire_ref0
@@ -151,11 +152,11 @@ Cplate_n3 c2 vss 3f $ plate estimate
 Cplate_p3 c2 vss 3f $ plate estimate
 XRn3 gn3 vbn vss rppd w=0.5u l=10u b=0 $ as XRn1
 XRp3 gp3 vbp vss rppd w=0.5u l=10u b=0 $ as XRn1
-XMn3 c3 gn3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ fanout of three into the phase driver
+XMn3 c3 gn3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ fanout of about three into the phase driver and the tap
 XMp3 c3 gp3 vdd_convert vdd_convert sg13_lv_pmos w=24u l=0.13u ng=6 $ twice the NMOS
 
 * Drive the phase
-XMdp own c3 vdd_drive vdd_drive sg13_lv_pmos w=20u l=0.13u ng=10 $ two pulse gates and a tap, about 90 fF with wire
+XMdp own c3 vdd_drive vdd_drive sg13_lv_pmos w=20u l=0.13u ng=10 $ two pulse gates, about 80 fF with wire
 XMdn own c3 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ under a third of the PMOS, phases near 58% at slow_cold for full pulses
 Cwire_own own vss 10f $ wire estimate
 
@@ -166,12 +167,15 @@ XMga nand own vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u ng=2 $ holds the out
 XMgb nand other vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ ends the pulse, output stage at fanout of three
 XMgc nand own mid vss sg13_lv_nmos w=16u l=0.13u ng=7 $ series pair as strong as XMgb
 XMgd mid other vss vss sg13_lv_nmos w=16u l=0.13u ng=7 $ matches XMgc
-XMop lo nand vdd_drive vdd_drive sg13_lv_pmos w=32u l=0.13u ng=12 $ gate high within 0.05 V of vdd at slow_cold
+XMop lo nand vdd_drive vdd_drive sg13_lv_pmos w=32u l=0.13u ng=12 $ lo within 0.05 V of vdd at slow_cold and 3.5 GHz
 XMon lo nand vss vss sg13_lv_nmos w=20u l=0.13u ng=9 $ pulse end a little sharper than its start
 
-* Tap the 50% phase
-* Only the first tap stage sits in each cell, so all four phases carry the same tap load.
-XMtp tap own vdd_ref vdd_ref sg13_lv_pmos w=6u l=0.13u ng=2 $ fanout of about three into the second stage (16/8 um) or its 41 fF stand-in
-XMtn tap own vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ half the PMOS width
+* Tap the converter ahead of the driver
+* The driver holds the phase high for 54 to 60% of the period. Tapped there, lo_ref came out
+* 64.5% high and 0.8 dB short of its fundamental at slow_hot and 3 GHz. The converter output
+* stays within 50 to 53%. Only the first tap stage sits in each cell, so all four phases carry
+* the same tap load.
+XMtp tap c3 vdd_ref vdd_ref sg13_lv_pmos w=6u l=0.13u ng=2 $ fanout of about three into the second stage (16/8 um)
+XMtn tap c3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ half the PMOS width
 
 .ends logen_phase

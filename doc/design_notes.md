@@ -671,18 +671,19 @@ at that corner (below), not the bench's fixed 50 uA.
   present generator, and pulses that never passed 0.23 V with a cell whose converters drive the
   pulse gate directly. The bench keeps its fixed 50 uA, because its window at 6 ns comes before
   the LO settles at 32.9 uA, so slow_cold is judged on the rx bench.
-- **The shared converter bias rang at slow_cold.** In the rx copy at slow_cold and 3.5 GHz, phase
-  0's third converter stage moved between 45 and 61% duty cycle from one 2.5 ns sample to the
-  next and its pulse between none and 48% wide (lo0 peaks of 0.02 to 1.14 V) on the present
-  generator, whose gain read 31.27 dB there. Quadrature copies with 32.9 uA and 100 periods
-  showed the same on the present generator at the rx bench's step limit (a period over 30), and
-  on the leaner one below at that limit and at a period over 128, so the ringing is the
-  circuit's and not the integration's. It is a loop through the twelve gate
-  resistors on each bias node and the duty cycle of the stages behind them. Gate resistors of
-  20 kohm in place of 5 kohm made it slower and larger (duty 35 to 60%). With 3.75 pF on vbn
-  and vbp in place of 600 fF the duty held within 49 to 52%, and the present generator with
-  that change alone read 33.59 dB (rx copy, slow_cold, 3.5 GHz), close to the 33.00 dB that
-  reltol 1e-4 gave before, so the ringing is likely what kept that figure from converging.
+- **The shared converter bias rang at slow_cold.** In the rx copy at slow_cold and 3.5 GHz, from
+  15 ns on, phase 0's third converter stage moved between 48 and 53% duty cycle from one 2.5 ns
+  sample to the next, and its pulse between none and 43% wide with peaks of 0.47 to 1.13 V, on
+  the present generator, whose gain read 31.27 dB there. Quadrature copies with 32.9 uA and 100
+  periods showed the same on the present generator at the rx bench's step limit (a period over
+  30), and on the leaner one below at that limit and at a period over 128, so the ringing is the
+  circuit's and not the integration's. It is a loop through the twelve gate resistors on each
+  bias node and the duty cycle of the stages behind them. Gate resistors of 20 kohm in place of
+  5 kohm made it slower and larger (duty 35 to 60% on the leaner generator, quadrature copy).
+  With 3.75 pF on vbn and vbp in place of 600 fF the duty held within 49 to 52% and the pulses
+  within 25 to 32% from 24 ns on, and the present generator with that change alone read 33.59
+  dB (rx copy, slow_cold, 3.5 GHz), close to the 33.00 dB that reltol 1e-4 gave before. The
+  ringing is therefore the likely reason that figure did not converge.
 - **Pulse gates fed straight from the converters lost their pulses.** Without the phase driver
   the third converter stage drove a smaller pulse gate (NAND 4, 16 and 16/16 um, output
   inverter 28/20 um). At slow_hot and slow_cold the phases reached only 0.3 to 1.0 V with 50 ps
@@ -705,12 +706,50 @@ at that corner (below), not the bench's fixed 50 uA.
   bias caps, a 20/6 um driver read 32.62 dB and an 18/5.5 um driver with a 14 um NAND and a
   28/18 um output inverter 31.18 dB (rx copies, slow_cold, 3.5 GHz). The first is kept.
 - **A third less converter bias stopped slow_hot.** With XMgn_src and XMgp_snk at 100 uA and the
-  stiffer bias, the pulses at slow_hot peaked at 0.57 V (quadrature copy, slow_hot, 50 uA).
+  stiffer bias, the pulses at slow_hot peaked at 0.57 V (quadrature copy, slow_hot, 49.5 uA).
 - **The quadrature bench read the on-times before the gate couplings settled.** Started from
   the operating point, the gate lows at typical sat at 0.65 V at 6 ns against 0.56 V at 20 ns,
   and the on-time read 35.6 to 36.1% against 34.9% (present generator, quadrature copy,
   typical). The bench now starts each LO output at 0.3 of vdd, near the mean of its pulse train.
+- **The slimmer driver cost lo_ref its fundamental at the slow corners.** With lo_ref tapped
+  from the phase driver as before, the smaller driver held the phase high for longer, and
+  lo_ref at 3 GHz came out 64.5% high at slow_hot and 62.5% at slow_cold, with a fundamental
+  of 566.8 and 597.5 mV against 622.6 and 640.5 mV from the present generator (quadrature
+  copies at 3 GHz read from 20 ns, bias block currents). At typical and fast_cold it lost 0.13
+  and 0.04 dB, so the loopback levels' spread over the corners would have grown by about 0.7 dB.
+  The tap now follows the third converter stage, which stays within 50 to 53%. lo_ref then
+  came out 51.4, 52.9, 51.0 and 50.7% high with 648.2, 655.1, 742.2 and 826.8 mV at slow_hot,
+  slow_cold, typical and fast_cold, a spread of 2.11 dB over the corners against 2.44 dB from
+  the present generator (same copies).
 - **lo_ref does not reach ground at slow_cold and 3.5 GHz.** In the rx copies at slow_cold and
-  3.5 GHz lo_ref swung from 0.6 to 0.7 V up to 1.14 V with both the present and the leaner
-  generator, because the tap follows a phase that is 58% high with 50 ps edges. The loopback
-  bench runs at 3 GHz and was not rerun, so this stays open.
+  3.5 GHz lo_ref swung from 0.6 to 0.7 V up to 1.14 V, with the present generator and with the
+  leaner one tapped from the driver, because the tap followed a phase that was 58% high with
+  50 ps edges. The copies were not repeated with the tap on the converter, and the loopback
+  bench, which runs at 3 GHz, was not run.
+
+The leaner generator keeps the present topology. It differs in the stiffer converter bias
+(3.75 pF on vbn and vbp), a phase driver of 20/6 um in place of 40/13 um, a pulse gate of 4,
+16 and 16/16 um in place of 8, 32 and 28/28 um, an output inverter of 32/20 um in place of
+48/36 um, the lo_ref tap on the third converter stage, and no stand-in caps on the three other
+taps. The quadrature bench (`signoff sim`, 2026-12-21, no mismatch, core extracted, bench with
+the started gate couplings) gives the figures below at 3.5 GHz. The ss crossing ran through a
+scratch copy of signoff/jujra.toml with a corner of ss, bcs passives, 1.08 V and 85 C, and the
+bench feeds logen 50 uA there.
+
+| Corner | Midpoint width (%) | On-time at the turn-on level (%) | Gate high (V) | Error (deg) | Power (mW) |
+|---|---|---|---|---|---|
+| typ | 36.07 | 37.18 to 37.61 | 1.42 | 0.049 | 17.72 |
+| slow_hot | 33.16 | 34.75 to 44.01 | 1.15 to 1.36 | 0.58 | 12.27 |
+| slow_cold | 37.35 | 38.72 to 42.30 | 1.30 to 1.38 | 0.29 | 12.79 |
+| fast_cold | 31.99 | 31.43 to 31.69 | 1.43 | 0.14 | 22.81 |
+| ff crossing | 35.61 | 37.76 to 38.27 | 1.25 | 0.030 | 14.80 |
+| ss crossing | 31.91 | 29.46 to 36.20 | 1.08 to 1.23 | 1.19 | 12.01 |
+
+The rx bench at 3.5 GHz (`signoff sim`, 2026-12-21, extracted core) gives 32.94 dB at
+slow_cold, 34.16 dB at slow_cold's process and passives with 1.08 V and 85 C, and 33.58 dB at
+the ff crossing. A copy of the rx deck at typical and 3 GHz gives 36.33 dB, 30.94 mW for the
+receiver and 16.61 mW for logen, against 21.45 mW in the sign-off run. The quadrature run at
+typical took 28.5 s of analysis against 30.0 s for the present generator on the same bench,
+run one after the other (plain ngspice copies, 2026-12-21). The 30 mismatch samples at typical
+give 2.32 degrees at worst (sample 27, 4.67 ps of edge spacing), and the widest edge spacing of
+the 30 is 6.66 ps (quadrature, 2026-12-21).

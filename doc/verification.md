@@ -24,7 +24,7 @@ from three reads 10 ns apart.
 | loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, two transients under 170 ns: the offset, the tone for the gain and then step 1 (125 ns), and the offset with steps 4, 3 and 2 in turn (165 ns), 40 ns a window, each level extrapolated from three reads as in rx; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
 | s11 | s11_db | AC at the antenna port with the mixer switches frozen, lo0 on |
 | noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck: 25 ns with the RF off, then 40 ns at -50 dBm, with the settled vector extrapolated from three reads 10 ns apart at the end; the bench prints no figure when the tail shrinks by less than a fifth in 10 ns |
-| quadrature | error_deg, pulse_width_pct, skew_ps, on_min_pct, on_max_pct, turn_on_v, each logen stage's charge a cycle and power_logen_mw | logen fed from a fixed 50 uA reference and loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees; the on-times are read at the switch turn-on level, which a bench-side copy of one switch gives at the RF node's mean level |
+| quadrature | error_deg, pulse_width_pct, skew_ps, on_min_pct, on_max_pct, turn_on_v, each logen stage's charge a cycle and power_logen_mw | logen fed from a fixed 50 uA reference and loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns with each LO output started at 0.3 of vdd, so that the switch gate couplings start near their running level; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees; the on-times are read at the switch turn-on level, which a bench-side copy of one switch gives at the RF node's mean level |
 | tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
 | lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |
 | startup | started | supply ramp from 0 V; the reference, LNA, balun and both CMFB loops reach their operating points, and each TIA's output common mode lies within 50 mV of its own reference |
