@@ -753,3 +753,14 @@ typical took 28.5 s of analysis against 30.0 s for the present generator on the 
 run one after the other (plain ngspice copies, 2026-12-21). The 30 mismatch samples at typical
 give 2.32 degrees at worst (sample 27, 4.67 ps of edge spacing), and the widest edge spacing of
 the 30 is 6.66 ps (quadrature, 2026-12-21).
+
+The loopback bench (`signoff sim`, 2026-12-21, extracted core) reads steps 1 to 4 at -55.48,
+-60.57, -67.49 and -73.35 dBV at typical, -55.88, -61.38, -68.65 and -74.48 dBV at slow_hot,
+-55.35, -60.93, -68.19 and -73.88 dBV at slow_cold, and -54.90, -60.23, -67.19 and -72.74 dBV
+at fast_cold. The spreads over the corners are 0.99, 1.15, 1.46 and 1.75 dB against 1.52,
+1.77, 2.17 and 2.02 dB in the sign-off run, but every level is lower, by 1.67 dB for step 1 at
+typical. The same typical deck with the present generator swapped in read -53.80 dBV (plain
+ngspice copy), so the drop comes with the new generator. Its cause was not separated. lo_ref's
+fundamental moved by only 0.07 dB at typical, and the tap now leads the pulses by one driver
+delay, so the harmonics of lo_ref that the 25% mixer also converts may add in another phase.
+
