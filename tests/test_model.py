@@ -437,7 +437,8 @@ IDEAL_MODEL_RX = {".include corner.inc": "* the ideal receiver needs no corner",
                   ".include bench/start.inc": "* the ideal receiver has no divider to start"}
 IDEAL_RX_PARAMS = {"ideal_clp": 1e-12, "ideal_gain": 40, "ideal_rnoise": 1e-3, "ideal_rin": 50, "ideal_lshunt": 1,
                    "ideal_phase": 30, "ideal_sat": 1e3, "ideal_step1": 0, "ideal_step2": 0, "ideal_step3": 0,
-                   "ideal_step4": 0}
+                   "ideal_step4": 0, "ideal_cross": 0, "ideal_offset_i": 0, "ideal_offset_q": 0, "ideal_ramp": 0,
+                   "ideal_ramp_from": 0, "ideal_ramp_to": 1}
 
 
 def run_receiver_deck(folder, clp):
