@@ -43,10 +43,10 @@ Node names give the block first. Currents are each block's supply current.
 | logen_latch_i_n | V | 0.979 | 0.892 | 0.982 | 1.068 |
 | logen_latch_q_p | V | 0.979 | 0.892 | 0.982 | 1.068 |
 | logen_latch_q_n | V | 0.979 | 0.892 | 0.982 | 1.068 |
-| logen_lo_ref | V | 0.000 | 0.000 | 0.000 | 0.000 |
+| logen_lo_ref | V | 1.199 | 1.079 | 1.080 | 1.319 |
 | bias | mA | 0.354 | 0.350 | 0.232 | 0.371 |
 | lna | mA | 5.084 | 4.477 | 2.995 | 5.939 |
 | balun | mA | 2.642 | 2.365 | 1.473 | 3.049 |
 | core | mA | 3.856 | 3.600 | 2.402 | 4.281 |
-| logen | mA | 6.728 | 5.545 | 3.654 | 8.684 |
+| logen | mA | 6.657 | 5.538 | 3.654 | 8.330 |
 | loopback | mA | 0.000 | 0.000 | 0.000 | 0.000 |
