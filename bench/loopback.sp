@@ -92,8 +92,38 @@ foreach window 0 1 2 3 4 5
   let level_i[$window] = i_c + di_bc*share_re - dq_bc*share_im
   let level_q[$window] = q_c + di_bc*share_im + dq_bc*share_re
   let ratio[$window] = sqrt(re^2 + im^2)
+  if $window eq 0
+    let offset_i = i_c
+    let offset_q = q_c
+    let offset_change = sqrt(di_bc^2 + dq_bc^2)
+  end
   let i_prev = i_c
   let q_prev = q_c
+end
+
+* Keep a still offset as read
+* At some crossings the offset wanders by some tens of microvolts without a geometric tail,
+* against tens of millivolts of signal. Where its last change is under a thousandth of the
+* smallest level read against it, the last read stands without extrapolation, whatever its
+* tail ratio, because no figure can then move by more than 0.01 dB with it.
+let smallest = 0
+foreach level 1 2 3 4 5
+  let size = sqrt((level_i[$level] - offset_i)^2 + (level_q[$level] - offset_q)^2)
+  if (smallest eq 0) or (size lt smallest)
+    let smallest = size
+  end
+end
+let offset_ok = ratio[0] lt 0.8
+if smallest gt 0
+  let share = offset_change/smallest
+  echo "offset_change_share = $&share"
+  if share lt 1e-3
+    let offset_ok = 1
+    if ratio[0] ge 0.8
+      let level_i[0] = offset_i
+      let level_q[0] = offset_q
+    end
+  end
 end
 
 * Report each tail ratio
@@ -113,7 +143,7 @@ let i_off = level_i[0]
 let q_off = level_q[0]
 let vavail = sqrt(2*50*1e-3*10^(pss/10))
 let gain = sqrt((level_i[5] - i_off)^2 + (level_q[5] - q_off)^2)/vavail
-let gain_ok = (ratio[0] lt 0.8) and (ratio[5] lt 0.8) and (gain gt 0)
+let gain_ok = offset_ok and (ratio[5] lt 0.8) and (gain gt 0)
 if gain_ok
   let gain_db = 20*log10(gain)
   echo "gain_db = $&gain_db"

@@ -101,6 +101,31 @@ def test_rx_refuses_a_ramp_in_either_window(tmp_path, start, end):
     assert "power_mw" in figures
 
 
+@pytest.mark.parametrize("bench", ["rx", "noise"])
+def test_still_offset_is_kept_as_read(tmp_path, bench):
+    # a 2 uV ramp over the lead-in has a tail ratio of 1 but moves under a thousandth of the tone
+    params = dict(IDEAL, ideal_ramp=2e-6, ideal_ramp_from=0, ideal_ramp_to=30e-9)
+    figures, log = benchrun.run(bench, tmp_path, IDEAL_RX, params, {"frf": 3e9})
+    (tmp_path / "clean").mkdir()
+    clean, clean_log = benchrun.run(bench, tmp_path / "clean", IDEAL_RX, IDEAL, {"frf": 3e9})
+    print(f"{bench}: offset ratio {one(figures, 'tail_ratio_offset'):.2f}, "
+          f"change share {one(figures, 'offset_change_share'):.2e}")
+    assert one(figures, "tail_ratio_offset") >= 0.8
+    assert one(figures, "offset_change_share") < 1e-3
+    name = "gain_db" if bench == "rx" else "nf_db"
+    assert one(figures, name) == pytest.approx(one(clean, name), abs=0.02)
+
+
+def test_loopback_keeps_a_still_offset_as_read(tmp_path):
+    params = dict(IDEAL, ideal_ramp=2e-6, ideal_ramp_from=0, ideal_ramp_to=30e-9)
+    figures, log = benchrun.run("loopback", tmp_path, IDEAL_RX, params)
+    (tmp_path / "clean").mkdir()
+    clean, clean_log = benchrun.run("loopback", tmp_path / "clean", IDEAL_RX, IDEAL)
+    assert one(figures, "tail_ratio_offset") >= 0.8
+    for step in range(1, 5):
+        assert one(figures, f"step{step}_dbv") == pytest.approx(one(clean, f"step{step}_dbv"), abs=0.02)
+
+
 def test_rx_refuses_an_unsettled_tail(tmp_path):
     # a 100 ns pole shrinks by only 5% in 5 ns, too slow to extrapolate
     figures, log = benchrun.run("rx", tmp_path, IDEAL_RX, dict(IDEAL, ideal_clp=100e-12), {"frf": 3e9})

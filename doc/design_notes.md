@@ -945,3 +945,37 @@ ngspice copy), so the drop comes with the new generator. Its cause was not separ
 fundamental moved by only 0.07 dB at typical, and the tap now leads the pulses by one driver
 delay, so the harmonics of lo_ref that the 25% mixer also converts may add in another phase.
 
+
+# The merged design
+
+The entries below were met once the leaner LO generator, the new TIA compensation and the
+recut benches came together (commit 075f779 and its parents, extracted core, 2026-12-21).
+
+- **The settling record moved with the LO generator.** `make settling` gives 50, 80, 40 and 30 ns
+  at typ, slow_hot, slow_cold and fast_cold (runs/settling.md) against 40, 70, 50 and 30 ns on
+  the design before. The TIA compensation alone shortened the slow_hot tail by a third (see
+  "Margin: TIA compensation"), but the leaner generator's pulses are wider at the turn-on level
+  at typ and slow_hot (37.6 and 44.0% against 36.1 and 41.8%), which lengthens the overlap that
+  the tail comes with, while the stiffer converter bias ended the ringing at slow_cold. The
+  least hold_count at 100 MHz stays 9, now with 80 ns in place of 70.
+- **The quadrature window is still short at slow_hot.** With each LO output started at 0.3 of
+  vdd the bench's figures still move when the window starts later. Copies of the quadrature run
+  that read from 20 ns in place of 6 ns (plain ngspice, no mismatch, 2026-12-21) gave a
+  narrowest midpoint width of 36.66% against 36.07% and the same error (0.049 degree) at typ,
+  and 39.50% against 33.16% with 0.17 against 0.58 degree at slow_hot, at 176 and 187 s of
+  analysis against about 30 s. The 6 ns start therefore reads slow_hot's pulses narrow and its
+  error high. The bench keeps the 6 ns start for its CPU time, and the item stays open.
+- **The fs crossing's operating point fails in the LO generator.** The dc deck at fs (the
+  crossing record's run of commit fd12c25, copied) found an operating point in under two minutes
+  with four ideal pulse sources in place of logen, and none with logen by gmin or source
+  stepping, with more steps and iterations, so the failure lies in logen's DC solution. The
+  leaner generator was not run there.
+- **The first sign-off of the merged design refused the gain at the ff crossing.** `.ci/run` on a
+  fresh clone of commit 075f779 ended SIGNOFF FAIL, because rx at 3.5 GHz at the ff crossing
+  printed no gain_db: the offset in the lead-in read 57.8, 78.2 and 69.1 uV on I at 18, 24 and 30
+  ns, a wander with a tail ratio of 1.05 and no geometric tail, against a tone of about 45 mV. The
+  rule that prints no figure at a tail ratio of 0.8 or more was meant for tails that the figure
+  depends on. The rx, loopback and noise decks now keep the offset's last read, unextrapolated,
+  where its last change is under a thousandth of the smallest level read against it (at most
+  about 0.01 dB on any figure), and print that share (offset_change_share). A larger wander
+  still withholds every figure that depends on the offset, and the short tests hold both cases.
