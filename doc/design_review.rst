@@ -192,9 +192,10 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
      - Every bench is priced before it lands, as runs, simulated nanoseconds and CPU seconds a
        nanosecond at the sign-off's settings. No run may take 8 CPU minutes and the whole of CI
        80, measured alone, because machines here differ by two in speed.
-     - the CPU table in doc/verification.md and the CPU time that .ci/run prints. Open: the sign-off in CI of commit fd12c25 (2026-12-20, 8 cores, nothing else running)
-       took 216.9 CPU minutes and 2310 s, and its longest run, the loopback bench at fast_cold,
-       1288 CPU s. The priced benches and their CPU a simulated nanosecond are in the table.
+     - the CPU table in doc/verification.md and the CPU time that .ci/run prints. Open: .ci/run on a fresh clone of commit 69bc1c2 (2026-12-21, 8 cores, nothing else
+       running) took 131.2 CPU minutes and 1261 s, against 216.9 CPU minutes for commit fd12c25,
+       and its longest run, the loopback bench at fast_cold, 537 CPU s against 8 minutes. The
+       priced benches and their CPU a simulated nanosecond are in the table.
    * - 20
      - The convergence reference is not converged. With the step set by error control, a 2.5 dB
        shift from reltol 1e-3 to 1e-4 leaves about 0.25 dB in the 1e-4 figure, above the 0.2 dB
@@ -210,7 +211,9 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        the finest in every case but one: the gain at 3.5 GHz and slow_cold reads 31.27 dB
        against 32.91 dB. The tighter settings cost about three times the CPU time, so the
        sign-off keeps 1e-3, whose error there falls on the safe side of the gain rows, and that
-       figure does not count as converged.
+       figure does not count as converged. The ringing of the LO generator's converter bias at
+       slow_cold was later found and damped (doc/design_notes.md), after which the sign-off run of
+       commit 69bc1c2 reads 32.85 dB there, but the record was not remade on that design.
    * - 21
      - The crossing failures were attacked at the wrong corner. Both failing crossings have bcs
        passives at 1.08 V and 85 C, where the constant-gm currents are 1.5 times their wcs value
@@ -223,12 +226,13 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        (on for 22 to 28% of the period). The switches are narrowed only where the worst crossing
        allows, and the ff crossing runs in CI as project rows.
      - gain_3g5_ff_hot, lo_on_time_min_ff_hot and lo_on_time_max_ff_hot in signoff/jujra.toml,
-       and runs/crossings.md (make crossings) for the other crossings. Closed for the gain: every crossing holds 31 dB at 3.5 GHz (runs/crossings.md, lowest
-       32.53 dB at ss_bcs_cold), and gain_3g5_ff_hot reads 34.36 dB in the sign-off in CI of
-       commit fd12c25. Open for the pulse: the widest pulse is on for 30.9 to 41.8% at the
-       turn-on level at the corners and 32.3 to 37.2% at the seven crossings other than ss_bcs_hot,
-       and at ss_bcs_hot the
-       narrowest is 19.66% wide at its midpoint (runs/crossings.md).
+       and runs/crossings.md (make crossings) for the other crossings. Closed for the gain on the LO generator before the present one: every crossing held 31
+       dB at 3.5 GHz (runs/crossings.md, lowest 32.53 dB at ss_bcs_cold), and with the present
+       one gain_3g5_ff_hot reads 33.55 dB in the sign-off in CI of commit 69bc1c2; the other
+       crossings were not remade. Open for the pulse: the widest pulse is on for 31.7 to 44.0%
+       at the turn-on level at the corners and 38.3% at the ff crossing (same run), and 29.46 to
+       36.20% at ss_bcs_hot, whose narrowest midpoint width is now 31.91% (quadrature bench,
+       scratch configuration, 2026-12-21).
    * - 22
      - The LO budget is below the charge it must move. 6.5 mW for drivers, gates and switches is
        376 fF a phase at 1.2 V and 3 GHz, while the output stage alone switched about 330 fF a
@@ -238,10 +242,11 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        that each phase switches at the sizes that hold the pulse at the worst crossing. The
        quadrature sigma split agrees with the 2 degree bound (sigma at most 0.65 ps).
      - rx's power_logen_mw at typical, and the quadrature bench, which prints each stage's charge
-       a cycle. Open: logen draws 21.45 mW at typical and 3 GHz (rx, sign-off in CI of commit fd12c25),
-       and the quadrature bench at typical gives 0.76, 0.30, 1.23, 2.93 and 0.35 pC a cycle
-       in the divider, buffers, converters, drivers and gates, and lo_ref buffer. The attempts at
-       a cheaper chain are in doc/design_notes.md.
+       a cycle. Open: logen draws 16.62 mW at typical and 3 GHz and the receiver 30.94 mW (rx,
+       sign-off in CI of commit 69bc1c2), against 21.45 mW before, and the quadrature bench at
+       typical gives 0.76, 0.30, 1.11, 1.86 and 0.19 pC a cycle in the divider, buffers,
+       converters, drivers and gates, and lo_ref tap. The attempts at a cheaper chain are in
+       doc/design_notes.md.
    * - 23
      - The tester's hold was checked against a model that settles too fast. The model carried
        only RfCf and reached 0.1 dB in 24 to 29 ns, while the receiver needed 110 ns at slow_hot,
@@ -251,11 +256,12 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        constant where a tail remains, and the sequencer bench runs the least hold_count with the
        slowest corner's parameters.
      - the sequencer bench (its least hold_count case on the slow_hot parameters) and the model
-       bench's step_fast_ns, step_slow_ns and model_settle_ns. Closed: the model bench fits 9.3, 15.2, 11.0 and 5.8 ns at typ, slow_hot, slow_cold and
-       fast_cold (sign-off in CI of commit fd12c25), and the sequencer bench with the slow_hot
-       parameters strobed every step within 0.06 dB of its settled level at hold_count 9, where
-       8 left step 3 0.11 dB short, so the datasheet's least hold_count at 100 MHz is 9. make
-       tester was not run at slow_hot.
+       bench's step_fast_ns, step_slow_ns and model_settle_ns. Closed: the model bench fits 9.4, 15.5, 9.8 and 5.7 ns at typ, slow_hot, slow_cold and
+       fast_cold (sign-off in CI of commit 69bc1c2), and the sequencer bench with the slow_hot
+       parameters passes at hold_count 9, the datasheet's least hold_count at 100 MHz, which the
+       settling record of the same design (80 ns at slow_hot, runs/settling.md) also gives.
+       On the design before, hold_count 8 left step 3 0.11 dB short. make tester was not run at
+       slow_hot.
    * - 24
      - Adjacent LO pulses overlap at the switches' turn-on level. The pulse width was taken at the
        midpoint of each gate's swing (30.6% at typical, 28.8% at fast_cold), but a switch whose
@@ -268,9 +274,9 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        level, and the LO generator holds every pulse between 22 and 28% there at every corner
        and crossing.
      - lo_on_time_min and lo_on_time_max at every corner, the ff crossing rows, and
-       runs/crossings.md. Open: lo_on_time_max reads 36.1, 41.8, 39.9 and 30.9% at the four corners and 36.5% at
-       the ff crossing (sign-off in CI of commit fd12c25); the rows stand in signoff/pending until
-       the LO generator is redesigned.
+       runs/crossings.md. Open: lo_on_time_max reads 37.6, 44.0, 42.3 and 31.7% at the four corners and 38.3% at
+       the ff crossing (sign-off in CI of commit 69bc1c2, the leaner LO generator, whose pulses
+       are still formed from unlike edges); the rows stand in signoff/pending.
    * - 25
      - The gain at slow_cold falls off a cliff at the top of the band: 34.50 dB at 3 GHz, 34.12 dB
        at 3.25 GHz and 30.44 dB at 3.5 GHz, against about 0.5 dB from 3 to 3.5 GHz at every other
@@ -281,8 +287,10 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        1 dB from 3.25 to 3.5 GHz.
      - rx at 3.25 and 3.5 GHz at slow_cold in runs/convergence.md. Open: at reltol 1e-5 the gain at slow_cold is 34.25 dB at 3.25 GHz and 32.91 dB at
        3.5 GHz, a fall of 1.33 dB against the 1 dB allowed, and at the sign-off's 1e-3 it falls
-       2.90 dB, of which 1.64 dB is integration error (runs/convergence.md). The rest goes with
-       the LO pulses, which are not yet redesigned.
+       2.90 dB, of which 1.64 dB is integration error (runs/convergence.md). Much of the cliff
+       came from a ringing of the LO generator's converter bias at slow_cold, now damped: the
+       sign-off in CI of commit 69bc1c2 reads 34.13 dB at 3 GHz and 32.85 dB at 3.5 GHz there.
+       Open until rx at 3.25 GHz and the convergence record are remade on this design.
    * - 26
      - CI fails on a fresh clone on a slower machine. Two runs of .ci/run on one machine took 49
        to 50 minutes and 230 to 244 CPU minutes, and in one of them the loopback run at fast_cold
@@ -292,7 +300,7 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
      - No run takes 8 CPU minutes and the whole of CI stays within 80, measured alone on a fresh
        clone, with the bench windows cut to the receiver's settling once its tail is gone.
      - the CPU table in doc/verification.md, with the longest run named, and the CPU time that
-       .ci/run prints. Open: .ci/run on a fresh clone of commit fd12c25 passed in 2310 s with 216.9 CPU minutes,
-       and the longest run took 1288 CPU s, about 21 minutes, against signoff's 30-minute limit,
-       where the same run passed it before. The 80 CPU minutes and the 8 minutes a run are not
-       met.
+       .ci/run prints. Open: .ci/run on a fresh clone of commit 69bc1c2 passed in 1261 s with 131.2 CPU minutes
+       (216.9 for commit fd12c25), so on 2 cores of this machine it would need about 66 minutes,
+       and its longest run, the loopback bench at fast_cold, took 537 CPU s, 9 minutes, against
+       signoff's 30-minute limit. The 80 CPU minutes and the 8 minutes a run are not met.

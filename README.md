@@ -39,8 +39,8 @@ model (model/rx_model.sv) stands in for the receiver in the product chip's simul
 
 ## Results
 
-Every figure below is from the sign-off that `.ci/run` made on a fresh clone of commit fd12c25
-on 2026-12-20 (`signoff run signoff/jujra.toml`, the sign-off run), with the core drawn and
+Every figure below is from the sign-off that `.ci/run` made on a fresh clone of commit 69bc1c2
+on 2026-12-21 (`signoff run signoff/jujra.toml`, the sign-off run), with the core drawn and
 extracted and every other block on its schematic. Its verdict was SIGNOFF OPEN: every row of the
 specification is met at every corner and every planted fault was caught, while the project's own
 rows for the widest LO pulse at the switch turn-on level are missed and stand in signoff/pending
@@ -50,48 +50,49 @@ bcs).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.54 | 36.78 | 35.84 | 37.76 | extracted core | met |
-| Conversion gain, 3 GHz (dB) | at least 30 | 36.61 | 35.47 | 34.59 | 36.98 | extracted core | met |
-| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 36.15 | 34.94 | 31.27 | 36.61 | extracted core | met |
-| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.25 | 0.05 | 0.00 | extracted core | met |
+| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.40 | 36.25 | 35.65 | 37.72 | extracted core | met |
+| Conversion gain, 3 GHz (dB) | at least 30 | 36.26 | 34.74 | 34.13 | 36.88 | extracted core | met |
+| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 35.71 | 34.15 | 32.85 | 36.49 | extracted core | met |
+| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.16 | 0.15 | 0.02 | extracted core | met |
 | S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.13 | -10.60 | -11.26 | -13.19 | extracted core | met |
-| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.95 | 9.23 | 8.24 | 6.75 | extracted core | met |
-| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.47 worst of 30 samples | 0.07 | 0.05 | 0.09 | extracted core load | met |
-| Narrowest LO pulse at the midpoint, 3.5 GHz (%), own row | at least 20 | 30.7 | 24.4 | 29.8 | 28.8 | extracted core load | met |
-| Narrowest LO pulse at the turn-on level (%), own row | at least 22 | 35.6 | 31.9 | 36.9 | 30.8 | extracted core load | met |
-| Widest LO pulse at the turn-on level (%), own row | at most 28 | 36.1 | 41.8 | 39.9 | 30.9 | extracted core load | missed, open |
-| Power, 3 GHz (mW) | at most 36, typical | 35.77 | | | | extracted core | met |
-| TIA phase margin, differential (deg) | at least 45 | 60.7 | 61.9 | 65.0 | 59.6 | open TIA copies, schematic | met |
-| TIA phase margin, common mode (deg) | at least 45 | 58.4 | 62.2 | 63.2 | 52.6 | open TIA copies, schematic | met |
-| TIA closed-loop bandwidth (MHz), own row | at least 20 | 41.5 | 32.3 | 34.1 | 52.8 | extracted core | met |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.85 | 9.10 | 7.97 | 6.70 | extracted core | met |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.33 worst of 30 samples | 0.58 | 0.29 | 0.14 | extracted core load | met |
+| Narrowest LO pulse at the midpoint, 3.5 GHz (%), own row | at least 20 | 36.1 | 33.2 | 37.3 | 32.0 | extracted core load | met |
+| Narrowest LO pulse at the turn-on level (%), own row | at least 22 | 37.2 | 34.7 | 38.7 | 31.4 | extracted core load | met |
+| Widest LO pulse at the turn-on level (%), own row | at most 28 | 37.6 | 44.0 | 42.3 | 31.7 | extracted core load | missed, open |
+| Power, 3 GHz (mW) | at most 36, typical | 30.94 | | | | extracted core | met |
+| TIA phase margin, differential (deg) | at least 45 | 58.7 | 61.8 | 63.1 | 56.4 | open TIA copies, schematic | met |
+| TIA phase margin, common mode (deg) | at least 45 | 59.6 | 63.1 | 64.4 | 54.4 | open TIA copies, schematic | met |
+| TIA closed-loop bandwidth (MHz), own row | at least 20 | 43.7 | 34.0 | 35.1 | 55.8 | extracted core | met |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | schematic | met |
 | Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | extracted core | met |
-| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -53.80 | -55.32 | -55.09 | -54.26 | extracted core | met, 1.52 dB |
-| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -59.38 | -60.89 | -60.62 | -59.12 | extracted core | met, 1.77 dB |
-| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -66.52 | -68.26 | -67.95 | -66.09 | extracted core | met, 2.17 dB |
-| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -71.97 | -74.00 | -73.57 | -72.33 | extracted core | met, 2.02 dB |
-| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.10 | 0.08 | 0.21 | 0.03 | model and whole receiver | met |
-| Model gain, 3 GHz (dB), own row | at least 30 | 36.50 | 35.39 | 34.45 | 36.93 | model | met |
+| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -55.41 | -55.92 | -55.21 | -54.87 | extracted core | met, 1.05 dB |
+| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.54 | -61.36 | -60.56 | -60.21 | extracted core | met, 1.15 dB |
+| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.45 | -68.57 | -67.83 | -67.20 | extracted core | met, 1.37 dB |
+| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -73.34 | -74.44 | -73.69 | -72.75 | extracted core | met, 1.69 dB |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.13 | 0.04 | 0.06 | 0.00 | model and whole receiver | met |
+| Model gain, 3 GHz (dB), own row | at least 30 | 36.17 | 34.84 | 34.34 | 36.89 | model | met |
 | Model S11, worst of the band (dB), own row | at most -10 | -12.13 | -10.61 | -11.27 | -13.19 | model | met |
-| IIP3, 3 GHz (dBm), stretch | at least -20 | -15.35 | -15.73 | -14.14 | -14.64 | model | met |
-| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.59 | 74.99 | 75.56 | 76.88 | model | met |
+| IIP3, 3 GHz (dBm), stretch | at least -20 | -15.01 | -15.15 | -14.02 | -14.60 | model | met |
+| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.67 | 74.81 | 75.38 | 76.92 | model | met |
 
 At the ff crossing (fast_cold's process and passives at 1.08 V and 85 C) the same run reads
-34.36 dB at 3.5 GHz (own row, at least 31 dB) and LO pulses on for 36.0 to 36.5% at the switch
+33.55 dB at 3.5 GHz (own row, at least 31 dB) and LO pulses on for 37.8 to 38.3% at the switch
 turn-on level (own rows, 22 to 28%). The worst edge spacing (skew_ps) of the 30 mismatch samples
-is 5.97 ps beside their 2.47 degrees. The sequencer bench had no failure and the reset test no
+is 6.65 ps beside their 2.33 degrees. The sequencer bench had no failure and the reset test no
 unknown output, and the routed sequencer has 4.76 ns of setup and 0.13 ns of hold slack with no
 violation. Power at typical splits into bias 0.42 mW, LNA 6.10 mW, balun 3.17 mW, core 4.63 mW
-and logen 21.45 mW. The drawn core passed its own configuration in the same CI run (SIGNOFF
-PASS: DRC, LVS, extraction and its bandwidth row).
+and logen 16.62 mW. The drawn core passed its own configuration in the same CI run (SIGNOFF
+PASS: DRC, LVS, extraction, its bandwidth row and its planted fault).
 
-The receiver settles within 0.1 dB of a loopback step in 40 ns at typical and 70 ns at slow_hot
-(runs/settling.md). The gain at 3.5 GHz and slow_cold reads 31.27 dB at the sign-off's reltol
-1e-3 against 33.00 and 32.91 dB at 1e-4 and 1e-5, so that figure is not converged; every other
-case of the convergence record reads within 0.08 dB of its finest level at the sign-off's setting
-(runs/convergence.md).
-The open items, each with its figure, are in signoff/pending. The whole of `.ci/run` took 38.5
-minutes and 216.9 CPU minutes on 8 cores, far over the plan's 80 (doc/verification.md).
+The receiver settles within 0.1 dB of a loopback step in 50 ns at typical and 80 ns at slow_hot
+(runs/settling.md, remade on this design). The rx, loopback and noise benches read each level
+from three reads at the end of a shorter window and extrapolate the rest of the tail
+(doc/verification.md). The convergence and crossing records under runs/ were made on the design
+before the leaner LO generator and are not yet remade. The open items, each with its figure,
+are in signoff/pending. The whole of `.ci/run` took 21 minutes and 131.2 CPU minutes on 8 cores,
+over the plan's 80, and its longest run, the loopback bench at fast_cold, took 537 CPU s
+against 8 minutes (doc/verification.md).
 
 ## Running
 

@@ -45,3 +45,10 @@ bench feeds logen a fixed 50 uA, while the constant-gm reference gives about 1.5
 bcs resistors, so at the two crossings with bcs passives it understates the pulses. The dc bench
 at fs failed: gmin and source stepping both failed, and the transient operating point had not
 finished after 18 minutes, when the run was stopped. Both are open in signoff/pending.
+
+The record above is of the LO generator and TIA compensation before the present design and is
+not yet remade. On the present design the sign-off run of commit 69bc1c2 (2026-12-21) reads
+33.55 dB at 3.5 GHz and on-times of 37.8 to 38.3% at ff_low_hot, the quadrature bench at
+ss_bcs_hot gives a 31.91% narrowest midpoint pulse and on-times of 29.46 to 36.20%, and tia_loop
+keeps at least 53.7 degrees differential and 52.6 degrees common mode at every crossing
+(doc/design_notes.md).

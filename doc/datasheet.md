@@ -47,7 +47,7 @@ outputs drive a next stage of about 1 pF a side.
 ## Performance
 
 Every figure below is from one run, the sign-off that `.ci/run` made on a fresh clone of commit
-fd12c25 on 2026-12-20 (`signoff run signoff/jujra.toml`), which ended with SIGNOFF OPEN: every
+69bc1c2 on 2026-12-21 (`signoff run signoff/jujra.toml`), which ended with SIGNOFF OPEN: every
 row of the specification is met, and the project's own rows for the widest LO pulse at the
 switch turn-on level are missed (signoff/pending). The core (mixer and TIAs) is its drawn and
 extracted layout with the fingers of each device merged, and every other block is its schematic
@@ -58,58 +58,56 @@ passives.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.54 | 36.78 | 35.84 | 37.76 | rx | extracted core |
-| Conversion gain, 3 GHz (dB) | at least 30 | 36.61 | 35.47 | 34.59 | 36.98 | rx | extracted core |
-| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 36.15 | 34.94 | 31.27 | 36.61 | rx | extracted core |
-| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.25 | 0.05 | 0.00 | rx | extracted core |
+| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.40 | 36.25 | 35.65 | 37.72 | rx | extracted core |
+| Conversion gain, 3 GHz (dB) | at least 30 | 36.26 | 34.74 | 34.13 | 36.88 | rx | extracted core |
+| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 35.71 | 34.15 | 32.85 | 36.49 | rx | extracted core |
+| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.16 | 0.15 | 0.02 | rx | extracted core |
 | S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.13 | -10.60 | -11.26 | -13.19 | s11 | extracted core |
-| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.95 | 9.23 | 8.24 | 6.75 | noise | extracted core |
-| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.47 worst of 30 samples | 0.07 | 0.05 | 0.09 | quadrature | logen, extracted core as its load |
-| Narrowest LO pulse at the midpoint, 3.5 GHz (%) | at least 20 | 30.7 | 24.4 | 29.8 | 28.8 | quadrature | logen, extracted core as its load |
-| Narrowest LO pulse at the turn-on level (%) | at least 22 | 35.6 | 31.9 | 36.9 | 30.8 | quadrature | logen, extracted core as its load |
-| Widest LO pulse at the turn-on level (%) | at most 28 | 36.1 | 41.8 | 39.9 | 30.9 | quadrature | logen, extracted core as its load |
-| Power, 3 GHz (mW) | at most 36, typical | 35.77 |  |  |  | rx | extracted core |
-| TIA phase margin, differential (deg) | at least 45 | 60.7 | 61.9 | 65.0 | 59.6 | tia_loop | open TIA copies, schematic |
-| TIA phase margin, common mode (deg) | at least 45 | 58.4 | 62.2 | 63.2 | 52.6 | tia_loop | open TIA copies, schematic |
-| TIA closed-loop bandwidth (MHz) | at least 20 | 41.5 | 32.3 | 34.1 | 52.8 | tia_loop | extracted core |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.85 | 9.10 | 7.97 | 6.70 | noise | extracted core |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.33 worst of 30 samples | 0.58 | 0.29 | 0.14 | quadrature | logen, extracted core as its load |
+| Narrowest LO pulse at the midpoint, 3.5 GHz (%) | at least 20 | 36.1 | 33.2 | 37.3 | 32.0 | quadrature | logen, extracted core as its load |
+| Narrowest LO pulse at the turn-on level (%) | at least 22 | 37.2 | 34.7 | 38.7 | 31.4 | quadrature | logen, extracted core as its load |
+| Widest LO pulse at the turn-on level (%) | at most 28 | 37.6 | 44.0 | 42.3 | 31.7 | quadrature | logen, extracted core as its load |
+| Power, 3 GHz (mW) | at most 36, typical | 30.94 |  |  |  | rx | extracted core |
+| TIA phase margin, differential (deg) | at least 45 | 58.7 | 61.8 | 63.1 | 56.4 | tia_loop | open TIA copies, schematic |
+| TIA phase margin, common mode (deg) | at least 45 | 59.6 | 63.1 | 64.4 | 54.4 | tia_loop | open TIA copies, schematic |
+| TIA closed-loop bandwidth (MHz) | at least 20 | 43.7 | 34.0 | 35.1 | 55.8 | tia_loop | extracted core |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | lna_loop | schematic |
 | Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | startup | extracted core |
-| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -53.80 | -55.32 | -55.09 | -54.26 | loopback | extracted core |
-| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -59.38 | -60.89 | -60.62 | -59.12 | loopback | extracted core |
-| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -66.52 | -68.26 | -67.95 | -66.09 | loopback | extracted core |
-| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -71.97 | -74.00 | -73.57 | -72.33 | loopback | extracted core |
-| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.10 | 0.08 | 0.21 | 0.03 | model | model, and the whole receiver with the extracted core |
-| Model gain, 3 GHz (dB) | at least 30 | 36.50 | 35.39 | 34.45 | 36.93 | model | model |
+| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -55.41 | -55.92 | -55.21 | -54.87 | loopback | extracted core |
+| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.54 | -61.36 | -60.56 | -60.21 | loopback | extracted core |
+| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.45 | -68.57 | -67.83 | -67.20 | loopback | extracted core |
+| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -73.34 | -74.44 | -73.69 | -72.75 | loopback | extracted core |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.13 | 0.04 | 0.06 | 0.00 | model | model, and the whole receiver with the extracted core |
+| Model gain, 3 GHz (dB) | at least 30 | 36.17 | 34.84 | 34.34 | 36.89 | model | model |
 | Model S11, worst of the band (dB) | at most -10 | -12.13 | -10.61 | -11.27 | -13.19 | model_input | model |
-| IIP3, 3 GHz (dBm), stretch | at least -20 | -15.35 | -15.73 | -14.14 | -14.64 | model | model |
-| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.59 | 74.99 | 75.56 | 76.88 | model | model |
+| IIP3, 3 GHz (dBm), stretch | at least -20 | -15.01 | -15.15 | -14.02 | -14.60 | model | model |
+| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.67 | 74.81 | 75.38 | 76.92 | model | model |
 
-The loopback spread across the corners is 1.52, 1.77, 2.17 and 2.02 dB for steps 1 to 4. The
+The loopback spread across the corners is 1.05, 1.15, 1.37 and 1.69 dB for steps 1 to 4. The
 noise figure is an estimate from .noise with the mixer switches frozen in one phase, scaled by
 the measured conversion gain, because ngspice has no periodic noise analysis. The quadrature
 error at typical is the worst of 30 mismatch samples with fixed seeds. The other corners have
 no mismatch and show the systematic error. The on-times are read at the switch turn-on level,
 the gate voltage at which a bench-side copy of one switch at the RF node's mean level carries
 0.1 uA times W/L with 50 mV across it. Power at typical splits into bias 0.42 mW, LNA 6.10 mW,
-balun 3.17 mW, core 4.63 mW and logen 21.45 mW. At the ff crossing (fast_cold's process and
-passives at 1.08 V and 85 C) the gain at 3.5 GHz is 34.36 dB and the pulses are on for 36.0 to
-36.5% at the turn-on level.
+balun 3.17 mW, core 4.63 mW and logen 16.62 mW. At the ff crossing (fast_cold's process and
+passives at 1.08 V and 85 C) the gain at 3.5 GHz is 33.55 dB and the pulses are on for 37.8 to
+38.3% at the turn-on level.
 
 The model's conversion is measured at 1.75, 3 and 3.5 GHz, so its gain follows the receiver's
 across the band (model bench and rx, same run):
 
 | Gain (dB) | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| 1.75 GHz, model | 37.48 | 36.72 | 35.85 | 37.67 |
-| 1.75 GHz, receiver | 37.54 | 36.78 | 35.84 | 37.76 |
-| 3.5 GHz, model | 36.09 | 34.88 | 32.63 | 36.55 |
-| 3.5 GHz, receiver | 36.15 | 34.94 | 31.27 | 36.61 |
+| 1.75 GHz, model | 37.40 | 36.23 | 35.56 | 37.73 |
+| 1.75 GHz, receiver | 37.40 | 36.25 | 35.65 | 37.72 |
+| 3.5 GHz, model | 35.72 | 34.28 | 33.07 | 36.37 |
+| 3.5 GHz, receiver | 35.71 | 34.15 | 32.85 | 36.49 |
 
-The receiver's 31.27 dB at 3.5 GHz and slow_cold is not converged: reltol 1e-4 and 1e-5 read
-33.00 and 32.91 dB there (runs/convergence.md), against which the model agrees within 0.3 dB. The model's
-settling is fitted to the receiver's step response at each corner, a single pole of 9.3, 15.2,
-11.0 and 5.8 ns at typ, slow_hot, slow_cold and fast_cold, which settles to 0.1 dB in 41, 68, 49
-and 26 ns.
+They agree within 0.23 dB at every corner and band edge. The model's settling is fitted to the
+receiver's step response at each corner, a single pole of 9.4, 15.5, 9.8 and 5.7 ns at typ,
+slow_hot, slow_cold and fast_cold, which settles to 0.1 dB in 42, 69, 44 and 25 ns.
 
 The sequencer and its routed layout, from the same run:
 
@@ -122,8 +120,8 @@ The sequencer and its routed layout, from the same run:
 | Routing and antenna violations | 0 | 0 | flow |
 
 The drawn core passes its own configuration (`signoff run signoff/core.toml`, SIGNOFF PASS):
-zero DRC errors, an LVS match and a closed-loop TIA bandwidth of at least 32.2 MHz (slow_hot)
-with at most 0.04 dB of peaking.
+zero DRC errors, an LVS match and a closed-loop TIA bandwidth of at least 33.9 MHz (slow_hot)
+with no peaking.
 
 ## Plots
 
@@ -170,7 +168,7 @@ is idle again within three cycles.
 
 A step changes on a rising edge of ref_clk and strobe rises (hold_count - 1) cycles later, so
 the least hold_count is the one that lets the outputs settle within that time. The receiver
-settles to within 0.1 dB of a step from the loopback off in 40 ns at typical and in 70 ns at
+settles to within 0.1 dB of a step from the loopback off in 50 ns at typical and in 80 ns at
 slow_hot, the slowest corner (runs/settling.md, from `make settling`, whole receiver on
 transistors with the extracted core). In the test each step after the first starts from the
 level of the step before, about twice its own, and takes a little longer. The sequencer bench
@@ -187,8 +185,9 @@ strobed step 3 0.11 dB short of its settled level.
 
 The sequencer is timed for ref_clk up to 100 MHz (flow/constraint.sdc, a 10 ns period with a 5%
 derate at the slow and fast corners). make tester ran the sequence at 100 MHz with hold_count
-12 on the whole receiver at typical, before the TIAs were changed for faster settling, and each
-strobed level lay within 0.11 dB of the loopback bench (runs/tester_typ.md).
+12 on the whole receiver at typical, on the TIAs and LO generator before this design, and each
+strobed level lay within 0.11 dB of the loopback bench (runs/tester_typ.md). It was not run on
+this design.
 
 A single reading carries the receiver's noise at the TIA's full bandwidth, about 0.8 mV rms on
 each channel at typical in a run of the model with its typical parameters at a 1 ns step (a
@@ -209,16 +208,16 @@ guard band of 0.5 dB.
 
 | Step | Output at the four corners (dBV) | Low limit (dBV) | High limit (dBV) | Low limit (mV) | High limit (mV) |
 |---|---|---|---|---|---|
-| 1 | -20.50 to -17.19 | -21.6 | -16.1 | 83.2 | 157 |
-| 2 | -26.04 to -22.14 | -27.1 | -21.1 | 44.2 | 88.1 |
-| 3 | -33.37 to -29.11 | -34.4 | -28.1 | 19.1 | 39.4 |
-| 4 | -38.99 to -35.36 | -40.0 | -34.3 | 10.0 | 19.3 |
+| 1 | -21.34 to -17.99 | -22.4 | -16.9 | 75.9 | 143 |
+| 2 | -26.69 to -23.34 | -27.7 | -22.3 | 41.2 | 76.7 |
+| 3 | -33.96 to -30.32 | -35.0 | -29.3 | 17.8 | 34.3 |
+| 4 | -39.82 to -35.88 | -40.9 | -34.8 | 9.02 | 18.2 |
 
 | Ratio | At the four corners (dB) | Low limit (dB) | High limit (dB) |
 |---|---|---|---|
-| step 2 to step 1 | -5.57 to -4.86 | -6.1 | -4.3 |
-| step 3 to step 1 | -12.94 to -11.83 | -13.5 | -11.3 |
-| step 4 to step 1 | -18.67 to -18.08 | -19.2 | -17.5 |
+| step 2 to step 1 | -5.44 to -5.13 | -6.0 | -4.6 |
+| step 3 to step 1 | -12.65 to -12.03 | -13.2 | -11.5 |
+| step 4 to step 1 | -18.53 to -17.89 | -19.1 | -17.3 |
 
 The output levels are the loopback bench's step levels plus its own conversion gain at each
 corner (loopback bench, sign-off run), so they are what the tester reads. Each limit is rounded

@@ -14,7 +14,7 @@ whole-receiver deck feeds the antenna port through 50 ohm, the 0.5 nH bond wire 
 RF) and the 60 fF pad, and the LO from a 50 ohm a side sine at twice the RF with 0 dBm available
 a side (bench/front.inc). The decks start the divider from a defined state (bench/start.inc).
 Each level is the mean over whole LO periods (about 4 ns) at the end of its window. The receiver
-settles to 0.1 dB in 70 ns at slow_hot (runs/settling.md), longer than any window, so the rx,
+settles to 0.1 dB in 80 ns at slow_hot (runs/settling.md), longer than any window, so the rx,
 loopback and noise benches extrapolate the tail that remains from three reads 5 ns apart. The
 tail turns on the I/Q plane as it shrinks, because the mixer couples I into Q, so the ratio of
 successive changes is taken as a complex number. A level is not printed where the magnitude of
@@ -86,8 +86,8 @@ bench/records.toml holds the decks of make tester and make settling. The tester'
 
 ## CPU time
 
-Each run's CPU time in the sign-off run (`.ci/run` on a fresh clone of commit fd12c25,
-2026-12-20, nothing else running, signoff's default parallelism on 8 cores), from
+Each run's CPU time in the sign-off run (`.ci/run` on a fresh clone of commit 69bc1c2,
+2026-12-21, nothing else running, signoff's default parallelism on 8 cores), from
 scripts/cpu_table.py. A run is timed by what it printed where that covers the whole run, and
 otherwise by the wall clock from its start to the end of its log, because ngspice restarts its
 analysis time at every reset. The model bench's block runs are counted in its CPU time but not
@@ -95,69 +95,34 @@ in its simulated nanoseconds.
 
 | Bench | Runs | Simulated (ns) | CPU (s) | Longest run (s) | Longest run | CPU per simulated ns (s) | Timed by |
 |---|---|---|---|---|---|---|---|
-| rx | 13 | 1345 | 4124 | 711 | rx/fast_cold_frf_3000000000.0 | 3.06 | wall clock |
-| loopback | 4 | 1160 | 3394 | 1288 | loopback/fast_cold | 2.93 | wall clock |
-| model | 4 | 271, 12 transients unread | 2356 | 864 | model/fast_cold | 8.7 | printed |
-| quadrature | 35 | 270 | 1667 | 64 | quadrature/typ_sample_19 | 6.18 | printed |
-| noise | 4 | 260 | 913 | 364 | noise/fast_cold | 3.51 | wall clock |
-| flow | 1 | 0 | 148 | 148 | flow/typ | no transient | wall clock |
-| model_input (faults/lna_feedback_model/run) | 4 | 0 | 68 | 25 | model_input/slow_cold | no transient | printed |
-| model_input | 4 | 0 | 67 | 25 | model_input/slow_cold | no transient | printed |
-| s11 | 4 | 0 | 30 | 8 | s11/fast_cold | no transient | wall clock |
-| s11 (faults/lna_feedback_length/run) | 4 | 0 | 30 | 8 | s11/typ | no transient | wall clock |
-| startup | 4 | 12000 | 13 | 4 | startup/fast_cold | 0.00108 | printed |
+| rx | 13 | 869 | 2273 | 317 | rx/fast_cold_frf_3000000000.0 | 2.62 | printed |
+| loopback | 4 | 592 | 1459 | 537 | loopback/fast_cold | 2.46 | printed |
+| model | 4 | 771 | 1451 | 411 | model/fast_cold | 1.88 | printed |
+| quadrature | 35 | 270 | 1388 | 52 | quadrature/fast_cold | 5.14 | printed |
+| noise | 4 | 240 | 617 | 235 | noise/fast_cold | 2.57 | wall clock |
+| flow | 1 | 0 | 180 | 180 | flow/typ | no transient | wall clock |
+| model_input | 4 | 0 | 67 | 26 | model_input/slow_cold | no transient | printed |
+| model_input (faults/lna_feedback_model/run) | 4 | 0 | 63 | 22 | model_input/slow_cold | no transient | printed |
+| s11 | 4 | 0 | 30 | 11 | s11/typ | no transient | wall clock |
+| s11 (faults/lna_feedback_length/run) | 4 | 0 | 26 | 8 | s11/typ | no transient | wall clock |
+| startup | 4 | 12000 | 13 | 4 | startup/fast_cold | 0.00107 | printed |
+| sequencer | 1 | 0 | 10 | 10 | sequencer/typ | no transient | wall clock |
 | tia_loop | 4 | 0 | 9 | 3 | tia_loop/fast_cold | no transient | printed |
-| sequencer | 1 | 0 | 9 | 9 | sequencer/typ | no transient | wall clock |
-| tia_loop (faults/tia_cross_dimension/run) | 4 | 0 | 8 | 3 | tia_loop/fast_cold | no transient | printed |
+| tia_loop (faults/tia_cross_dimension/run) | 4 | 0 | 8 | 2 | tia_loop/fast_cold | no transient | printed |
 | sequencer (faults/strobe_early/run) | 1 | 0 | 8 | 8 | sequencer/typ | no transient | wall clock |
-| lna_loop | 4 | 0 | 6 | 2 | lna_loop/typ | no transient | printed |
-| all | 95 | | 12850 | | | | |
+| lna_loop | 4 | 0 | 6 | 1 | lna_loop/slow_hot | no transient | printed |
+| all | 95 | | 7606 | | | | |
 
-The whole of `.ci/run` took 2310 s of wall time and 216.9 CPU minutes (215.5 user and 1.4
+The whole of `.ci/run` took 1261 s of wall time and 131.2 CPU minutes (130.1 user and 1.2
 system), with the core's configuration and the short tests. The plan allows 80 CPU minutes and
-8 CPU minutes a run. The longest runs are the loopback bench at fast_cold (1288 s), rx at 3 GHz
-at fast_cold (711 s) and the model bench at fast_cold (864 s). fast_cold costs the most of the
-four corners in the rx, loopback, model and noise benches, two to two and a half times as much
-as slow_hot. The budget is open in signoff/pending. The review's two runs of the design before this step,
-on a machine of this kind, took 230 to 244 CPU minutes (design review, finding 26), so the
-sign-off is about 10% cheaper, although the rx and loopback benches now simulate 30 to 40% fewer
-nanoseconds. The model bench's two more core runs take part of the difference, and the rest was
-not traced.
-
-## The model bench
-
-The model bench runs two transients a corner. The core run starts the LO at 3 GHz, reads the
-offset at 8 ns and then steps the LO and the tone to 1.75 and 3.5 GHz. The receiver run reads
-its offset at 20 ns and then starts the tone. Each tone is held until the last quarter of its
-time changed the output by at most tail_stop of the quarter before, or for 40 ns. tail_stop is
-0.47 in the core run, which is three time constants of a single pole, and 0.4 (3.7 time
-constants) in the receiver run, whose step response the model's settling is fitted to. The
-checks fall every 4 ns from 16 ns in the core run, so that every change of frequency finds the
-divider as a fresh start would, and every 2 ns in the receiver run. The settled vector is
-extrapolated from reads at a half, three quarters and the whole of the tone time, with the
-complex ratio of the two changes. A corner that settles slowly therefore keeps the 40 ns tones,
-and fast_cold runs about half of the time that it ran before.
-
-Each corner's run below is `signoff sim signoff/jujra.toml model --corner CORNER -j 1` on
-2026-12-21, on the netlists of the sign-off run, with other runs sharing the machine (load
-average 5 to 7 on 8 cores). CPU is the sum of the bench's printed parts (cpu_front_s to
-cpu_model_s), and the sign-off run's is summed the same way.
-
-| Corner | Tones at 3, 1.75 and 3.5 GHz (ns) | Receiver tone (ns) | Simulated (ns) | CPU (s) | Sign-off run: simulated (ns) | Sign-off run: CPU (s) |
-|---|---|---|---|---|---|---|
-| typ | 32, 24, 32 | 36 | 152 | 463 | 215 | 600 |
-| slow_hot | 40, 36, 40 | 40 | 184 | 378 | 215 | 420 |
-| slow_cold | 36, 28, 28 | 40 | 160 | 424 | 215 | 476 |
-| fast_cold | 20, 16, 24 | 24 | 112 | 538 | 215 | 850 |
-| all | | | 608 | 1803 | 860 | 2347 |
-
-fast_cold is still over the 480 s that a run may take while the machine is this busy. Its core
-run took 277 s for 68 ns and its receiver run 229 s for 44 ns, 4.1 and 5.2 s a simulated
-nanosecond, where the sign-off run's core and receiver runs took 3.6 and 4.2 s. Run side by side
-at fast_cold on 2026-12-21, this bench took 534 s and the bench of commit 70f8b5e 995 s, so the
-bench takes 54% of its former CPU time, which is 457 s of the sign-off run's 850 s. The rows,
-the fitted step response and the accuracy of each change are in the design notes ("Model bench
-cut to the CPU budget").
+8 CPU minutes a run. Every run but one is under 8 minutes. The loopback bench at fast_cold took
+537 s, the model bench at fast_cold 411 s and rx at 3 GHz at fast_cold 317 s. The sign-off run
+of commit fd12c25 (2026-12-20) took 216.9 CPU minutes, with 1288 s for the loopback bench at
+fast_cold. The shorter windows of the rx, loopback, noise and model benches make most of the
+difference, and the quadrature bench, which simulates the LO generator alone, took 1388 s
+against 1667 s. fast_cold still
+costs the most of the four corners in every transient bench. The budget is open in
+signoff/pending.
 
 ## Short tests
 
