@@ -226,13 +226,11 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        (on for 22 to 28% of the period). The switches are narrowed only where the worst crossing
        allows, and the ff crossing runs in CI as project rows.
      - gain_3g5_ff_hot, lo_on_time_min_ff_hot and lo_on_time_max_ff_hot in signoff/jujra.toml,
-       and runs/crossings.md (make crossings) for the other crossings. Closed for the gain on the LO generator before the present one: every crossing held 31
-       dB at 3.5 GHz (runs/crossings.md, lowest 32.53 dB at ss_bcs_cold), and with the present
-       one gain_3g5_ff_hot reads 33.55 dB in the sign-off in CI of commit 69bc1c2; the other
-       crossings were not remade. Open for the pulse: the widest pulse is on for 31.7 to 44.0%
-       at the turn-on level at the corners and 38.3% at the ff crossing (same run), and 29.46 to
-       36.20% at ss_bcs_hot, whose narrowest midpoint width is now 31.91% (quadrature bench,
-       scratch configuration, 2026-12-21).
+       and runs/crossings.md (make crossings) for the other crossings. Closed for the gain: every crossing holds 31 dB at 3.5 GHz (runs/crossings.md of
+       2026-12-21, lowest 31.89 dB at ss_bcs_hot), and gain_3g5_ff_hot reads 33.55 dB in the
+       sign-off in CI of commit 69bc1c2. Open for the pulse: the widest pulse is on for 31.7 to
+       44.0% at the turn-on level at the corners (same run) and 33.20 to 39.23% at the crossings,
+       while the narrowest is on for at least 29.46% (runs/crossings.md).
    * - 22
      - The LO budget is below the charge it must move. 6.5 mW for drivers, gates and switches is
        376 fF a phase at 1.2 V and 3 GHz, while the output stage alone switched about 330 fF a

@@ -968,8 +968,9 @@ recut benches came together (commit 075f779 and its parents, extracted core, 202
 - **The fs crossing's operating point fails in the LO generator.** The dc deck at fs (the
   crossing record's run of commit fd12c25, copied) found an operating point in under two minutes
   with four ideal pulse sources in place of logen, and none with logen by gmin or source
-  stepping, with more steps and iterations, so the failure lies in logen's DC solution. The
-  leaner generator was not run there.
+  stepping, with more steps and iterations, so the failure lies in logen's DC solution. With
+  the leaner generator the crossing record's dc run at fs found its operating point in 22 s
+  (runs/crossings.md of 2026-12-21).
 - **The first sign-off of the merged design refused the gain at the ff crossing.** `.ci/run` on a
   fresh clone of commit 075f779 ended SIGNOFF FAIL, because rx at 3.5 GHz at the ff crossing
   printed no gain_db: the offset in the lead-in read 57.8, 78.2 and 69.1 uV on I at 18, 24 and 30
