@@ -90,7 +90,9 @@ The receiver settles within 0.1 dB of a loopback step in 50 ns at typical and 80
 from three reads at the end of a shorter window and extrapolate the rest of the tail
 (doc/verification.md). The crossing record (runs/crossings.md, remade on this design) holds 31
 dB at 3.5 GHz at every crossing and misses only the widest LO pulse. The convergence record was
-made on the design before the leaner LO generator and is not yet remade. The open items, each with its figure,
+made on the design before the leaner LO generator and is not yet remade, so no figure of
+this run is shown converged at the sign-off's tolerance (integration_tolerance in
+signoff/pending). The open items, each with its figure,
 are in signoff/pending. The whole of `.ci/run` took 21 minutes and 131.2 CPU minutes on 8 cores,
 over the plan's 80, and its longest run, the loopback bench at fast_cold, took 537 CPU s
 against 8 minutes (doc/verification.md).

@@ -173,8 +173,11 @@ slow_hot, the slowest corner (runs/settling.md, from `make settling`, whole rece
 transistors with the extracted core). In the test each step after the first starts from the
 level of the step before, about twice its own, and takes a little longer. The sequencer bench
 runs the sequence on the model with the slow_hot parameters, whose step response is fitted to
-the receiver's, and needs hold_count 9 at 100 MHz (strobe 80 ns after the change), where 8
-strobed step 3 0.11 dB short of its settled level.
+the receiver's, and passes at hold_count 9 at 100 MHz (strobe 80 ns after the change) in the
+sign-off run of commit 69bc1c2. Note that the model's single pole settles in 69 ns at slow_hot
+against the 80 ns of the transistors, so that check is not conservative, and a step that starts
+from the step before was not run on transistors at slow_hot. Where the test has time, use one
+more cycle than the table gives.
 
 | ref_clk (MHz) | Least hold_count | Strobe after the step change (ns) |
 |---|---|---|
