@@ -5,12 +5,12 @@
 * The lead-in reads the offset while the LO starts, and the tone follows it for a whole number
 * of RF periods. At 3 GHz a large tone then follows in a third window.
 .param frf=3e9
-.param tlead=30n
+.param tlead=40n
 .param twin=30n
 .param ton={floor(twin*frf + 0.5)/frf}
 .param tbig=22n
 .param tread=5n
-.param tread_lead=6n
+.param tread_lead=10n
 .param pss=-50
 .param pbig=-30
 .param vpk={2*sqrt(2*50*1e-3*pow(10, pss/10))}
@@ -68,9 +68,10 @@ let vq = v(qp) - v(qn)
 
 * Extrapolate each window's settled vector from three reads
 * The tail turns as it shrinks, because the mixer couples I into Q, so the ratio of successive
-* changes is taken as a complex number on the I/Q plane. The reads are 5 ns apart, and 6 ns in
-* the lead-in, where the start-up leaves a slower tail (0.75 in 5 ns at slow_hot). Window 0 ends
-* the lead-in, window 1 the tone and window 2 the large tone.
+* changes is taken as a complex number on the I/Q plane. The reads are 5 ns apart in the tone
+* windows. In the lead-in the offset carries a fast part of the start-up over a slow one of
+* about 19 ns, often of the other sign, so the lead-in runs 40 ns and its reads are 10 ns apart,
+* from 16 ns on. Window 0 ends the lead-in, window 1 the tone and window 2 the large tone.
 let level_i = vector(3)
 let level_q = vector(3)
 let ratio = vector(3)

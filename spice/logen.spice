@@ -93,11 +93,11 @@ Cwire_bq_p bq_p vss 5f $ wire estimate
 Cwire_bq_n bq_n vss 5f $ wire estimate
 
 * Drive the four phases
-* Each output pulse starts on its own phase and ends on the phase before it.
-xphase0 bi_p p0 p270 lo0 ref0 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
-xphase90 bq_p p90 p0 lo90 ref90 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
-xphase180 bi_n p180 p90 lo180 ref180 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
-xphase270 bq_n p270 p180 lo270 ref270 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+* Each output pulse starts on the rise of its own phase and ends on the rise of the next one.
+xphase0 bi_p p0 p90 lo0 ref0 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+xphase90 bq_p p90 p180 lo90 ref90 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+xphase180 bi_n p180 p270 lo180 ref180 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+xphase270 bq_n p270 p0 lo270 ref270 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
 Cwire_lo0 lo0 vss 20f $ wire estimate
 Cwire_lo90 lo90 vss 20f $ wire estimate
 Cwire_lo180 lo180 vss 20f $ wire estimate
@@ -105,8 +105,7 @@ Cwire_lo270 lo270 vss 20f $ wire estimate
 
 * Buffer the reference tap in phase with phase 0
 * The tap of the 180 degree cell follows its converter, which is in phase with phase 0. The
-* second stage drives lo_ref alone, and the three other taps carry no stand-in for its gates,
-* which moves the quadrature error by less than 0.1 degree.
+* second stage drives lo_ref alone, and the three other taps carry no stand-in for its gates.
 XMrp lo_ref ref180 vdd_ref vdd_ref sg13_lv_pmos w=16u l=0.13u ng=4 $ full swing into lo_ref's wire and the loopback NAND at ss, 3.5 GHz
 XMrn lo_ref ref180 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 $ half the PMOS width
 Cwire_ref0 ref0 vss 3f $ wire estimate, second stage beside the cell
@@ -118,12 +117,12 @@ Cwire_lo_ref lo_ref vss 30f $ wire estimate, to the edge of logen
 .ends logen
 
 
-* One phase: three AC-coupled converter stages, the phase driver, the pulse gate and the tap
+* One phase: three AC-coupled converter stages, the phase driver, the stop inverter, the pulse gate and the tap
 * Each converter stage has its NMOS and PMOS gates coupled separately and biased one
 * threshold from their own rails, so that neither device works near the trip point of a
 * CMOS inverter. The gates settle in about 0.5 ns (5 kohm), short enough to start quickly
 * and long against half a period at 1.75 GHz.
-.subckt logen_phase in own other lo tap vbn vbp vdd_convert vdd_drive vdd_ref vss
+.subckt logen_phase in own next lo tap vbn vbp vdd_convert vdd_drive vdd_ref vss
 
 * Convert, first stage
 XCn1 gn1 in cap_cmim w=7u l=7u $ 73 fF, 85% of the swing onto the gate
@@ -156,25 +155,32 @@ XMn3 c3 gn3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ fanout of about three into
 XMp3 c3 gp3 vdd_convert vdd_convert sg13_lv_pmos w=24u l=0.13u ng=6 $ twice the NMOS
 
 * Drive the phase
-XMdp own c3 vdd_drive vdd_drive sg13_lv_pmos w=20u l=0.13u ng=10 $ two pulse gates, about 80 fF with wire
-XMdn own c3 vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ under a third of the PMOS, phases near 58% at slow_cold for full pulses
+XMdp own c3 vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ own pulse gate and the previous cell's stop inverter, about 60 fF with wire
+XMdn own c3 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 $ phases near 48%, so the stop inverter this phase drives is high again well before its pulse
 Cwire_own own vss 10f $ wire estimate
+
+* Stop the pulse on the next phase
+* Only rising phase edges time a pulse: each pulse starts on the rise of its own phase and
+* ends one stop-inverter delay after the rise of the next. A chain that is late or whose duty
+* cycle is off moves both edges it times alike, so neither moves the I/Q phase to first order.
+XMsp stop next vdd_drive vdd_drive sg13_lv_pmos w=8u l=0.13u ng=4 $ high again at least 35 degrees before the own phase rises
+XMsn stop next vss vss sg13_lv_nmos w=6u l=0.25u ng=3 $ delay holds the gate open for a full pulse at slow_cold, long L for a small threshold spread
+Cwire_stop stop vss 5f $ wire estimate
 
 * Gate the 25% pulse
 * The phase that starts the pulse drives the NMOS next to the output, so that the falling edge sees a discharged stack.
-* XMga only holds the output high while the next pulse is awaited, so it is kept small to unload the phase node.
-XMga nand own vdd_drive vdd_drive sg13_lv_pmos w=4u l=0.13u ng=2 $ holds the output only
-XMgb nand other vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ ends the pulse, output stage at fanout of three
+* XMga only holds the output high between the stop inverter's recovery and the next pulse, so it is kept small.
+XMga nand own vdd_drive vdd_drive sg13_lv_pmos w=2u l=0.13u ng=1 $ holds the output only
+XMgb nand stop vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ ends the pulse, output stage at fanout of three
 XMgc nand own mid vss sg13_lv_nmos w=16u l=0.13u ng=7 $ series pair as strong as XMgb
-XMgd mid other vss vss sg13_lv_nmos w=16u l=0.13u ng=7 $ matches XMgc
+XMgd mid stop vss vss sg13_lv_nmos w=16u l=0.13u ng=7 $ matches XMgc
 XMop lo nand vdd_drive vdd_drive sg13_lv_pmos w=32u l=0.13u ng=12 $ lo within 0.05 V of vdd at slow_cold and 3.5 GHz
-XMon lo nand vss vss sg13_lv_nmos w=20u l=0.13u ng=9 $ pulse end a little sharper than its start
+XMon lo nand vss vss sg13_lv_nmos w=28u l=0.13u ng=12 $ pulse end sharper than its start, trims the width by the stop delay
 
 * Tap the converter ahead of the driver
-* The driver holds the phase high for 54 to 60% of the period. Tapped there, lo_ref came out
-* 64.5% high and 0.8 dB short of its fundamental at slow_hot and 3 GHz. The converter output
-* stays within 50 to 53%. Only the first tap stage sits in each cell, so all four phases carry
-* the same tap load.
+* The converter output stays within 50 to 53% of the period, so lo_ref keeps a full
+* fundamental. Only the first tap stage sits in each cell, so all four phases carry the same
+* tap load.
 XMtp tap c3 vdd_ref vdd_ref sg13_lv_pmos w=6u l=0.13u ng=2 $ fanout of about three into the second stage (16/8 um)
 XMtn tap c3 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 $ half the PMOS width
 

@@ -91,7 +91,7 @@ def test_rx_subtracts_the_offset(tmp_path):
     assert one(offset, "compression_db") == pytest.approx(one(clean, "compression_db"), abs=0.01)
 
 
-@pytest.mark.parametrize("start, end", [(0, 30e-9), (30e-9, 60.1e-9)])
+@pytest.mark.parametrize("start, end", [(0, 40e-9), (40e-9, 70.1e-9)])
 def test_rx_refuses_a_ramp_in_either_window(tmp_path, start, end):
     # a ramp gives a tail ratio of 1, in the lead-in that reads the offset or in the tone window
     params = dict(IDEAL, ideal_ramp=0.01, ideal_ramp_from=start, ideal_ramp_to=end)
@@ -103,8 +103,10 @@ def test_rx_refuses_a_ramp_in_either_window(tmp_path, start, end):
 
 @pytest.mark.parametrize("bench", ["rx", "noise"])
 def test_still_offset_is_kept_as_read(tmp_path, bench):
-    # a 2 uV ramp over the lead-in has a tail ratio of 1 but moves under a thousandth of the tone
-    params = dict(IDEAL, ideal_ramp=2e-6, ideal_ramp_from=0, ideal_ramp_to=30e-9)
+    # a 2 uV ramp over the lead-in (40 ns in rx, 30 ns in noise) has a tail ratio of 1 but moves
+    # under a thousandth of the tone
+    lead_in = 40e-9 if bench == "rx" else 30e-9
+    params = dict(IDEAL, ideal_ramp=2e-6, ideal_ramp_from=0, ideal_ramp_to=lead_in)
     figures, log = benchrun.run(bench, tmp_path, IDEAL_RX, params, {"frf": 3e9})
     (tmp_path / "clean").mkdir()
     clean, clean_log = benchrun.run(bench, tmp_path / "clean", IDEAL_RX, IDEAL, {"frf": 3e9})

@@ -980,3 +980,64 @@ recut benches came together (commit 075f779 and its parents, extracted core, 202
   where its last change is under a thousandth of the smallest level read against it (at most
   about 0.01 dB on any figure), and print that share (offset_change_share). A larger wander
   still withholds every figure that depends on the offset, and the short tests hold both cases.
+
+
+# LO quadrature with mismatch in the whole receiver
+
+The entries below were met while the quadrature error with mismatch was brought under the
+specification's 3 degrees at every corner. Figures that name quadrature_rx come from `signoff sim`
+of that bench with ten fixed seeds (2026-12-21). Scratch copies of its sample folders ran as
+plain ngspice with one change each. The kit draws mismatch in netlist order, so a seed does not
+draw the same values once devices are added ahead of logen, and samples of two designs cannot be
+compared one for one.
+
+- **The quadrature error reached 14.7 degrees at slow_cold with mismatch.** On the design of the
+  sign-off run of commit 69bc1c2, quadrature_rx at slow_cold read 4.84, 3.26, 4.52, 6.55, 5.18
+  and 14.74 degrees for seeds 2 to 6 and 9, and 0.59, 0.26 and 0.05 for seeds 1, 8 and 10, and
+  one gate of seed 7 never swung. The bias block gave logen 32.9 uA there against 50 uA at
+  typical, and the first converter stage of each phase swung only about 0.4 V, so the chain ran
+  as a row of sine amplifiers whose mismatched trip points moved the phase edges. Copies of seed 5
+  with an ideal reference read 6.5 degrees at 33 uA, 1.4 at 40 uA, 1.0 at 45 uA and 0.96 at
+  50 uA. The quadrature row had run its mismatch at typical alone, on a fixed 50 uA, so it could
+  not show this. The quadrature_slow_cold row now runs the whole receiver at slow_cold.
+- **The bias block gives logen a near-constant current.** Logen now takes four times the current
+  of a resistor that carries one gate-source voltage, less 1.5 times the constant-gm current
+  (spice/bias.spice). Its reference reads 50.1, 49.6, 49.8 and 50.7 uA at typ, slow_hot,
+  slow_cold and fast_cold, and 37.9 to 66.6 uA over the crossings (operating points, ngspice),
+  with a spread of 0.68 uA over 20 mismatch samples at slow_cold. Two earlier forms fell short:
+  a wide diode in weak inversion left about 1 uA of margin, because its gate-source voltage falls
+  with temperature and the wcs resistor rises, and the dense diode alone, without the share taken
+  off, gave only 40 to 42 uA at slow_cold. With the new bias alone, quadrature_rx read at most
+  1.94 degrees at slow_cold (seed 6) but 3.24 and 2.79 degrees at slow_hot (seeds 4 and 6), so
+  the current was not the whole cause.
+- **The error followed the duty cycle of each chain.** Each pulse started on the rise of its own
+  phase and ended on the fall of the phase before, so a trip-point offset anywhere in a chain
+  moved one edge of a pulse against the other, and the I/Q angle followed the difference of the
+  I and Q chains' duty cycles. Copies of slow_hot seed 1 with the mismatch of one group of
+  devices switched off at a time put 0.9 degree on the third converter stages, 0.9 degree on the
+  shared converter bias diodes and 0.5 degree on the phase drivers. The bias diodes' share came
+  through the unequal tap loads (only the 180 degree tap drove the lo_ref stage) and fell to
+  0.01 degree with equal ones. A dummy second tap stage on the three other taps, with the new
+  bias, read 2.88 and 2.42 degrees at slow_hot for seeds 4 and 6: inside 3, but with little to
+  spare.
+- **Each pulse is now timed by rising edges alone.** Each cell ends its pulse through an
+  inverter on the next phase, so a pulse starts on the rise of its own phase and ends one
+  inverter delay after the rise of the next, and a late chain or a duty-cycle error moves both
+  edges it times alike. The phase drivers now run near 48% (NMOS 12 um in place of 6 um), so
+  that the stop inverter is high again well before its pulse. A stop NMOS of L = 0.13 um gave
+  pulses up to 44.2% on at the turn-on level at slow_cold, and one of 0.25 um with the wider
+  output NMOS 40.4% (quadrature, no mismatch). quadrature_rx now reads at most 1.44, 1.60 and
+  1.19 degrees at slow_hot, slow_cold and fast_cold, and the quadrature bench 1.79 degrees over
+  its 30 samples at typical (2.33 before). Seed 9 at slow_cold and at slow_hot read 1.606 and
+  1.479 degrees at reltol 1e-4 against 1.603 and 1.438 at 1e-3. The cost is 1.5 mW more in logen
+  at typical and 3.5 GHz (19.23 against 17.72 mW, quadrature), and wider pulses at the turn-on
+  level at typ and slow_hot (39.5 and 45.2% against 37.6 and 44.0%), narrower at slow_cold
+  (40.4 against 42.3%).
+- **The rx bench printed no gain at typical and 3.5 GHz.** With the new generator the offset in
+  the lead-in read 0.13, 0.08 and 0.04 mV on I at 18, 24 and 30 ns, a tail ratio of 0.82 and
+  a change of 0.0014 of the tone, so the bench withheld the gain. A copy of that run with the LO
+  alone for 70 ns showed the offset crossing zero near 36 ns and settling to about -0.06 mV on I,
+  and the old generator's copy showed the same slow part under a larger fast one. At slow_hot
+  and 3 GHz the slow part shrank by about 0.9 every 2 ns (about 19 ns) from 60 ns on. A 36 ns
+  lead-in with reads 6 ns apart printed the gain at typical but withheld it at slow_hot and
+  3 GHz (tail ratio 0.83, change 0.0011). The lead-in is now 40 ns with reads 10 ns apart.
