@@ -6,8 +6,8 @@ specification and the plan. Each fault below comes with the case that shows it, 
 the plan now carries its fix. No limit of the specification was eased. A second
 reading of the plan added finding 10, a review of the first cut on transistors
 added findings 11 to 17, and the second pass over the corners added finding 18. The review of
-the plan's revised budgets added findings 19 to 23, and the runs of that review findings 24 to
-26.
+the plan's revised budgets added findings 19 to 23, the runs of that review findings 24 to
+26, and a run of the whole receiver with mismatch finding 27.
 
 .. list-table::
    :header-rows: 1
@@ -192,9 +192,9 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
      - Every bench is priced before it lands, as runs, simulated nanoseconds and CPU seconds a
        nanosecond at the sign-off's settings. No run may take 8 CPU minutes and the whole of CI
        80, measured alone, because machines here differ by two in speed.
-     - the CPU table in doc/verification.md and the CPU time that .ci/run prints. Open: .ci/run on a fresh clone of commit 69bc1c2 (2026-12-21, 8 cores, nothing else
-       running) took 131.2 CPU minutes and 1261 s, against 216.9 CPU minutes for commit fd12c25,
-       and its longest run, the loopback bench at fast_cold, 537 CPU s against 8 minutes. The
+     - the CPU table in doc/verification.md and the CPU time that .ci/run prints. Open: .ci/run on a fresh clone of commit 6d36bdc (2026-12-21, 8 cores, nothing else
+       running) took 141.6 CPU minutes and 1252 s, against 216.9 CPU minutes for commit fd12c25,
+       and its longest run, the loopback bench at fast_cold, 511 CPU s against 8 minutes. The
        priced benches and their CPU a simulated nanosecond are in the table.
    * - 20
      - The convergence reference is not converged. With the step set by error control, a 2.5 dB
@@ -213,7 +213,8 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        sign-off keeps 1e-3, whose error there falls on the safe side of the gain rows, and that
        figure does not count as converged. The ringing of the LO generator's converter bias at
        slow_cold was later found and damped (doc/design_notes.md), after which the sign-off run of
-       commit 69bc1c2 reads 32.85 dB there, but the record was not remade on that design.
+       commit 6d36bdc reads 33.46 dB there, but the record was not remade on either later LO
+       generator.
    * - 21
      - The crossing failures were attacked at the wrong corner. Both failing crossings have bcs
        passives at 1.08 V and 85 C, where the constant-gm currents are 1.5 times their wcs value
@@ -226,11 +227,12 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        (on for 22 to 28% of the period). The switches are narrowed only where the worst crossing
        allows, and the ff crossing runs in CI as project rows.
      - gain_3g5_ff_hot, lo_on_time_min_ff_hot and lo_on_time_max_ff_hot in signoff/jujra.toml,
-       and runs/crossings.md (make crossings) for the other crossings. Closed for the gain: every crossing holds 31 dB at 3.5 GHz (runs/crossings.md of
-       2026-12-21, lowest 31.89 dB at ss_bcs_hot), and gain_3g5_ff_hot reads 33.55 dB in the
-       sign-off in CI of commit 69bc1c2. Open for the pulse: the widest pulse is on for 31.7 to
-       44.0% at the turn-on level at the corners (same run) and 33.20 to 39.23% at the crossings,
-       while the narrowest is on for at least 29.46% (runs/crossings.md).
+       and runs/crossings.md (make crossings) for the other crossings. Closed for the gain: every crossing held 31 dB at 3.5 GHz on the LO generator before
+       the present one (runs/crossings.md of 2026-12-21, lowest 31.89 dB at ss_bcs_hot, not
+       remade), and gain_3g5_ff_hot reads 33.25 dB in the sign-off in CI of commit 6d36bdc. Open
+       for the pulse: the widest pulse is on for 34.8 to 45.2% at the turn-on level at the
+       corners (same run), and was on for 33.20 to 39.23% at the crossings, with the narrowest
+       at least 29.46% (runs/crossings.md).
    * - 22
      - The LO budget is below the charge it must move. 6.5 mW for drivers, gates and switches is
        376 fF a phase at 1.2 V and 3 GHz, while the output stage alone switched about 330 fF a
@@ -240,10 +242,10 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        that each phase switches at the sizes that hold the pulse at the worst crossing. The
        quadrature sigma split agrees with the 2 degree bound (sigma at most 0.65 ps).
      - rx's power_logen_mw at typical, and the quadrature bench, which prints each stage's charge
-       a cycle. Open: logen draws 16.62 mW at typical and 3 GHz and the receiver 30.94 mW (rx,
-       sign-off in CI of commit 69bc1c2), against 21.45 mW before, and the quadrature bench at
-       typical gives 0.76, 0.30, 1.11, 1.86 and 0.19 pC a cycle in the divider, buffers,
-       converters, drivers and gates, and lo_ref tap. The attempts at a cheaper chain are in
+       a cycle. Open: logen draws 17.90 mW at typical and 3 GHz and the receiver 32.37 mW (rx,
+       sign-off in CI of commit 6d36bdc), against 21.45 mW two designs back, and the quadrature
+       bench at typical gives 0.76, 0.30, 1.13, 2.20 and 0.19 pC a cycle in the divider,
+       buffers, converters, drivers, stop inverters and gates, and lo_ref tap. The attempts at a cheaper chain are in
        doc/design_notes.md.
    * - 23
      - The tester's hold was checked against a model that settles too fast. The model carried
@@ -254,10 +256,11 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        constant where a tail remains, and the sequencer bench runs the least hold_count with the
        slowest corner's parameters.
      - the sequencer bench (its least hold_count case on the slow_hot parameters) and the model
-       bench's step_fast_ns, step_slow_ns and model_settle_ns. Closed: the model bench fits 9.4, 15.5, 9.8 and 5.7 ns at typ, slow_hot, slow_cold and
-       fast_cold (sign-off in CI of commit 69bc1c2), and the sequencer bench with the slow_hot
+       bench's step_fast_ns, step_slow_ns and model_settle_ns. Closed: the model bench fits 10.7, 15.4, 9.9 and 6.4 ns at typ, slow_hot, slow_cold and
+       fast_cold (sign-off in CI of commit 6d36bdc), and the sequencer bench with the slow_hot
        parameters passes at hold_count 9, the datasheet's least hold_count at 100 MHz, which the
-       settling record of the same design (80 ns at slow_hot, runs/settling.md) also gives.
+       settling record of the LO generator before the present one (80 ns at slow_hot,
+       runs/settling.md, not remade) also gives.
        On the design before, hold_count 8 left step 3 0.11 dB short. make tester was not run at
        slow_hot.
    * - 24
@@ -272,9 +275,10 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        level, and the LO generator holds every pulse between 22 and 28% there at every corner
        and crossing.
      - lo_on_time_min and lo_on_time_max at every corner, the ff crossing rows, and
-       runs/crossings.md. Open: lo_on_time_max reads 37.6, 44.0, 42.3 and 31.7% at the four corners and 38.3% at
-       the ff crossing (sign-off in CI of commit 69bc1c2, the leaner LO generator, whose pulses
-       are still formed from unlike edges); the rows stand in signoff/pending.
+       runs/crossings.md. Open: lo_on_time_max reads 39.5, 45.2, 40.4 and 34.8% at the four corners and 40.3% at
+       the ff crossing (sign-off in CI of commit 6d36bdc, whose pulses are formed from rising
+       edges and end one stop-inverter delay after the next phase rises); the rows stand in
+       signoff/pending.
    * - 25
      - The gain at slow_cold falls off a cliff at the top of the band: 34.50 dB at 3 GHz, 34.12 dB
        at 3.25 GHz and 30.44 dB at 3.5 GHz, against about 0.5 dB from 3 to 3.5 GHz at every other
@@ -287,7 +291,7 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
        3.5 GHz, a fall of 1.33 dB against the 1 dB allowed, and at the sign-off's 1e-3 it falls
        2.90 dB, of which 1.64 dB is integration error (runs/convergence.md). Much of the cliff
        came from a ringing of the LO generator's converter bias at slow_cold, now damped: the
-       sign-off in CI of commit 69bc1c2 reads 34.13 dB at 3 GHz and 32.85 dB at 3.5 GHz there.
+       sign-off in CI of commit 6d36bdc reads 34.20 dB at 3 GHz and 33.46 dB at 3.5 GHz there.
        Open until rx at 3.25 GHz and the convergence record are remade on this design.
    * - 26
      - CI fails on a fresh clone on a slower machine. Two runs of .ci/run on one machine took 49
@@ -298,7 +302,13 @@ the plan's revised budgets added findings 19 to 23, and the runs of that review 
      - No run takes 8 CPU minutes and the whole of CI stays within 80, measured alone on a fresh
        clone, with the bench windows cut to the receiver's settling once its tail is gone.
      - the CPU table in doc/verification.md, with the longest run named, and the CPU time that
-       .ci/run prints. Open: .ci/run on a fresh clone of commit 69bc1c2 passed in 1261 s with 131.2 CPU minutes
-       (216.9 for commit fd12c25), so on 2 cores of this machine it would need about 66 minutes,
-       and its longest run, the loopback bench at fast_cold, took 537 CPU s, 9 minutes, against
+       .ci/run prints. Open: .ci/run on a fresh clone of commit 6d36bdc passed in 1252 s with 141.6 CPU minutes
+       (216.9 for commit fd12c25), so on 2 cores of this machine it would need about 71 minutes,
+       and its longest run, the loopback bench at fast_cold, took 511 CPU s, 8.5 minutes, against
        signoff's 30-minute limit. The 80 CPU minutes and the 8 minutes a run are not met.
+   * - 27
+     - Mismatch at slow_cold gave 14.7 degrees of quadrature error: logen's reference fell to
+       32.9 uA, and unlike-edge pulses followed each chain's duty cycle.
+     - major
+     - Reference near 50 uA; pulses end on the next phase's rise.
+     - quadrature_slow_cold, ten seeds.

@@ -39,7 +39,7 @@ model (model/rx_model.sv) stands in for the receiver in the product chip's simul
 
 ## Results
 
-Every figure below is from the sign-off that `.ci/run` made on a fresh clone of commit 69bc1c2
+Every figure below is from the sign-off that `.ci/run` made on a fresh clone of commit 6d36bdc
 on 2026-12-21 (`signoff run signoff/jujra.toml`, the sign-off run), with the core drawn and
 extracted and every other block on its schematic. Its verdict was SIGNOFF OPEN: every row of the
 specification is met at every corner and every planted fault was caught, while the project's own
@@ -50,52 +50,58 @@ bcs).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.40 | 36.25 | 35.65 | 37.72 | extracted core | met |
-| Conversion gain, 3 GHz (dB) | at least 30 | 36.26 | 34.74 | 34.13 | 36.88 | extracted core | met |
-| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 35.71 | 34.15 | 32.85 | 36.49 | extracted core | met |
-| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.16 | 0.15 | 0.02 | extracted core | met |
+| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.16 | 35.77 | 35.54 | 37.61 | extracted core | met |
+| Conversion gain, 3 GHz (dB) | at least 30 | 35.97 | 34.76 | 34.20 | 36.72 | extracted core | met |
+| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 35.54 | 34.32 | 33.46 | 36.29 | extracted core | met |
+| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.18 | 0.16 | 0.05 | extracted core | met |
 | S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.13 | -10.60 | -11.26 | -13.19 | extracted core | met |
-| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.85 | 9.10 | 7.97 | 6.70 | extracted core | met |
-| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.33 worst of 30 samples | 0.58 | 0.29 | 0.14 | extracted core load | met |
-| Narrowest LO pulse at the midpoint, 3.5 GHz (%), own row | at least 20 | 36.1 | 33.2 | 37.3 | 32.0 | extracted core load | met |
-| Narrowest LO pulse at the turn-on level (%), own row | at least 22 | 37.2 | 34.7 | 38.7 | 31.4 | extracted core load | met |
-| Widest LO pulse at the turn-on level (%), own row | at most 28 | 37.6 | 44.0 | 42.3 | 31.7 | extracted core load | missed, open |
-| Power, 3 GHz (mW) | at most 36, typical | 30.94 | | | | extracted core | met |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.79 | 9.14 | 8.06 | 6.65 | extracted core | met |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 1.79 worst of 30 samples | 0.22 | 0.10 | 0.07 | extracted core load | met |
+| Quadrature error in the whole receiver, 3.5 GHz (deg), own row | at most 3 | | | 1.60 worst of 10 samples | | extracted core | met |
+| Narrowest LO pulse at the midpoint, 3.5 GHz (%), own row | at least 20 | 37.9 | 37.1 | 36.1 | 35.2 | extracted core load | met |
+| Narrowest LO pulse at the turn-on level (%), own row | at least 22 | 38.9 | 42.0 | 39.3 | 34.4 | extracted core load | met |
+| Widest LO pulse at the turn-on level (%), own row | at most 28 | 39.5 | 45.2 | 40.4 | 34.8 | extracted core load | missed, open |
+| Power, 3 GHz (mW) | at most 36, typical | 32.37 | | | | extracted core | met |
 | TIA phase margin, differential (deg) | at least 45 | 58.7 | 61.8 | 63.1 | 56.4 | open TIA copies, schematic | met |
 | TIA phase margin, common mode (deg) | at least 45 | 59.6 | 63.1 | 64.4 | 54.4 | open TIA copies, schematic | met |
 | TIA closed-loop bandwidth (MHz), own row | at least 20 | 43.7 | 34.0 | 35.1 | 55.8 | extracted core | met |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | schematic | met |
 | Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | extracted core | met |
-| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -55.41 | -55.92 | -55.21 | -54.87 | extracted core | met, 1.05 dB |
-| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.54 | -61.36 | -60.56 | -60.21 | extracted core | met, 1.15 dB |
-| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.45 | -68.57 | -67.83 | -67.20 | extracted core | met, 1.37 dB |
-| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -73.34 | -74.44 | -73.69 | -72.75 | extracted core | met, 1.69 dB |
-| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.13 | 0.04 | 0.06 | 0.00 | model and whole receiver | met |
-| Model gain, 3 GHz (dB), own row | at least 30 | 36.17 | 34.84 | 34.34 | 36.89 | model | met |
+| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -54.82 | -56.07 | -55.75 | -54.12 | extracted core | met, 1.95 dB |
+| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.26 | -61.53 | -60.87 | -59.52 | extracted core | met, 2.01 dB |
+| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.24 | -68.61 | -67.99 | -66.48 | extracted core | met, 2.13 dB |
+| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -72.85 | -74.35 | -73.95 | -72.02 | extracted core | met, 2.33 dB |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.04 | 0.01 | 0.19 | 0.04 | model and whole receiver | met |
+| Model gain, 3 GHz (dB), own row | at least 30 | 35.91 | 34.83 | 34.49 | 36.75 | model | met |
 | Model S11, worst of the band (dB), own row | at most -10 | -12.13 | -10.61 | -11.27 | -13.19 | model | met |
-| IIP3, 3 GHz (dBm), stretch | at least -20 | -15.01 | -15.15 | -14.02 | -14.60 | model | met |
-| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.67 | 74.81 | 75.38 | 76.92 | model | met |
+| IIP3, 3 GHz (dBm), stretch | at least -20 | -14.76 | -15.14 | -14.18 | -14.46 | model | met |
+| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.73 | 74.70 | 75.61 | 77.11 | model | met |
 
 At the ff crossing (fast_cold's process and passives at 1.08 V and 85 C) the same run reads
-33.55 dB at 3.5 GHz (own row, at least 31 dB) and LO pulses on for 37.8 to 38.3% at the switch
+33.25 dB at 3.5 GHz (own row, at least 31 dB) and LO pulses on for 39.8 to 40.3% at the switch
 turn-on level (own rows, 22 to 28%). The worst edge spacing (skew_ps) of the 30 mismatch samples
-is 6.65 ps beside their 2.33 degrees. The sequencer bench had no failure and the reset test no
+is 7.46 ps beside their 1.79 degrees. The whole-receiver quadrature row runs 10 mismatch samples
+at slow_cold; the same bench and seeds read at most 1.56, 1.44 and 1.19 degrees at typ, slow_hot
+and fast_cold (`signoff sim` of quadrature_rx on the design of commit 6d36bdc, outside the
+sign-off run). The sequencer bench had no failure and the reset test no
 unknown output, and the routed sequencer has 4.76 ns of setup and 0.13 ns of hold slack with no
-violation. Power at typical splits into bias 0.42 mW, LNA 6.10 mW, balun 3.17 mW, core 4.63 mW
-and logen 16.62 mW. The drawn core passed its own configuration in the same CI run (SIGNOFF
+violation. Power at typical splits into bias 0.58 mW, LNA 6.10 mW, balun 3.17 mW, core 4.63 mW
+and logen 17.90 mW. The drawn core passed its own configuration in the same CI run (SIGNOFF
 PASS: DRC, LVS, extraction, its bandwidth row and its planted fault).
 
-The receiver settles within 0.1 dB of a loopback step in 50 ns at typical and 80 ns at slow_hot
-(runs/settling.md, remade on this design). The rx, loopback and noise benches read each level
-from three reads at the end of a shorter window and extrapolate the rest of the tail
-(doc/verification.md). The crossing record (runs/crossings.md, remade on this design) holds 31
-dB at 3.5 GHz at every crossing and misses only the widest LO pulse. The convergence record was
-made on the design before the leaner LO generator and is not yet remade, so no figure of
-this run is shown converged at the sign-off's tolerance (integration_tolerance in
-signoff/pending). The open items, each with its figure,
-are in signoff/pending. The whole of `.ci/run` took 21 minutes and 131.2 CPU minutes on 8 cores,
-over the plan's 80, and its longest run, the loopback bench at fast_cold, took 537 CPU s
-against 8 minutes (doc/verification.md).
+The settling record (runs/settling.md) and the crossing record (runs/crossings.md) were made on
+the LO generator before the present one and are not remade. On that generator the receiver
+settled within 0.1 dB of a loopback step in 50 ns at typical and 80 ns at slow_hot, and every
+crossing held 31 dB at 3.5 GHz and missed only the widest LO pulse. The rx, loopback and noise
+benches read each level from three reads at the end of a shorter window and extrapolate the
+rest of the tail (doc/verification.md). The convergence record was made on an LO generator two
+designs back and is not remade, so no figure of this run is shown converged at the sign-off's
+tolerance (integration_tolerance in signoff/pending); the worst quadrature samples of the
+whole-receiver bench at slow_cold and slow_hot moved by at most 0.04 degree from reltol 1e-3 to
+1e-4 (doc/design_notes.md). The open items, each with its figure, are in signoff/pending. The
+whole of `.ci/run` took 21 minutes and 141.6 CPU minutes on 8 cores, over the plan's 80, and
+its longest run, the loopback bench at fast_cold, took 511 CPU s against 8 minutes
+(doc/verification.md).
 
 ## Running
 

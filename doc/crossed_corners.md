@@ -24,7 +24,8 @@ below.
 
 From runs/crossings.md of 2026-12-21 (commit 3eaaea3, the design of the sign-off run of
 69bc1c2 with documents changed, extracted core, every other block on its schematic, the
-sign-off's reltol 1e-3). Every crossing holds the gain at 1.75 GHz and the plan's 31 dB at 3.5
+sign-off's reltol 1e-3). That design's LO generator formed its pulses from unlike edges and had
+the bias block before the present one; the record is not remade on the present design. Every crossing holds the gain at 1.75 GHz and the plan's 31 dB at 3.5
 GHz, every loop keeps at least 45 degrees, S11 stays under -11 dB, every block starts and the dc
 bench finds its operating point at every crossing.
 

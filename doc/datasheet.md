@@ -47,7 +47,7 @@ outputs drive a next stage of about 1 pF a side.
 ## Performance
 
 Every figure below is from one run, the sign-off that `.ci/run` made on a fresh clone of commit
-69bc1c2 on 2026-12-21 (`signoff run signoff/jujra.toml`), which ended with SIGNOFF OPEN: every
+6d36bdc on 2026-12-21 (`signoff run signoff/jujra.toml`), which ended with SIGNOFF OPEN: every
 row of the specification is met, and the project's own rows for the widest LO pulse at the
 switch turn-on level are missed (signoff/pending). The core (mixer and TIAs) is its drawn and
 extracted layout with the fingers of each device merged, and every other block is its schematic
@@ -58,56 +58,62 @@ passives.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.40 | 36.25 | 35.65 | 37.72 | rx | extracted core |
-| Conversion gain, 3 GHz (dB) | at least 30 | 36.26 | 34.74 | 34.13 | 36.88 | rx | extracted core |
-| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 35.71 | 34.15 | 32.85 | 36.49 | rx | extracted core |
-| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.16 | 0.15 | 0.02 | rx | extracted core |
+| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.16 | 35.77 | 35.54 | 37.61 | rx | extracted core |
+| Conversion gain, 3 GHz (dB) | at least 30 | 35.97 | 34.76 | 34.20 | 36.72 | rx | extracted core |
+| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 35.54 | 34.32 | 33.46 | 36.29 | rx | extracted core |
+| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.18 | 0.16 | 0.05 | rx | extracted core |
 | S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.13 | -10.60 | -11.26 | -13.19 | s11 | extracted core |
-| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.85 | 9.10 | 7.97 | 6.70 | noise | extracted core |
-| Quadrature error, 3.5 GHz (deg) | at most 3 | 2.33 worst of 30 samples | 0.58 | 0.29 | 0.14 | quadrature | logen, extracted core as its load |
-| Narrowest LO pulse at the midpoint, 3.5 GHz (%) | at least 20 | 36.1 | 33.2 | 37.3 | 32.0 | quadrature | logen, extracted core as its load |
-| Narrowest LO pulse at the turn-on level (%) | at least 22 | 37.2 | 34.7 | 38.7 | 31.4 | quadrature | logen, extracted core as its load |
-| Widest LO pulse at the turn-on level (%) | at most 28 | 37.6 | 44.0 | 42.3 | 31.7 | quadrature | logen, extracted core as its load |
-| Power, 3 GHz (mW) | at most 36, typical | 30.94 |  |  |  | rx | extracted core |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.79 | 9.14 | 8.06 | 6.65 | noise | extracted core |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 1.79 worst of 30 samples | 0.22 | 0.10 | 0.07 | quadrature | logen, extracted core as its load |
+| Quadrature error in the whole receiver, 3.5 GHz (deg) | at most 3 | | | 1.60 worst of 10 samples | | quadrature_rx | extracted core |
+| Narrowest LO pulse at the midpoint, 3.5 GHz (%) | at least 20 | 37.9 | 37.1 | 36.1 | 35.2 | quadrature | logen, extracted core as its load |
+| Narrowest LO pulse at the turn-on level (%) | at least 22 | 38.9 | 42.0 | 39.3 | 34.4 | quadrature | logen, extracted core as its load |
+| Widest LO pulse at the turn-on level (%) | at most 28 | 39.5 | 45.2 | 40.4 | 34.8 | quadrature | logen, extracted core as its load |
+| Power, 3 GHz (mW) | at most 36, typical | 32.37 |  |  |  | rx | extracted core |
 | TIA phase margin, differential (deg) | at least 45 | 58.7 | 61.8 | 63.1 | 56.4 | tia_loop | open TIA copies, schematic |
 | TIA phase margin, common mode (deg) | at least 45 | 59.6 | 63.1 | 64.4 | 54.4 | tia_loop | open TIA copies, schematic |
 | TIA closed-loop bandwidth (MHz) | at least 20 | 43.7 | 34.0 | 35.1 | 55.8 | tia_loop | extracted core |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | lna_loop | schematic |
 | Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | startup | extracted core |
-| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -55.41 | -55.92 | -55.21 | -54.87 | loopback | extracted core |
-| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.54 | -61.36 | -60.56 | -60.21 | loopback | extracted core |
-| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.45 | -68.57 | -67.83 | -67.20 | loopback | extracted core |
-| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -73.34 | -74.44 | -73.69 | -72.75 | loopback | extracted core |
-| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.13 | 0.04 | 0.06 | 0.00 | model | model, and the whole receiver with the extracted core |
-| Model gain, 3 GHz (dB) | at least 30 | 36.17 | 34.84 | 34.34 | 36.89 | model | model |
+| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -54.82 | -56.07 | -55.75 | -54.12 | loopback | extracted core |
+| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.26 | -61.53 | -60.87 | -59.52 | loopback | extracted core |
+| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.24 | -68.61 | -67.99 | -66.48 | loopback | extracted core |
+| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -72.85 | -74.35 | -73.95 | -72.02 | loopback | extracted core |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.04 | 0.01 | 0.19 | 0.04 | model | model, and the whole receiver with the extracted core |
+| Model gain, 3 GHz (dB) | at least 30 | 35.91 | 34.83 | 34.49 | 36.75 | model | model |
 | Model S11, worst of the band (dB) | at most -10 | -12.13 | -10.61 | -11.27 | -13.19 | model_input | model |
-| IIP3, 3 GHz (dBm), stretch | at least -20 | -15.01 | -15.15 | -14.02 | -14.60 | model | model |
-| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.67 | 74.81 | 75.38 | 76.92 | model | model |
+| IIP3, 3 GHz (dBm), stretch | at least -20 | -14.76 | -15.14 | -14.18 | -14.46 | model | model |
+| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.73 | 74.70 | 75.61 | 77.11 | model | model |
 
-The loopback spread across the corners is 1.05, 1.15, 1.37 and 1.69 dB for steps 1 to 4. The
+The loopback spread across the corners is 1.95, 2.01, 2.13 and 2.33 dB for steps 1 to 4. The
 noise figure is an estimate from .noise with the mixer switches frozen in one phase, scaled by
 the measured conversion gain, because ngspice has no periodic noise analysis. The quadrature
-error at typical is the worst of 30 mismatch samples with fixed seeds. The other corners have
-no mismatch and show the systematic error. The on-times are read at the switch turn-on level,
+bench's error at typical is the worst of 30 mismatch samples with fixed seeds, with logen on a
+fixed 50 uA; its figures at the other corners have no mismatch and show the systematic error.
+The whole-receiver row runs logen on the bias block and reads the LO from 40 ns, with 10
+mismatch samples with fixed seeds at slow_cold. The same bench with the same 10 seeds read at
+most 1.56, 1.44 and 1.19 degrees at typ, slow_hot and fast_cold (`signoff sim` of quadrature_rx on
+the design of commit 6d36bdc, 2026-12-21, outside the sign-off run), so the worst sample holds
+3 degrees at every corner. The on-times are read at the switch turn-on level,
 the gate voltage at which a bench-side copy of one switch at the RF node's mean level carries
-0.1 uA times W/L with 50 mV across it. Power at typical splits into bias 0.42 mW, LNA 6.10 mW,
-balun 3.17 mW, core 4.63 mW and logen 16.62 mW. At the ff crossing (fast_cold's process and
-passives at 1.08 V and 85 C) the gain at 3.5 GHz is 33.55 dB and the pulses are on for 37.8 to
-38.3% at the turn-on level.
+0.1 uA times W/L with 50 mV across it. Power at typical splits into bias 0.58 mW, LNA 6.10 mW,
+balun 3.17 mW, core 4.63 mW and logen 17.90 mW. At the ff crossing (fast_cold's process and
+passives at 1.08 V and 85 C) the gain at 3.5 GHz is 33.25 dB and the pulses are on for 39.8 to
+40.3% at the turn-on level.
 
 The model's conversion is measured at 1.75, 3 and 3.5 GHz, so its gain follows the receiver's
 across the band (model bench and rx, same run):
 
 | Gain (dB) | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| 1.75 GHz, model | 37.40 | 36.23 | 35.56 | 37.73 |
-| 1.75 GHz, receiver | 37.40 | 36.25 | 35.65 | 37.72 |
-| 3.5 GHz, model | 35.72 | 34.28 | 33.07 | 36.37 |
-| 3.5 GHz, receiver | 35.71 | 34.15 | 32.85 | 36.49 |
+| 1.75 GHz, model | 37.17 | 35.76 | 35.52 | 37.59 |
+| 1.75 GHz, receiver | 37.16 | 35.77 | 35.54 | 37.61 |
+| 3.5 GHz, model | 35.54 | 34.38 | 33.52 | 36.24 |
+| 3.5 GHz, receiver | 35.54 | 34.32 | 33.46 | 36.29 |
 
-They agree within 0.23 dB at every corner and band edge. The model's settling is fitted to the
-receiver's step response at each corner, a single pole of 9.4, 15.5, 9.8 and 5.7 ns at typ,
-slow_hot, slow_cold and fast_cold, which settles to 0.1 dB in 42, 69, 44 and 25 ns.
+They agree within 0.06 dB at every corner and band edge. The model's settling is fitted to the
+receiver's step response at each corner, a single pole of 10.7, 15.4, 9.9 and 6.4 ns at typ,
+slow_hot, slow_cold and fast_cold, which settles to 0.1 dB in 48, 69, 44 and 29 ns.
 
 The sequencer and its routed layout, from the same run:
 
@@ -168,13 +174,14 @@ is idle again within three cycles.
 
 A step changes on a rising edge of ref_clk and strobe rises (hold_count - 1) cycles later, so
 the least hold_count is the one that lets the outputs settle within that time. The receiver
-settles to within 0.1 dB of a step from the loopback off in 50 ns at typical and in 80 ns at
+settled to within 0.1 dB of a step from the loopback off in 50 ns at typical and in 80 ns at
 slow_hot, the slowest corner (runs/settling.md, from `make settling`, whole receiver on
-transistors with the extracted core). In the test each step after the first starts from the
+transistors with the extracted core, on the LO generator before the present one; the record was
+not remade on the present one). In the test each step after the first starts from the
 level of the step before, about twice its own, and takes a little longer. The sequencer bench
 runs the sequence on the model with the slow_hot parameters, whose step response is fitted to
 the receiver's, and passes at hold_count 9 at 100 MHz (strobe 80 ns after the change) in the
-sign-off run of commit 69bc1c2. Note that the model's single pole settles in 69 ns at slow_hot
+sign-off run of commit 6d36bdc. Note that the model's single pole settles in 69 ns at slow_hot
 against the 80 ns of the transistors, so that check is not conservative, and a step that starts
 from the step before was not run on transistors at slow_hot. Where the test has time, use one
 more cycle than the table gives.
@@ -188,7 +195,7 @@ more cycle than the table gives.
 
 The sequencer is timed for ref_clk up to 100 MHz (flow/constraint.sdc, a 10 ns period with a 5%
 derate at the slow and fast corners). make tester ran the sequence at 100 MHz with hold_count
-12 on the whole receiver at typical, on the TIAs and LO generator before this design, and each
+12 on the whole receiver at typical, on the TIAs and an LO generator two designs back, and each
 strobed level lay within 0.11 dB of the loopback bench (runs/tester_typ.md). It was not run on
 this design.
 
@@ -211,16 +218,16 @@ guard band of 0.5 dB.
 
 | Step | Output at the four corners (dBV) | Low limit (dBV) | High limit (dBV) | Low limit (mV) | High limit (mV) |
 |---|---|---|---|---|---|
-| 1 | -21.34 to -17.99 | -22.4 | -16.9 | 75.9 | 143 |
-| 2 | -26.69 to -23.34 | -27.7 | -22.3 | 41.2 | 76.7 |
-| 3 | -33.96 to -30.32 | -35.0 | -29.3 | 17.8 | 34.3 |
-| 4 | -39.82 to -35.88 | -40.9 | -34.8 | 9.02 | 18.2 |
+| 1 | -21.75 to -17.41 | -22.8 | -16.4 | 72.4 | 151 |
+| 2 | -26.86 to -22.81 | -27.9 | -21.8 | 40.3 | 81.3 |
+| 3 | -33.99 to -29.77 | -35.0 | -28.7 | 17.8 | 36.7 |
+| 4 | -39.95 to -35.31 | -41.0 | -34.3 | 8.91 | 19.3 |
 
 | Ratio | At the four corners (dB) | Low limit (dB) | High limit (dB) |
 |---|---|---|---|
-| step 2 to step 1 | -5.44 to -5.13 | -6.0 | -4.6 |
-| step 3 to step 1 | -12.65 to -12.03 | -13.2 | -11.5 |
-| step 4 to step 1 | -18.53 to -17.89 | -19.1 | -17.3 |
+| step 2 to step 1 | -5.46 to -5.11 | -6.0 | -4.6 |
+| step 3 to step 1 | -12.54 to -12.24 | -13.1 | -11.7 |
+| step 4 to step 1 | -18.27 to -17.90 | -18.8 | -17.3 |
 
 The output levels are the loopback bench's step levels plus its own conversion gain at each
 corner (loopback bench, sign-off run), so they are what the tester reads. Each limit is rounded

@@ -1023,8 +1023,8 @@ compared one for one.
 - **Each pulse is now timed by rising edges alone.** Each cell ends its pulse through an
   inverter on the next phase, so a pulse starts on the rise of its own phase and ends one
   inverter delay after the rise of the next, and a late chain or a duty-cycle error moves both
-  edges it times alike. The phase drivers now run near 48% (NMOS 12 um in place of 6 um), so
-  that the stop inverter is high again well before its pulse. A stop NMOS of L = 0.13 um gave
+  edges it times alike. The phase drivers now hold each phase high for 47 to 48% of the period
+  (NMOS 12 um in place of 6 um; quadrature copies at typ and slow_cold), so that the stop inverter is high again well before its pulse. A stop NMOS of L = 0.13 um gave
   pulses up to 44.2% on at the turn-on level at slow_cold, and one of 0.25 um with the wider
   output NMOS 40.4% (quadrature, no mismatch). quadrature_rx now reads at most 1.44, 1.60 and
   1.19 degrees at slow_hot, slow_cold and fast_cold, and the quadrature bench 1.79 degrees over
@@ -1034,10 +1034,14 @@ compared one for one.
   level at typ and slow_hot (39.5 and 45.2% against 37.6 and 44.0%), narrower at slow_cold
   (40.4 against 42.3%).
 - **The rx bench printed no gain at typical and 3.5 GHz.** With the new generator the offset in
-  the lead-in read 0.13, 0.08 and 0.04 mV on I at 18, 24 and 30 ns, a tail ratio of 0.82 and
+  the lead-in read about 0.13, 0.08 and 0.04 mV on I at 18, 24 and 30 ns, a tail ratio of 0.82 and
   a change of 0.0014 of the tone, so the bench withheld the gain. A copy of that run with the LO
-  alone for 70 ns showed the offset crossing zero near 36 ns and settling to about -0.06 mV on I,
+  alone for 70 ns showed the offset crossing zero near 37 ns and settling to about -0.06 mV on I,
   and the old generator's copy showed the same slow part under a larger fast one. At slow_hot
   and 3 GHz the slow part shrank by about 0.9 every 2 ns (about 19 ns) from 60 ns on. A 36 ns
   lead-in with reads 6 ns apart printed the gain at typical but withheld it at slow_hot and
-  3 GHz (tail ratio 0.83, change 0.0011). The lead-in is now 40 ns with reads 10 ns apart.
+  3 GHz (tail ratio 0.83, change 0.0011). The lead-in is now 40 ns with reads 10 ns apart, and
+  every one of the 13 rx runs of the sign-off run of commit 6d36bdc printed its gain. The
+  thinnest were slow_cold at 3 GHz, whose offset ratio of 0.90 was kept as read because it
+  changed by 0.00078 of the tone, and slow_hot at 1.75 GHz (ratio 0.78). The lead-in's offset
+  stays a fragile read on this receiver, and the noise and loopback decks keep their 30 ns.

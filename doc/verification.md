@@ -18,19 +18,23 @@ settles to 0.1 dB in 80 ns at slow_hot (runs/settling.md), longer than any windo
 loopback and noise benches extrapolate the tail that remains from three reads 5 ns apart. The
 tail turns on the I/Q plane as it shrinks, because the mixer couples I into Q, so the ratio of
 successive changes is taken as a complex number. A level is not printed where the magnitude of
-that ratio is 0.8 or more, and neither is any figure that depends on it. Each deck starts with a
-30 ns lead-in with no input, which reads the offset in the same way while the LO starts, from
-reads 6 ns apart because the start-up leaves a slower tail. Note that a tone in the lead-in is
+that ratio is 0.8 or more, and neither is any figure that depends on it, unless the offset's last
+change is under a thousandth of the smallest level read against it, when its last read stands.
+Each deck starts with a lead-in with no input, which reads the offset in the same way while the
+LO starts: 30 ns with reads 6 ns apart in the loopback and noise decks, and 40 ns with reads
+10 ns apart in rx, where the offset's fast start-up part and a slow part of about 19 ns leave no
+geometric tail earlier. Note that a tone in the lead-in is
 read wrongly, because the conversion only starts once the LO runs. The model bench's transients
 hold each tone only until its tail can be extrapolated (see "The model bench" below).
 
 | Bench | Prints | How |
 |---|---|---|
-| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, one transient: the offset in the lead-in, then 30 ns at -50 dBm (60 ns in all), with the power averaged over the last 4 ns; at 3 GHz the run pauses there, sets a -30 dBm tone in the phase that puts the whole vector on I, and reads it in a third window of 22 ns (82 ns in all) |
+| rx | gain_db, compression_db, power_mw and each block's power | whole receiver, one transient: the offset in the lead-in, then 30 ns at -50 dBm (70 ns in all), with the power averaged over the last 4 ns; at 3 GHz the run pauses there, sets a -30 dBm tone in the phase that puts the whole vector on I, and reads it in a third window of 22 ns (92 ns in all) |
 | loopback | step1_dbv to step4_dbv | whole receiver at 3 GHz, one transient of 148 ns: the offset in the lead-in, step 1 for 30 ns, steps 2, 3 and 4 for 22 ns each and the tone at -50 dBm for the gain in the last 22 ns; step 1, the largest level, takes the window after the lead-in because the conversion still settles from the start there; each level is referred to the available input voltage through the measured gain (dBV of the peak) |
 | s11 | s11_db | AC at the antenna port with the mixer switches frozen, lo0 on |
 | noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck, timed as the rx bench without its large tone (60 ns) |
 | quadrature | error_deg, pulse_width_pct, skew_ps, on_min_pct, on_max_pct, turn_on_v, each logen stage's charge a cycle and power_logen_mw | logen fed from a fixed 50 uA reference and loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns with each LO output started at 0.3 of vdd, so that the switch gate couplings start near their running level; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees; the on-times are read at the switch turn-on level, which a bench-side copy of one switch gives at the RF node's mean level |
+| quadrature_rx | error_deg, drift_deg, power_logen_mw | whole receiver at 3.5 GHz with the antenna at rest and the loopback off, logen fed by the bias block; two windows of six LO periods from the first whole period after 40 ns, where the LO has settled at slow_cold; error_deg is the worse window's, drift_deg the change between them, and no figure is printed where a gate's fundamental is under 0.1 V |
 | tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
 | lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |
 | startup | started | supply ramp from 0 V; the reference, LNA, balun and both CMFB loops reach their operating points, and each TIA's output common mode lies within 50 mV of its own reference |
@@ -47,8 +51,8 @@ times the LO folded at one ninth of the power, and the baseband noise at the I o
 through the conversion gain.
 
 The rx, loopback and noise decks above were timed one run at a time with `signoff sim` and
-one thread on 2026-12-21, on the netlists of the sign-off run, alongside other work on the
-machine. Each CPU time is ngspice's own (the noise deck by its process, because it resets before
+one thread on 2026-12-21, on the netlists of the sign-off run of commit 69bc1c2 and with the rx
+bench's 30 ns lead-in of that commit, alongside other work on the machine. Each CPU time is ngspice's own (the noise deck by its process, because it resets before
 its noise analyses).
 
 | Bench | Corner | Simulated (ns) | CPU (s) |
@@ -61,11 +65,11 @@ its noise analyses).
 | noise | fast_cold | 60 | 242 |
 | noise | slow_hot | 60 | 129 |
 
-The sign-off run took 1288 and 578 s for the loopback bench at fast_cold and slow_hot, 711 s for
+The sign-off run of commit fd12c25 took 1288 and 578 s for the loopback bench at fast_cold and slow_hot, 711 s for
 rx at 3 GHz and fast_cold, 163 s for rx at 3.5 GHz and slow_hot and 364 s for noise at
 fast_cold. The loopback run at fast_cold stays over the plan's 8 CPU minutes, because six levels
-need 148 ns with windows that hold 0.1 dB at slow_hot, and fast_cold costs about 5 CPU s a
-nanosecond.
+need 148 ns with windows that hold 0.1 dB at slow_hot, and fast_cold costs about 3.5 CPU s a
+nanosecond (511 s for 148 ns in the sign-off run of commit 6d36bdc).
 
 ## Records outside the sign-off
 
@@ -86,7 +90,7 @@ bench/records.toml holds the decks of make tester and make settling. The tester'
 
 ## CPU time
 
-Each run's CPU time in the sign-off run (`.ci/run` on a fresh clone of commit 69bc1c2,
+Each run's CPU time in the sign-off run (`.ci/run` on a fresh clone of commit 6d36bdc,
 2026-12-21, nothing else running, signoff's default parallelism on 8 cores), from
 scripts/cpu_table.py. A run is timed by what it printed where that covers the whole run, and
 otherwise by the wall clock from its start to the end of its log, because ngspice restarts its
@@ -95,34 +99,33 @@ in its simulated nanoseconds.
 
 | Bench | Runs | Simulated (ns) | CPU (s) | Longest run (s) | Longest run | CPU per simulated ns (s) | Timed by |
 |---|---|---|---|---|---|---|---|
-| rx | 13 | 869 | 2273 | 317 | rx/fast_cold_frf_3000000000.0 | 2.62 | printed |
-| loopback | 4 | 592 | 1459 | 537 | loopback/fast_cold | 2.46 | printed |
-| model | 4 | 771 | 1451 | 411 | model/fast_cold | 1.88 | printed |
-| quadrature | 35 | 270 | 1388 | 52 | quadrature/fast_cold | 5.14 | printed |
-| noise | 4 | 240 | 617 | 235 | noise/fast_cold | 2.57 | wall clock |
-| flow | 1 | 0 | 180 | 180 | flow/typ | no transient | wall clock |
-| model_input | 4 | 0 | 67 | 26 | model_input/slow_cold | no transient | printed |
-| model_input (faults/lna_feedback_model/run) | 4 | 0 | 63 | 22 | model_input/slow_cold | no transient | printed |
-| s11 | 4 | 0 | 30 | 11 | s11/typ | no transient | wall clock |
-| s11 (faults/lna_feedback_length/run) | 4 | 0 | 26 | 8 | s11/typ | no transient | wall clock |
-| startup | 4 | 12000 | 13 | 4 | startup/fast_cold | 0.00107 | printed |
-| sequencer | 1 | 0 | 10 | 10 | sequencer/typ | no transient | wall clock |
-| tia_loop | 4 | 0 | 9 | 3 | tia_loop/fast_cold | no transient | printed |
+| rx | 13 | 999 | 2138 | 288 | rx/fast_cold_frf_3000000000.0 | 2.14 | printed |
+| model | 4 | 771 | 1419 | 452 | model/typ | 1.84 | printed |
+| loopback | 4 | 592 | 1372 | 511 | loopback/fast_cold | 2.32 | printed |
+| quadrature | 35 | 270 | 1257 | 46 | quadrature/typ_sample_18 | 4.65 | printed |
+| quadrature_rx | 10 | 434 | 864 | 98 | quadrature_rx/slow_cold_sample_3 | 1.99 | printed |
+| noise | 4 | 240 | 656 | 232 | noise/fast_cold | 2.73 | wall clock |
+| flow | 1 | 0 | 143 | 143 | flow/typ | no transient | wall clock |
+| model_input | 4 | 0 | 64 | 25 | model_input/slow_cold | no transient | printed |
+| model_input (faults/lna_feedback_model/run) | 4 | 0 | 57 | 20 | model_input/slow_cold | no transient | printed |
+| s11 | 4 | 0 | 28 | 8 | s11/fast_cold | no transient | wall clock |
+| s11 (faults/lna_feedback_length/run) | 4 | 0 | 25 | 7 | s11/slow_cold | no transient | wall clock |
+| startup | 4 | 12000 | 11 | 4 | startup/fast_cold | 0.000929 | printed |
+| sequencer | 1 | 0 | 9 | 9 | sequencer/typ | no transient | wall clock |
 | tia_loop (faults/tia_cross_dimension/run) | 4 | 0 | 8 | 2 | tia_loop/fast_cold | no transient | printed |
-| sequencer (faults/strobe_early/run) | 1 | 0 | 8 | 8 | sequencer/typ | no transient | wall clock |
-| lna_loop | 4 | 0 | 6 | 1 | lna_loop/slow_hot | no transient | printed |
-| all | 95 | | 7606 | | | | |
+| sequencer (faults/strobe_early/run) | 1 | 0 | 7 | 7 | sequencer/typ | no transient | wall clock |
+| tia_loop | 4 | 0 | 7 | 2 | tia_loop/typ | no transient | printed |
+| lna_loop | 4 | 0 | 6 | 2 | lna_loop/fast_cold | no transient | printed |
+| all | 105 | | 8070 | | | | |
 
-The whole of `.ci/run` took 1261 s of wall time and 131.2 CPU minutes (130.1 user and 1.2
+The whole of `.ci/run` took 1252 s of wall time and 141.6 CPU minutes (140.5 user and 1.1
 system), with the core's configuration and the short tests. The plan allows 80 CPU minutes and
 8 CPU minutes a run. Every run but one is under 8 minutes. The loopback bench at fast_cold took
-537 s, the model bench at fast_cold 411 s and rx at 3 GHz at fast_cold 317 s. The sign-off run
-of commit fd12c25 (2026-12-20) took 216.9 CPU minutes, with 1288 s for the loopback bench at
-fast_cold. The shorter windows of the rx, loopback, noise and model benches make most of the
-difference, and the quadrature bench, which simulates the LO generator alone, took 1388 s
-against 1667 s. fast_cold still
-costs the most of the four corners in every transient bench. The budget is open in
-signoff/pending.
+511 s, the model bench at typ 452 s and rx at 3 GHz at fast_cold 288 s. The sign-off run of
+commit 69bc1c2 took 131.2 CPU minutes; the 10 whole-receiver quadrature runs at slow_cold added
+864 s, and the rx bench's longer lead-in added 130 simulated ns over its 13 runs, while its CPU
+time fell from 2273 to 2138 s, within the 15% by which the same decks vary from run to run on
+this machine. The budget is open in signoff/pending.
 
 ## Short tests
 
@@ -137,7 +140,10 @@ noise figure, S11 with its worst at either end of the band, the I/Q phase
 error with one channel or one gate late in both senses of rotation, the narrowest pulse in both
 orders, the on-times at the switch turn-on level with 22% and 28% pulses in both orders, a gate
 held on and a dead gate, the turn-on level following the RF node, each logen stage's charge, a
-dead receiver and a missing netlist. The finger merge of the extracted core has tests of its own
+dead receiver and a missing netlist. The whole-receiver quadrature bench runs on an ideal
+receiver with ideal LO pulses (tests/cases/rx_lo_ideal.spice): no error, a late channel in both
+senses of rotation, one late gate, the worse of two windows in either order, opposite gates
+moved apart, logen's power, and a dead gate that leaves no figure. The finger merge of the extracted core has tests of its own
 (tests/test_merge_fingers.py): fingers in both orientations, devices that must stay apart, and
 garbled or empty input. The settling deck has known answers on the ideal receiver with three
 time constants and one that never settles (tests/test_benches.py).
