@@ -39,3 +39,10 @@ def run(bench, folder, replacements=(), params=None, override=None, cells=None):
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
     return figures, log
+
+
+def one(figures, name):
+    """The single value that a run printed for a figure."""
+    assert name in figures, f"no figure {name}"
+    assert len(figures[name]) == 1, f"{name} printed {len(figures[name])} times"
+    return figures[name][0]

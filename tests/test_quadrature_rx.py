@@ -2,6 +2,7 @@
 import pytest
 
 import benchrun
+from benchrun import one
 
 FRF = 3.5e9
 PERIOD = 1 / FRF
@@ -18,12 +19,6 @@ def quadrature_rx(tmp_path, **changes):
     params = dict(LO, **changes)
     hints = {".include bench/start.inc": "* the ideal receiver needs no operating-point hints"}
     return benchrun.run("quadrature_rx", tmp_path, hints, params=params, cells="tests/cases/rx_lo_ideal.spice")
-
-
-def one(figures, name):
-    assert name in figures, f"no figure {name}"
-    assert len(figures[name]) == 1, f"{name} printed {len(figures[name])} times"
-    return figures[name][0]
 
 
 def degrees(delay):
