@@ -7,7 +7,7 @@ the plan now carries its fix. No limit of the specification was eased. A second
 reading of the plan added finding 10, a review of the first cut on transistors
 added findings 11 to 17, and the second pass over the corners added finding 18. The review of
 the plan's revised budgets added findings 19 to 23, the runs of that review findings 24 to
-26, and a run of the whole receiver with mismatch finding 27.
+26, and runs of the whole receiver findings 27 and 28.
 
 .. list-table::
    :header-rows: 1
@@ -312,3 +312,9 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
      - major
      - Reference near 50 uA; pulses end on the next phase's rise.
      - quadrature_slow_cold, ten seeds.
+   * - 28
+     - The start-up bench replaces the LO generator with a diode; with no LO after a fast ramp,
+       the LO generator oscillates at ss_high_cold.
+     - minor
+     - Documents narrowed to the benched blocks.
+     - No bench; one scratch run.

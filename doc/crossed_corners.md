@@ -25,9 +25,19 @@ below.
 From runs/crossings.md of 2026-12-21 (commit 3eaaea3, the design of the sign-off run of
 69bc1c2 with documents changed, extracted core, every other block on its schematic, the
 sign-off's reltol 1e-3). That design's LO generator formed its pulses from unlike edges and had
-the bias block before the present one; the record is not remade on the present design. Every crossing holds the gain at 1.75 GHz and the plan's 31 dB at 3.5
-GHz, every loop keeps at least 45 degrees, S11 stays under -11 dB, every block starts and the dc
-bench finds its operating point at every crossing.
+the bias block before the present one; the record is not remade on the present design. Every
+crossing holds the gain at 1.75 GHz and the plan's 31 dB at 3.5 GHz, every loop keeps at least
+45 degrees, S11 stays under -11 dB, every block in the start-up bench (the bias reference, the
+LNA, the balun and the TIAs with their common-mode loops) starts, and the dc bench finds its
+operating point at every crossing. The LO generator is not among the blocks of the start-up
+bench, which puts a diode in its place. With no LO applied after a fast supply ramp, the LO
+generator can oscillate (it does at ss_high_cold), and it follows the LO once the LO is
+applied: on the present design at ss_high_cold, after a 10 ns ramp with each LO input held at
+ground through 50 ohm, the divider runs free with a period of 0.26 ns from about 115 ns on, the
+mixer gates swing from 0.35 to 1.45 V, and once a 7 GHz LO is applied at 150 ns the phases lock
+to it (a plain ngspice copy of the rx run at slow_cold and 3.5 GHz of the sign-off run of commit
+6d36bdc, set to ss_high_cold, 2026-12-21, not kept). Start-up with no LO was not run at the other
+crossings or corners.
 
 | Crossing | Gain 1.75 GHz (dB) | Gain 3.5 GHz (dB) | Midpoint pulse (%) | On-time at turn-on (%) | TIA margin, differential / CM (deg) | S11 (dB) |
 |---|---|---|---|---|---|---|

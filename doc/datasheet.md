@@ -74,7 +74,7 @@ passives.
 | TIA phase margin, common mode (deg) | at least 45 | 59.6 | 63.1 | 64.4 | 54.4 | tia_loop | open TIA copies, schematic |
 | TIA closed-loop bandwidth (MHz) | at least 20 | 43.7 | 34.0 | 35.1 | 55.8 | tia_loop | extracted core |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | lna_loop | schematic |
-| Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | startup | extracted core |
+| Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | startup | extracted core, a diode in place of the LO generator |
 | Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -54.82 | -56.07 | -55.75 | -54.12 | loopback | extracted core |
 | Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.26 | -61.53 | -60.87 | -59.52 | loopback | extracted core |
 | Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.24 | -68.61 | -67.99 | -66.48 | loopback | extracted core |
@@ -97,7 +97,11 @@ the design of commit 6d36bdc, 2026-12-21, outside the sign-off run), so the wors
 3 degrees at every corner. The on-times are read at the switch turn-on level,
 the gate voltage at which a bench-side copy of one switch at the RF node's mean level carries
 0.1 uA times W/L with 50 mV across it. Power at typical splits into bias 0.58 mW, LNA 6.10 mW,
-balun 3.17 mW, core 4.63 mW and logen 17.90 mW. At the ff crossing (fast_cold's process and
+balun 3.17 mW, core 4.63 mW and logen 17.90 mW. Start-up is judged on the bias reference, the
+LNA, the balun and the TIAs; the start-up bench puts a diode in place of the LO generator. With
+no LO applied after a fast supply ramp, the LO generator can oscillate (it does at
+ss_high_cold), and it follows the LO once the LO is applied (doc/crossed_corners.md), so apply
+the LO before you read the outputs. At the ff crossing (fast_cold's process and
 passives at 1.08 V and 85 C) the gain at 3.5 GHz is 33.25 dB and the pulses are on for 39.8 to
 40.3% at the turn-on level.
 
