@@ -64,9 +64,8 @@ Cwire_qn q_n vss 10f $ wire estimate
 * Bias the converter gates one threshold above each rail
 * Each diode carries the converter's current density, so the converters idle at a tracked
 * class-AB current with both devices just on, whatever the corner. The twelve gate resistors
-* on each bias node close a loop through the duty cycle of the stages. With 600 fF on the
-* nodes it rang at about 5 ns at slow_cold, where the reference gives 33 uA, and the pulses
-* came and went, so each node now carries 3.75 pF.
+* on each bias node close a loop through the duty cycle of the stages, which rings at about
+* 5 ns with 600 fF on the nodes and a 33 uA reference at slow_cold; 3.75 pF on each node damps it.
 XMgn_src vbn pref vdd_convert vdd_convert sg13_lv_pmos w=12u l=0.5u ng=2 $ 150 uA, three times XMcbp
 XMgn vbn vbn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 $ 37 uA/um, the converter NMOS length
 XCgn vbn vss cap_cmim w=50u l=50u $ 3.75 pF, damps the ringing of the shared bias at slow_cold
