@@ -192,9 +192,9 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
      - Every bench is priced before it lands, as runs, simulated nanoseconds and CPU seconds a
        nanosecond at the sign-off's settings. No run may take 8 CPU minutes and the whole of CI
        80, measured alone, because machines here differ by two in speed.
-     - the CPU table in doc/verification.md and the CPU time that .ci/run prints. Open: .ci/run on a fresh clone of commit 6d36bdc (2026-12-21, 8 cores, nothing else
-       running) took 141.6 CPU minutes and 1252 s, against 216.9 CPU minutes for commit fd12c25,
-       and its longest run, the loopback bench at fast_cold, 511 CPU s against 8 minutes. The
+     - the CPU table in doc/verification.md and the CPU time that .ci/run prints. Open: .ci/run on a fresh clone of commit 8be33b8 (2026-12-21, 8 cores, nothing else
+       running) took 145.0 CPU minutes and 1324 s, against 216.9 CPU minutes for commit fd12c25,
+       and its longest run, the loopback bench at fast_cold, 516 CPU s against 8 minutes. The
        priced benches and their CPU a simulated nanosecond are in the table.
    * - 20
      - The convergence reference is not converged. With the step set by error control, a 2.5 dB
@@ -213,7 +213,7 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
        sign-off keeps 1e-3, whose error there falls on the safe side of the gain rows, and that
        figure does not count as converged. The ringing of the LO generator's converter bias at
        slow_cold was later found and damped (doc/design_notes.md), after which the sign-off run of
-       commit 6d36bdc reads 33.46 dB there, but the record was not remade on either later LO
+       commit 8be33b8 reads 33.46 dB there, but the record was not remade on either later LO
        generator.
    * - 21
      - The crossing failures were attacked at the wrong corner. Both failing crossings have bcs
@@ -229,7 +229,7 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
      - gain_3g5_ff_hot, lo_on_time_min_ff_hot and lo_on_time_max_ff_hot in signoff/jujra.toml,
        and runs/crossings.md (make crossings) for the other crossings. Closed for the gain: every crossing held 31 dB at 3.5 GHz on the LO generator before
        the present one (runs/crossings.md of 2026-12-21, lowest 31.89 dB at ss_bcs_hot, not
-       remade), and gain_3g5_ff_hot reads 33.25 dB in the sign-off in CI of commit 6d36bdc. Open
+       remade), and gain_3g5_ff_hot reads 33.25 dB in the sign-off in CI of commit 8be33b8. Open
        for the pulse: the widest pulse is on for 34.8 to 45.2% at the turn-on level at the
        corners (same run), and was on for 33.20 to 39.23% at the crossings, with the narrowest
        at least 29.46% (runs/crossings.md).
@@ -243,7 +243,7 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
        quadrature sigma split agrees with the 2 degree bound (sigma at most 0.65 ps).
      - rx's power_logen_mw at typical, and the quadrature bench, which prints each stage's charge
        a cycle. Open: logen draws 17.90 mW at typical and 3 GHz and the receiver 32.37 mW (rx,
-       sign-off in CI of commit 6d36bdc), against 21.45 mW two designs back, and the quadrature
+       sign-off in CI of commit 8be33b8), against 21.45 mW two designs back, and the quadrature
        bench at typical gives 0.76, 0.30, 1.13, 2.20 and 0.19 pC a cycle in the divider,
        buffers, converters, drivers, stop inverters and gates, and lo_ref tap. The attempts at a cheaper chain are in
        doc/design_notes.md.
@@ -257,7 +257,7 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
        slowest corner's parameters.
      - the sequencer bench (its least hold_count case on the slow_hot parameters) and the model
        bench's step_fast_ns, step_slow_ns and model_settle_ns. Closed: the model bench fits 10.7, 15.4, 9.9 and 6.4 ns at typ, slow_hot, slow_cold and
-       fast_cold (sign-off in CI of commit 6d36bdc), and the sequencer bench with the slow_hot
+       fast_cold (sign-off in CI of commit 8be33b8), and the sequencer bench with the slow_hot
        parameters passes at hold_count 9, the datasheet's least hold_count at 100 MHz, which the
        settling record of the LO generator before the present one (80 ns at slow_hot,
        runs/settling.md, not remade) also gives.
@@ -276,7 +276,7 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
        and crossing.
      - lo_on_time_min and lo_on_time_max at every corner, the ff crossing rows, and
        runs/crossings.md. Open: lo_on_time_max reads 39.5, 45.2, 40.4 and 34.8% at the four corners and 40.3% at
-       the ff crossing (sign-off in CI of commit 6d36bdc, whose pulses are formed from rising
+       the ff crossing (sign-off in CI of commit 8be33b8, whose pulses are formed from rising
        edges and end one stop-inverter delay after the next phase rises); the rows stand in
        signoff/pending.
    * - 25
@@ -291,7 +291,7 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
        3.5 GHz, a fall of 1.33 dB against the 1 dB allowed, and at the sign-off's 1e-3 it falls
        2.90 dB, of which 1.64 dB is integration error (runs/convergence.md). Much of the cliff
        came from a ringing of the LO generator's converter bias at slow_cold, now damped: the
-       sign-off in CI of commit 6d36bdc reads 34.20 dB at 3 GHz and 33.46 dB at 3.5 GHz there.
+       sign-off in CI of commit 8be33b8 reads 34.20 dB at 3 GHz and 33.46 dB at 3.5 GHz there.
        Open until rx at 3.25 GHz and the convergence record are remade on this design.
    * - 26
      - CI fails on a fresh clone on a slower machine. Two runs of .ci/run on one machine took 49
@@ -302,9 +302,9 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
      - No run takes 8 CPU minutes and the whole of CI stays within 80, measured alone on a fresh
        clone, with the bench windows cut to the receiver's settling once its tail is gone.
      - the CPU table in doc/verification.md, with the longest run named, and the CPU time that
-       .ci/run prints. Open: .ci/run on a fresh clone of commit 6d36bdc passed in 1252 s with 141.6 CPU minutes
-       (216.9 for commit fd12c25), so on 2 cores of this machine it would need about 71 minutes,
-       and its longest run, the loopback bench at fast_cold, took 511 CPU s, 8.5 minutes, against
+       .ci/run prints. Open: .ci/run on a fresh clone of commit 8be33b8 passed in 1324 s with 145.0 CPU minutes
+       (216.9 for commit fd12c25), so on 2 cores of this machine it would need about 73 minutes,
+       and its longest run, the loopback bench at fast_cold, took 516 CPU s, 8.6 minutes, against
        signoff's 30-minute limit. The 80 CPU minutes and the 8 minutes a run are not met.
    * - 27
      - Mismatch at slow_cold gave 14.7 degrees of quadrature error: logen's reference fell to

@@ -162,7 +162,7 @@ Cwire_own own vss 10f $ wire estimate
 * Only rising phase edges time a pulse: each pulse starts on the rise of its own phase and
 * ends one stop-inverter delay after the rise of the next. A chain that is late or whose duty
 * cycle is off moves both edges it times alike, so neither moves the I/Q phase to first order.
-XMsp stop next vdd_drive vdd_drive sg13_lv_pmos w=8u l=0.13u ng=4 $ high again at least 35 degrees before the own phase rises
+XMsp stop next vdd_drive vdd_drive sg13_lv_pmos w=8u l=0.13u ng=4 $ high again 38 to 65 degrees before the own phase rises over the corners, no mismatch
 XMsn stop next vss vss sg13_lv_nmos w=6u l=0.25u ng=3 $ delay holds the gate open for a full pulse at slow_cold, long L for a small threshold spread
 Cwire_stop stop vss 5f $ wire estimate
 

@@ -5,6 +5,7 @@ import math
 import pytest
 
 import benchrun
+from benchrun import one
 
 IDEAL_RX = {".include spice/rx.spice": ".include tests/cases/rx_ideal.spice",
             ".include bench/start.inc": "* the ideal receiver has no divider to start"}
@@ -24,12 +25,6 @@ def front_impedances(frf):
 def expected_gain_db(gain, frf):
     source, load = front_impedances(frf)
     return 20 * math.log10(gain * 2 * abs(load / (source + load)))
-
-
-def one(figures, name):
-    assert name in figures, f"no figure {name}"
-    assert len(figures[name]) == 1, f"{name} printed {len(figures[name])} times"
-    return figures[name][0]
 
 
 @pytest.mark.parametrize("frf", [1.75e9, 3e9])

@@ -2,6 +2,7 @@
 import pytest
 
 import benchrun
+from benchrun import one
 
 FRF = 3.5e9
 DELAY = 4e-12
@@ -18,12 +19,6 @@ def quadrature(tmp_path, **changes):
     params = dict(LO, **changes)
     hints = {".include bench/core_start.inc": "* the ideal core needs no operating-point hints"}
     return benchrun.run("quadrature", tmp_path, hints, params=params, cells="tests/cases/lo_ideal.spice")
-
-
-def one(figures, name):
-    assert name in figures, f"no figure {name}"
-    assert len(figures[name]) == 1, f"{name} printed {len(figures[name])} times"
-    return figures[name][0]
 
 
 def degrees(delay):

@@ -39,7 +39,7 @@ model (model/rx_model.sv) stands in for the receiver in the product chip's simul
 
 ## Results
 
-Every figure below is from the sign-off that `.ci/run` made on a fresh clone of commit 6d36bdc
+Every figure below is from the sign-off that `.ci/run` made on a fresh clone of commit 8be33b8
 on 2026-12-21 (`signoff run signoff/jujra.toml`, the sign-off run), with the core drawn and
 extracted and every other block on its schematic. Its verdict was SIGNOFF OPEN: every row of the
 specification is met at every corner and every planted fault was caught, while the project's own
@@ -82,8 +82,8 @@ At the ff crossing (fast_cold's process and passives at 1.08 V and 85 C) the sam
 turn-on level (own rows, 22 to 28%). The worst edge spacing (skew_ps) of the 30 mismatch samples
 is 7.46 ps beside their 1.79 degrees. The whole-receiver quadrature row runs 10 mismatch samples
 at slow_cold; the same bench and seeds read at most 1.56, 1.44 and 1.19 degrees at typ, slow_hot
-and fast_cold (`signoff sim` of quadrature_rx on the design of commit 6d36bdc, outside the
-sign-off run). The sequencer bench had no failure and the reset test no
+and fast_cold (`signoff sim` of quadrature_rx on the same netlists, extracted core and every
+other block on its schematic, outside the sign-off run). The sequencer bench had no failure and the reset test no
 unknown output, and the routed sequencer has 4.76 ns of setup and 0.13 ns of hold slack with no
 violation. Power at typical splits into bias 0.58 mW, LNA 6.10 mW, balun 3.17 mW, core 4.63 mW
 and logen 17.90 mW. The drawn core passed its own configuration in the same CI run (SIGNOFF
@@ -99,8 +99,8 @@ designs back and is not remade, so no figure of this run is shown converged at t
 tolerance (integration_tolerance in signoff/pending); the worst quadrature samples of the
 whole-receiver bench at slow_cold and slow_hot moved by at most 0.04 degree from reltol 1e-3 to
 1e-4 (doc/design_notes.md). The open items, each with its figure, are in signoff/pending. The
-whole of `.ci/run` took 21 minutes and 141.6 CPU minutes on 8 cores, over the plan's 80, and
-its longest run, the loopback bench at fast_cold, took 511 CPU s against 8 minutes
+whole of `.ci/run` took 22 minutes and 145.0 CPU minutes on 8 cores, over the plan's 80, and
+its longest run, the loopback bench at fast_cold, took 516 CPU s against 8 minutes
 (doc/verification.md).
 
 ## Running

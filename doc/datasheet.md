@@ -47,7 +47,7 @@ outputs drive a next stage of about 1 pF a side.
 ## Performance
 
 Every figure below is from one run, the sign-off that `.ci/run` made on a fresh clone of commit
-6d36bdc on 2026-12-21 (`signoff run signoff/jujra.toml`), which ended with SIGNOFF OPEN: every
+8be33b8 on 2026-12-21 (`signoff run signoff/jujra.toml`), which ended with SIGNOFF OPEN: every
 row of the specification is met, and the project's own rows for the widest LO pulse at the
 switch turn-on level are missed (signoff/pending). The core (mixer and TIAs) is its drawn and
 extracted layout with the fingers of each device merged, and every other block is its schematic
@@ -93,7 +93,8 @@ fixed 50 uA; its figures at the other corners have no mismatch and show the syst
 The whole-receiver row runs logen on the bias block and reads the LO from 40 ns, with 10
 mismatch samples with fixed seeds at slow_cold. The same bench with the same 10 seeds read at
 most 1.56, 1.44 and 1.19 degrees at typ, slow_hot and fast_cold (`signoff sim` of quadrature_rx on
-the design of commit 6d36bdc, 2026-12-21, outside the sign-off run), so the worst sample holds
+the same netlists, extracted core and every other block on its schematic, 2026-12-21, outside
+the sign-off run), so the worst sample holds
 3 degrees at every corner. The on-times are read at the switch turn-on level,
 the gate voltage at which a bench-side copy of one switch at the RF node's mean level carries
 0.1 uA times W/L with 50 mV across it. Power at typical splits into bias 0.58 mW, LNA 6.10 mW,
@@ -185,7 +186,7 @@ not remade on the present one). In the test each step after the first starts fro
 level of the step before, about twice its own, and takes a little longer. The sequencer bench
 runs the sequence on the model with the slow_hot parameters, whose step response is fitted to
 the receiver's, and passes at hold_count 9 at 100 MHz (strobe 80 ns after the change) in the
-sign-off run of commit 6d36bdc. Note that the model's single pole settles in 69 ns at slow_hot
+sign-off run of commit 8be33b8. Note that the model's single pole settles in 69 ns at slow_hot
 against the 80 ns of the transistors, so that check is not conservative, and a step that starts
 from the step before was not run on transistors at slow_hot. Where the test has time, use one
 more cycle than the table gives.

@@ -69,7 +69,7 @@ The sign-off run of commit fd12c25 took 1288 and 578 s for the loopback bench at
 rx at 3 GHz and fast_cold, 163 s for rx at 3.5 GHz and slow_hot and 364 s for noise at
 fast_cold. The loopback run at fast_cold stays over the plan's 8 CPU minutes, because six levels
 need 148 ns with windows that hold 0.1 dB at slow_hot, and fast_cold costs about 3.5 CPU s a
-nanosecond (511 s for 148 ns in the sign-off run of commit 6d36bdc).
+nanosecond (516 s for 148 ns in the sign-off run of commit 8be33b8).
 
 ## Records outside the sign-off
 
@@ -90,7 +90,7 @@ bench/records.toml holds the decks of make tester and make settling. The tester'
 
 ## CPU time
 
-Each run's CPU time in the sign-off run (`.ci/run` on a fresh clone of commit 6d36bdc,
+Each run's CPU time in the sign-off run (`.ci/run` on a fresh clone of commit 8be33b8,
 2026-12-21, nothing else running, signoff's default parallelism on 8 cores), from
 scripts/cpu_table.py. A run is timed by what it printed where that covers the whole run, and
 otherwise by the wall clock from its start to the end of its log, because ngspice restarts its
@@ -99,33 +99,34 @@ in its simulated nanoseconds.
 
 | Bench | Runs | Simulated (ns) | CPU (s) | Longest run (s) | Longest run | CPU per simulated ns (s) | Timed by |
 |---|---|---|---|---|---|---|---|
-| rx | 13 | 999 | 2138 | 288 | rx/fast_cold_frf_3000000000.0 | 2.14 | printed |
-| model | 4 | 771 | 1419 | 452 | model/typ | 1.84 | printed |
-| loopback | 4 | 592 | 1372 | 511 | loopback/fast_cold | 2.32 | printed |
-| quadrature | 35 | 270 | 1257 | 46 | quadrature/typ_sample_18 | 4.65 | printed |
-| quadrature_rx | 10 | 434 | 864 | 98 | quadrature_rx/slow_cold_sample_3 | 1.99 | printed |
-| noise | 4 | 240 | 656 | 232 | noise/fast_cold | 2.73 | wall clock |
-| flow | 1 | 0 | 143 | 143 | flow/typ | no transient | wall clock |
-| model_input | 4 | 0 | 64 | 25 | model_input/slow_cold | no transient | printed |
-| model_input (faults/lna_feedback_model/run) | 4 | 0 | 57 | 20 | model_input/slow_cold | no transient | printed |
-| s11 | 4 | 0 | 28 | 8 | s11/fast_cold | no transient | wall clock |
-| s11 (faults/lna_feedback_length/run) | 4 | 0 | 25 | 7 | s11/slow_cold | no transient | wall clock |
-| startup | 4 | 12000 | 11 | 4 | startup/fast_cold | 0.000929 | printed |
-| sequencer | 1 | 0 | 9 | 9 | sequencer/typ | no transient | wall clock |
-| tia_loop (faults/tia_cross_dimension/run) | 4 | 0 | 8 | 2 | tia_loop/fast_cold | no transient | printed |
+| rx | 13 | 999 | 2462 | 330 | rx/fast_cold_frf_3000000000.0 | 2.46 | printed |
+| model | 4 | 771 | 1329 | 429 | model/typ | 1.73 | printed |
+| loopback | 4 | 592 | 1312 | 516 | loopback/fast_cold | 2.22 | printed |
+| quadrature | 35 | 270 | 1106 | 59 | quadrature/fast_cold | 4.1 | printed |
+| quadrature_rx | 10 | 434 | 1027 | 121 | quadrature_rx/slow_cold_sample_6 | 2.36 | printed |
+| noise | 4 | 240 | 588 | 196 | noise/fast_cold | 2.45 | wall clock |
+| flow | 1 | 0 | 156 | 156 | flow/typ | no transient | wall clock |
+| model_input | 4 | 0 | 83 | 29 | model_input/slow_cold | no transient | printed |
+| model_input (faults/lna_feedback_model/run) | 4 | 0 | 74 | 27 | model_input/slow_cold | no transient | printed |
+| s11 (faults/lna_feedback_length/run) | 4 | 0 | 35 | 9 | s11/fast_cold | no transient | wall clock |
+| s11 | 4 | 0 | 21 | 6 | s11/fast_cold | no transient | wall clock |
+| startup | 4 | 12000 | 11 | 3 | startup/fast_cold | 0.000885 | printed |
+| tia_loop (faults/tia_cross_dimension/run) | 4 | 0 | 9 | 3 | tia_loop/fast_cold | no transient | printed |
+| tia_loop | 4 | 0 | 8 | 3 | tia_loop/fast_cold | no transient | printed |
 | sequencer (faults/strobe_early/run) | 1 | 0 | 7 | 7 | sequencer/typ | no transient | wall clock |
-| tia_loop | 4 | 0 | 7 | 2 | tia_loop/typ | no transient | printed |
-| lna_loop | 4 | 0 | 6 | 2 | lna_loop/fast_cold | no transient | printed |
-| all | 105 | | 8070 | | | | |
+| sequencer | 1 | 0 | 7 | 7 | sequencer/typ | no transient | wall clock |
+| lna_loop | 4 | 0 | 6 | 2 | lna_loop/typ | no transient | printed |
+| all | 105 | | 8240 | | | | |
 
-The whole of `.ci/run` took 1252 s of wall time and 141.6 CPU minutes (140.5 user and 1.1
+The whole of `.ci/run` took 1324 s of wall time and 145.0 CPU minutes (143.7 user and 1.2
 system), with the core's configuration and the short tests. The plan allows 80 CPU minutes and
 8 CPU minutes a run. Every run but one is under 8 minutes. The loopback bench at fast_cold took
-511 s, the model bench at typ 452 s and rx at 3 GHz at fast_cold 288 s. The sign-off run of
+516 s, the model bench at typ 429 s and rx at 3 GHz at fast_cold 330 s. The sign-off run of
 commit 69bc1c2 took 131.2 CPU minutes; the 10 whole-receiver quadrature runs at slow_cold added
-864 s, and the rx bench's longer lead-in added 130 simulated ns over its 13 runs, while its CPU
-time fell from 2273 to 2138 s, within the 15% by which the same decks vary from run to run on
-this machine. The budget is open in signoff/pending.
+1027 s, and the rx bench's longer lead-in added 130 simulated ns over its 13 runs (2462 CPU s
+against 2273). The same netlists at commit 6d36bdc took 141.6 CPU minutes in all, with 864 s
+for the quadrature runs and 2138 s for rx, so the same decks vary by 10 to 20% from run to run
+on this machine. The budget is open in signoff/pending.
 
 ## Short tests
 
