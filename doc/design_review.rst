@@ -7,7 +7,7 @@ the plan now carries its fix. No limit of the specification was eased. A second
 reading of the plan added finding 10, a review of the first cut on transistors
 added findings 11 to 17, and the second pass over the corners added finding 18. The review of
 the plan's revised budgets added findings 19 to 23, the runs of that review findings 24 to
-26, and runs of the whole receiver findings 27 and 28.
+26, and runs of the whole receiver findings 27 to 29.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +318,9 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
      - minor
      - Documents narrowed to the benched blocks.
      - No bench; one scratch run.
+   * - 29
+     - Whole receiver on schematics: sample 3 reads 3.42 degrees at slow_hot, 3.16 at slow_cold;
+       min-length PMOS pulse gates move edges about 1 ps a sigma.
+     - major
+     - Open; three resizings recorded.
+     - quadrature_rx_schematic, ten seeds a slow corner.

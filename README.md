@@ -42,9 +42,11 @@ model (model/rx_model.sv) stands in for the receiver in the product chip's simul
 Every figure below is from the sign-off that `.ci/run` made on a fresh clone of commit 8be33b8
 on 2026-12-21 (`signoff run signoff/jujra.toml`, the sign-off run), with the core drawn and
 extracted and every other block on its schematic. Its verdict was SIGNOFF OPEN: every row of the
-specification is met at every corner and every planted fault was caught, while the project's own
-rows for the widest LO pulse at the switch turn-on level are missed and stand in signoff/pending
-with the other open items. Typical is tt, 1.2 V, 27 C. The other corners are slow_hot (ss, 1.08
+specification is met at every corner it ran and every planted fault was caught, while the
+project's own rows for the widest LO pulse at the switch turn-on level are missed and stand in
+signoff/pending with the other open items. The specification's quadrature row names no corner,
+and the whole receiver with every block on its schematic misses it at slow_hot and slow_cold
+(a later own row, quadrature_rx_schematic, open; its figures below are from `signoff sim`). Typical is tt, 1.2 V, 27 C. The other corners are slow_hot (ss, 1.08
 V, 85 C, wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C,
 bcs).
 
@@ -58,6 +60,7 @@ bcs).
 | DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.79 | 9.14 | 8.06 | 6.65 | extracted core | met |
 | Quadrature error, 3.5 GHz (deg) | at most 3 | 1.79 worst of 30 samples | 0.22 | 0.10 | 0.07 | extracted core load | met |
 | Quadrature error in the whole receiver, 3.5 GHz (deg), own row | at most 3 | | | 1.60 worst of 10 samples | | extracted core | met |
+| Quadrature error in the whole receiver, every block on its schematic, 3.5 GHz (deg), own row | at most 3 | | 3.42 worst of 10 samples | 3.16 worst of 10 samples | | schematic, core included | missed, open |
 | Narrowest LO pulse at the midpoint, 3.5 GHz (%), own row | at least 20 | 37.9 | 37.1 | 36.1 | 35.2 | extracted core load | met |
 | Narrowest LO pulse at the turn-on level (%), own row | at least 22 | 38.9 | 42.0 | 39.3 | 34.4 | extracted core load | met |
 | Widest LO pulse at the turn-on level (%), own row | at most 28 | 39.5 | 45.2 | 40.4 | 34.8 | extracted core load | missed, open |
@@ -83,7 +86,11 @@ turn-on level (own rows, 22 to 28%). The worst edge spacing (skew_ps) of the 30 
 is 7.46 ps beside their 1.79 degrees. The whole-receiver quadrature row runs 10 mismatch samples
 at slow_cold; the same bench and seeds read at most 1.56, 1.44 and 1.19 degrees at typ, slow_hot
 and fast_cold (`signoff sim` of quadrature_rx on the same netlists, extracted core and every
-other block on its schematic, outside the sign-off run). The sequencer bench had no failure and the reset test no
+other block on its schematic, outside the sign-off run). With every block on its schematic, as
+the specification's quadrature row reads, the LO quadrature misses 3 degrees at the slow corners:
+sample 3 of 10 reads 3.42 degrees at slow_hot and 3.16 at slow_cold, the other samples at most
+1.44 (`signoff sim` of quadrature_rx_schematic, 2026-12-22). That row is open in signoff/pending,
+and the receiver does not yet meet the specification's quadrature row at every corner. The sequencer bench had no failure and the reset test no
 unknown output, and the routed sequencer has 4.76 ns of setup and 0.13 ns of hold slack with no
 violation. Power at typical splits into bias 0.58 mW, LNA 6.10 mW, balun 3.17 mW, core 4.63 mW
 and logen 17.90 mW. The drawn core passed its own configuration in the same CI run (SIGNOFF

@@ -48,8 +48,10 @@ outputs drive a next stage of about 1 pF a side.
 
 Every figure below is from one run, the sign-off that `.ci/run` made on a fresh clone of commit
 8be33b8 on 2026-12-21 (`signoff run signoff/jujra.toml`), which ended with SIGNOFF OPEN: every
-row of the specification is met, and the project's own rows for the widest LO pulse at the
-switch turn-on level are missed (signoff/pending). The core (mixer and TIAs) is its drawn and
+row of the specification that it ran is met, and the project's own rows for the widest LO pulse
+at the switch turn-on level are missed (signoff/pending), except the row of the whole receiver
+with every block on its schematic, added later and taken from `signoff sim` runs. That row
+misses the specification's quadrature limit at slow_hot and slow_cold, and is open. The core (mixer and TIAs) is its drawn and
 extracted layout with the fingers of each device merged, and every other block is its schematic
 with estimated wire loads. The model's figures come from the model bench, which fits the model
 to block runs at the same corner. Typical is tt, 1.2 V, 27 C. slow_hot is ss, 1.08 V, 85 C and
@@ -66,6 +68,7 @@ passives.
 | DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.79 | 9.14 | 8.06 | 6.65 | noise | extracted core |
 | Quadrature error, 3.5 GHz (deg) | at most 3 | 1.79 worst of 30 samples | 0.22 | 0.10 | 0.07 | quadrature | logen, extracted core as its load |
 | Quadrature error in the whole receiver, 3.5 GHz (deg) | at most 3 | | | 1.60 worst of 10 samples | | quadrature_rx | extracted core |
+| Quadrature error in the whole receiver, every block on its schematic, 3.5 GHz (deg) | at most 3 | | 3.42 worst of 10 samples | 3.16 worst of 10 samples | | quadrature_rx_schematic | schematic, core included |
 | Narrowest LO pulse at the midpoint, 3.5 GHz (%) | at least 20 | 37.9 | 37.1 | 36.1 | 35.2 | quadrature | logen, extracted core as its load |
 | Narrowest LO pulse at the turn-on level (%) | at least 22 | 38.9 | 42.0 | 39.3 | 34.4 | quadrature | logen, extracted core as its load |
 | Widest LO pulse at the turn-on level (%) | at most 28 | 39.5 | 45.2 | 40.4 | 34.8 | quadrature | logen, extracted core as its load |
@@ -94,8 +97,11 @@ The whole-receiver row runs logen on the bias block and reads the LO from 40 ns,
 mismatch samples with fixed seeds at slow_cold. The same bench with the same 10 seeds read at
 most 1.56, 1.44 and 1.19 degrees at typ, slow_hot and fast_cold (`signoff sim` of quadrature_rx on
 the same netlists, extracted core and every other block on its schematic, 2026-12-21, outside
-the sign-off run), so the worst sample holds
-3 degrees at every corner. The on-times are read at the switch turn-on level,
+the sign-off run). With every block on its schematic, the core included, the worst sample
+misses 3 degrees at the slow corners: sample 3 of 10 reads 3.42 degrees at slow_hot and 3.16 at
+slow_cold, and no other sample exceeds 1.44 (quadrature_rx_schematic, `signoff sim`,
+2026-12-22). The spread comes from the pulse gate of each LO cell, whose min-length PMOS move
+each pulse edge about 1 ps for one sigma of the kit's length error at slow_hot; this row is open. The on-times are read at the switch turn-on level,
 the gate voltage at which a bench-side copy of one switch at the RF node's mean level carries
 0.1 uA times W/L with 50 mV across it. Power at typical splits into bias 0.58 mW, LNA 6.10 mW,
 balun 3.17 mW, core 4.63 mW and logen 17.90 mW. Start-up is judged on the bias reference, the

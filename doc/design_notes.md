@@ -1045,3 +1045,53 @@ compared one for one.
   thinnest were slow_cold at 3 GHz, whose offset ratio of 0.90 was kept as read because it
   changed by 0.00078 of the tone, and slow_hot at 1.75 GHz (ratio 0.78). The lead-in's offset
   stays a fragile read on this receiver, and the noise and loopback decks keep their 30 ns.
+
+# LO quadrature spread at the slow corners
+
+The specification's quadrature row names no corner, and the whole receiver with every block on
+its schematic misses it at the slow corners: quadrature_rx_schematic (`signoff sim`,
+2026-12-22, 10 mismatch samples at each slow corner) reads 3.42 degrees at slow_hot and 3.16 at
+slow_cold, both for sample 3. The row quadrature_rx_schematic in signoff/jujra.toml now holds
+every sample of both corners to 3 degrees, and stays open in signoff/pending. The LO generator
+is unchanged; the three attempts below did not mend it. Their runs are plain ngspice copies of
+the quadrature_rx run folders of `signoff sim --schematic` on 2026-12-22 at slow_hot, 3.5 GHz,
+with the devices of one or all four logen_phase cells resized (scratch decks, not kept), unless
+an entry names another bench.
+
+- **The spread comes from the gating of each cell, through the kit's length error.** The kit
+  draws a length error of 2 nm (one sigma) for each device, whatever its width, beside a
+  threshold error that shrinks with area. At ss, 1.08 V and 85 C, 2 nm more length takes 2.0%
+  of a min-length PMOS's current at full gate drive (1.05% at 0.18 um, 0.9% at 0.2 um with 63%
+  of the current), and at slow_hot each gating stage takes about 50 ps (the phase rises, the
+  NAND falls 52 ps later and lo rises 50 ps after that), so one sigma of one device moves an
+  edge by about 1 ps. With one sigma on one device of the 0 degree cell, the error moved by 0.28
+  degree for XMgb's length, 0.23 for XMop's, 0.11 for XMsn's threshold and less than 0.1 for
+  each other device, which gives about 0.9 degree (one sigma) from the four cells. Sample 3
+  draws XMgb of the 90 degree cell 6.2 nm short; its draws (read with `show`) and these
+  sensitivities predict 2.9 degrees against the 3.42 simulated. Ten samples at slow_hot read
+  0.23 to 3.42 degrees, 1.39 rms.
+- **Ending each pulse on the next cell's NAND node raced its own phase.** With the stop
+  inverter gone and each NAND's stop input taken from the next cell's NAND, the pulse-start
+  devices and the drivers drop out of the error. With XMga at 2 um the four NAND nodes latched
+  in pairs and lo0 and lo180 never rose; with XMga at 16 um the ten samples read 0.06 to 1.85
+  degrees (1.15 rms), but at slow_hot the NAND node fell 80 degrees after its phase, so each
+  pulse ended as its own phase fell: XMga's length moved the error by 0.16 degree a sigma and
+  the error without mismatch rose to 0.28 degree. Not kept.
+- **Longer PMOS in the pulse gate cost power and width.** XMgb at 32/0.25 um, XMop at 48/0.2
+  um, the NAND's NMOS at 24 um, the stop inverter at 18 um and 12/0.18 um and the drivers at
+  22/16 um cut the sensitivities of XMgb and XMop to 0.16 and 0.19 degree a sigma. Sample 3 read
+  2.74 and 2.66 degrees at slow_hot and slow_cold, and the ten samples at slow_hot 1.11 rms, but
+  logen took 23.82 mW at typical (19.23 mW before; quadrature, 3.5 GHz, no mismatch), which puts
+  the receiver near 37 mW at 3 GHz against its 36, and the narrowest pulse at the midpoint grew
+  to 44.2% at typical and 46.4% at slow_hot (37.9 and 37.1% before). Not kept.
+- **A faster stop inverter moved the worst sample, not the spread.** XMsp at 16 um, XMsn at
+  12/0.25 um, XMgb at 22/0.18 um and XMop at 40/0.16 um narrowed the pulses (30.1% at the
+  midpoint at slow_hot) and brought sample 3 to 0.89 and 0.46 degrees at slow_hot and slow_cold,
+  but the ten samples at slow_hot read 0.35 to 3.25 degrees (sample 10), 1.49 rms. A design
+  tuned on one seed passes that seed; each change here was judged by the spread of ten. Not
+  kept. On the way, XMgb at 32/0.25 um alone brought sample 3 to 2.15 degrees by widening the
+  pulses to 46.5% at typical, and a gate stuck high at slow_hot (quadrature, no mismatch).
+
+Within the 3.6 mW left under the power row, resizing the present gate moved the spread by at
+most a fifth. The error needs one sigma near 0.6 degree at the slow corners: fewer devices
+whose strength alone times a pulse edge, or edges of about half the present 50 ps at slow_hot.

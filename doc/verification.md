@@ -35,6 +35,7 @@ hold each tone only until its tail can be extrapolated (see "The model bench" be
 | noise | nf_db | estimate from .noise with the switches frozen, scaled by the conversion gain of a transient run in the same deck, timed as the rx bench without its large tone (60 ns) |
 | quadrature | error_deg, pulse_width_pct, skew_ps, on_min_pct, on_max_pct, turn_on_v, each logen stage's charge a cycle and power_logen_mw | logen fed from a fixed 50 uA reference and loaded by the core and the loopback block, 3.5 GHz, six LO periods from 6 ns with each LO output started at 0.3 of vdd, so that the switch gate couplings start near their running level; error_deg is the phase between the fundamentals of (g0 - g180) and (g90 - g270) less 90 degrees; the on-times are read at the switch turn-on level, which a bench-side copy of one switch gives at the RF node's mean level |
 | quadrature_rx | error_deg, drift_deg, power_logen_mw | whole receiver at 3.5 GHz with the antenna at rest and the loopback off, logen fed by the bias block; two windows of six LO periods from the first whole period after 40 ns, where the LO has settled at slow_cold; error_deg is the worse window's, drift_deg the change between them, and no figure is printed where a gate's fundamental is under 0.1 V |
+| quadrature_rx_schematic | error_deg, drift_deg, power_logen_mw | the quadrature_rx deck unchanged, run by bench/quadrature_rx_schematic.py on the core's schematic (spice/core.spice) beside the other five blocks on theirs, because signoff gives every deck bench the extracted core; the instances keep the order of spice/rx.spice, so sample N draws what option seed=N gives that netlist |
 | tia_loop | phase_margin_deg, cm_phase_margin_deg, bandwidth_mhz | Tian probes in each TIA's differential and common-mode loops on open copies of the TIA from the core's schematic, switches frozen, the balun in place; bandwidth from the closed core |
 | lna_loop | phase_margin_deg, lna_gm_ms, lna_gain, lna_cin_ff, lna_nmos_margin_mv, lna_pmos_margin_mv | Tian probes in the LNA's Rf loop and its output level loop, with the bond wire and pad; the worst margin of both loops |
 | startup | started | supply ramp from 0 V; the reference, LNA, balun and both CMFB loops reach their operating points, and each TIA's output common mode lies within 50 mV of its own reference |
