@@ -23,7 +23,11 @@ ERRORS = re.compile(r"^\s*error\b|interrupted due to error|timestep too small|ab
 
 
 def compose(folder):
-    """Write run.sp: the corner and the five blocks, the core's schematic, then the bench deck."""
+    """Write quadrature_rx.sp: the corner and the five blocks, the core's schematic, then the deck.
+
+    signoff keeps its own log of the command as command.log; the deck and its ngspice log take
+    the bench deck's name, so that no run.log beside it reads as a second run.
+    """
     lines = DECK.read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -38,16 +42,16 @@ def compose(folder):
     if not core.is_file():
         raise SystemExit("quadrature_rx_schematic: spice/core.spice is missing")
     text = [lines[0] + ", every block on its schematic", ".include corner.inc", f".include {core}"] + body
-    (folder / "run.sp").write_text("\n".join(text) + "\n")
+    (folder / "quadrature_rx.sp").write_text("\n".join(text) + "\n")
 
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     prepare(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     compose(folder)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+    result = subprocess.run(["ngspice", "-b", "quadrature_rx.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
-    (folder / "run.log").write_text(result.stdout + result.stderr)
+    (folder / "quadrature_rx.log").write_text(result.stdout + result.stderr)
     print(result.stdout, end="")
     errors = [line for line in (result.stdout + result.stderr).splitlines() if ERRORS.search(line)]
     if result.returncode != 0 or errors:

@@ -6,6 +6,12 @@
 .ic v(xrx.xlogen.i_p)={vdd} v(xrx.xlogen.i_n)={vdd-0.5} v(xrx.xlogen.q_p)={vdd} v(xrx.xlogen.q_n)={vdd-0.5}
 .nodeset v(xrx.xlogen.i_p)={vdd} v(xrx.xlogen.i_n)={vdd-0.5} v(xrx.xlogen.q_p)={vdd} v(xrx.xlogen.q_n)={vdd-0.5}
 
+* Start the LO outputs in one state
+* Each LO pulse ends as the next one rises, so with the LO at rest the four outputs form a
+* ring that the operating point can settle anywhere on; without this hint one mismatch sample
+* at slow_cold needed ngspice's transient fallback.
+.nodeset v(xrx.lo0)={vdd} v(xrx.lo90)=0 v(xrx.lo180)={vdd} v(xrx.lo270)=0
+
 * Operating-point hints for the TIAs
 * The hints hold each TIA away from its latched state (outputs high, input pair cut off), and
 * the 1 Gohm shunt gives every node a path to ground. Without them gmin and source stepping

@@ -319,8 +319,8 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
      - Documents narrowed to the benched blocks.
      - No bench; one scratch run.
    * - 29
-     - Whole receiver on schematics: sample 3 reads 3.42 degrees at slow_hot, 3.16 at slow_cold;
-       min-length PMOS pulse gates move edges about 1 ps a sigma.
+     - Every block on its schematic, sample 3 read 3.42 degrees at slow_hot: each cell's own
+       pulse gate timed the pulse end.
      - major
-     - Open; three resizings recorded.
+     - Each pulse ends on the next output.
      - quadrature_rx_schematic, ten seeds a slow corner.

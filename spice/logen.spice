@@ -92,11 +92,12 @@ Cwire_bq_p bq_p vss 5f $ wire estimate
 Cwire_bq_n bq_n vss 5f $ wire estimate
 
 * Drive the four phases
-* Each output pulse starts on the rise of its own phase and ends on the rise of the next one.
-xphase0 bi_p p0 p90 lo0 ref0 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
-xphase90 bq_p p90 p180 lo90 ref90 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
-xphase180 bi_n p180 p270 lo180 ref180 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
-xphase270 bq_n p270 p0 lo270 ref270 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+* Each output pulse starts on the rise of its own phase and ends as the next cell's pulse rises,
+* so each cell takes the next one's output as its kill input.
+xphase0 bi_p p0 p90 lo0 lo90 ref0 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+xphase90 bq_p p90 p180 lo90 lo180 ref90 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+xphase180 bi_n p180 p270 lo180 lo270 ref180 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
+xphase270 bq_n p270 p0 lo270 lo0 ref270 vbn vbp vdd_convert vdd_drive vdd_ref vss logen_phase
 Cwire_lo0 lo0 vss 20f $ wire estimate
 Cwire_lo90 lo90 vss 20f $ wire estimate
 Cwire_lo180 lo180 vss 20f $ wire estimate
@@ -116,12 +117,12 @@ Cwire_lo_ref lo_ref vss 30f $ wire estimate, to the edge of logen
 .ends logen
 
 
-* One phase: three AC-coupled converter stages, the phase driver, the stop inverter, the pulse gate and the tap
+* One phase: three AC-coupled converter stages, the phase driver, the stop inverter, the pulse gate, the pulse end and the tap
 * Each converter stage has its NMOS and PMOS gates coupled separately and biased one
 * threshold from their own rails, so that neither device works near the trip point of a
 * CMOS inverter. The gates settle in about 0.5 ns (5 kohm), short enough to start quickly
 * and long against half a period at 1.75 GHz.
-.subckt logen_phase in own next lo tap vbn vbp vdd_convert vdd_drive vdd_ref vss
+.subckt logen_phase in own next lo kill tap vbn vbp vdd_convert vdd_drive vdd_ref vss
 
 * Convert, first stage
 XCn1 gn1 in cap_cmim w=7u l=7u $ 73 fF, 85% of the swing onto the gate
@@ -158,23 +159,31 @@ XMdp own c3 vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ own pulse gate
 XMdn own c3 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 $ phases near 48%, so the stop inverter this phase drives is high again well before its pulse
 Cwire_own own vss 10f $ wire estimate
 
-* Stop the pulse on the next phase
-* Only rising phase edges time a pulse: each pulse starts on the rise of its own phase and
-* ends one stop-inverter delay after the rise of the next. A chain that is late or whose duty
-* cycle is off moves both edges it times alike, so neither moves the I/Q phase to first order.
-XMsp stop next vdd_drive vdd_drive sg13_lv_pmos w=8u l=0.13u ng=4 $ high again 38 to 65 degrees before the own phase rises over the corners, no mismatch
-XMsn stop next vss vss sg13_lv_nmos w=6u l=0.25u ng=3 $ delay holds the gate open for a full pulse at slow_cold, long L for a small threshold spread
+* Stop the pulse gate on the next phase
+* The pulse itself ends on the next cell's output (XMk below). The stop inverter then closes
+* the pulse gate behind it, which ends XMop's fight against XMk and keeps lo low until the own
+* phase falls. It is slow on purpose: where it closed the gate first, each pulse ended through
+* this cell's own stop inverter and pulse gate, whose mismatch no other edge shares.
+XMsp stop next vdd_drive vdd_drive sg13_lv_pmos w=8u l=0.13u ng=4 $ returns stop high as the next phase falls, well before the own phase rises
+XMsn stop next vss vss sg13_lv_nmos w=3u l=0.25u ng=1 $ weak, so that the gate closes only as XMk takes hold, 19 to 45 ps after the next lo's midpoint over the corners with no mismatch; long L for a small threshold spread
 Cwire_stop stop vss 5f $ wire estimate
 
 * Gate the 25% pulse
 * The phase that starts the pulse drives the NMOS next to the output, so that the falling edge sees a discharged stack.
 * XMga only holds the output high between the stop inverter's recovery and the next pulse, so it is kept small.
 XMga nand own vdd_drive vdd_drive sg13_lv_pmos w=2u l=0.13u ng=1 $ holds the output only
-XMgb nand stop vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ ends the pulse, output stage at fanout of three
+XMgb nand stop vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ closes the gate behind XMk, output stage at fanout of three
 XMgc nand own mid vss sg13_lv_nmos w=16u l=0.13u ng=7 $ series pair as strong as XMgb
 XMgd mid stop vss vss sg13_lv_nmos w=16u l=0.13u ng=7 $ matches XMgc
-XMop lo nand vdd_drive vdd_drive sg13_lv_pmos w=32u l=0.13u ng=12 $ lo within 0.05 V of vdd at slow_cold and 3.5 GHz
-XMon lo nand vss vss sg13_lv_nmos w=28u l=0.13u ng=12 $ pulse end sharper than its start, trims the width by the stop delay
+XMop lo nand vdd_drive vdd_drive sg13_lv_pmos w=32u l=0.13u ng=12 $ full swing into the switch gates at slow_cold and 3.5 GHz
+XMon lo nand vss vss sg13_lv_nmos w=28u l=0.13u ng=12 $ holds lo low once the gate has closed
+
+* End the pulse on the next cell's output
+* The next pulse's rise turns XMk on, so the end of this pulse and the start of the next share
+* one edge, and whatever moves that edge (the next cell's driver, pulse gate and XMop, and the
+* whole chain ahead of them) moves both alike and leaves the I/Q phase. Only XMk's own delay,
+* an NMOS driven by a full-swing edge, and the little left of XMop's fight remain to mismatch.
+XMk lo kill vss vss sg13_lv_nmos w=28u l=0.13u ng=12 $ as XMon, about 1.75 times XMop's current at slow_hot with full gate drive
 
 * Tap the converter ahead of the driver
 * The converter output stays within 50 to 53% of the period, so lo_ref keeps a full

@@ -15,7 +15,7 @@ def includes(text):
 
 def test_deck_puts_the_core_schematic_beside_the_corner(tmp_path):
     bench.compose(tmp_path)
-    text = (tmp_path / "run.sp").read_text()
+    text = (tmp_path / "quadrature_rx.sp").read_text()
     lines = text.splitlines()
     assert lines[0].startswith("* Jujra LO quadrature in the whole receiver")
     assert lines[1] == ".include corner.inc"
@@ -28,7 +28,7 @@ def test_deck_puts_the_core_schematic_beside_the_corner(tmp_path):
 
 def test_deck_keeps_the_bench_unchanged(tmp_path):
     bench.compose(tmp_path)
-    composed = [line for line in (tmp_path / "run.sp").read_text().splitlines()[3:]
+    composed = [line for line in (tmp_path / "quadrature_rx.sp").read_text().splitlines()[3:]
                 if not line.lower().startswith(".include")]
     original = [line for line in (ROOT / "bench" / "quadrature_rx.sp").read_text().splitlines()[1:]
                 if not line.lower().startswith(".include")]

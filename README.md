@@ -39,73 +39,73 @@ model (model/rx_model.sv) stands in for the receiver in the product chip's simul
 
 ## Results
 
-Every figure below is from the sign-off that `.ci/run` made on a fresh clone of commit 8be33b8
-on 2026-12-21 (`signoff run signoff/jujra.toml`, the sign-off run), with the core drawn and
-extracted and every other block on its schematic. Its verdict was SIGNOFF OPEN: every row of the
-specification is met at every corner it ran and every planted fault was caught, while the
-project's own rows for the widest LO pulse at the switch turn-on level are missed and stand in
-signoff/pending with the other open items. The specification's quadrature row names no corner,
-and the whole receiver with every block on its schematic misses it at slow_hot and slow_cold
-(a later own row, quadrature_rx_schematic, open; its figures below are from `signoff sim`). Typical is tt, 1.2 V, 27 C. The other corners are slow_hot (ss, 1.08
+Every figure below is from `signoff run signoff/jujra.toml` on 2026-12-22 on the netlists of
+the commit that ends each LO pulse on the next cell's output (the sign-off run, 8 cores, nothing
+else running), with the core drawn and extracted and every other block on its schematic, except
+the whole-receiver quadrature row with every block on its schematic, which runs the core's
+schematic too. Its verdict was SIGNOFF OPEN: every row of the specification is met at every
+corner and every planted fault was caught, while the project's own rows for the widest LO pulse
+at the switch turn-on level are missed and stand in signoff/pending with the other open items.
+Typical is tt, 1.2 V, 27 C. The other corners are slow_hot (ss, 1.08
 V, 85 C, wcs passives), slow_cold (ss, 1.08 V, -20 C, wcs) and fast_cold (ff, 1.32 V, -20 C,
 bcs).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.16 | 35.77 | 35.54 | 37.61 | extracted core | met |
-| Conversion gain, 3 GHz (dB) | at least 30 | 35.97 | 34.76 | 34.20 | 36.72 | extracted core | met |
-| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 35.54 | 34.32 | 33.46 | 36.29 | extracted core | met |
-| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.18 | 0.16 | 0.05 | extracted core | met |
+| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.27 | 35.96 | 35.55 | 37.67 | extracted core | met |
+| Conversion gain, 3 GHz (dB) | at least 30 | 36.11 | 34.46 | 34.00 | 36.78 | extracted core | met |
+| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 35.62 | 33.65 | 33.07 | 36.33 | extracted core | met |
+| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.04 | 0.16 | 0.18 | 0.03 | extracted core | met |
 | S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.13 | -10.60 | -11.26 | -13.19 | extracted core | met |
-| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.79 | 9.14 | 8.06 | 6.65 | extracted core | met |
-| Quadrature error, 3.5 GHz (deg) | at most 3 | 1.79 worst of 30 samples | 0.22 | 0.10 | 0.07 | extracted core load | met |
-| Quadrature error in the whole receiver, 3.5 GHz (deg), own row | at most 3 | | | 1.60 worst of 10 samples | | extracted core | met |
-| Quadrature error in the whole receiver, every block on its schematic, 3.5 GHz (deg), own row | at most 3 | | 3.42 worst of 10 samples | 3.16 worst of 10 samples | | schematic, core included | missed, open |
-| Narrowest LO pulse at the midpoint, 3.5 GHz (%), own row | at least 20 | 37.9 | 37.1 | 36.1 | 35.2 | extracted core load | met |
-| Narrowest LO pulse at the turn-on level (%), own row | at least 22 | 38.9 | 42.0 | 39.3 | 34.4 | extracted core load | met |
-| Widest LO pulse at the turn-on level (%), own row | at most 28 | 39.5 | 45.2 | 40.4 | 34.8 | extracted core load | missed, open |
-| Power, 3 GHz (mW) | at most 36, typical | 32.37 | | | | extracted core | met |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.76 | 9.00 | 7.86 | 6.62 | extracted core | met |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 0.48 worst of 30 samples | 0.13 | 0.01 | 0.08 | extracted core load | met |
+| Quadrature error in the whole receiver, 3.5 GHz (deg), own row | at most 3 | | | 0.76 worst of 10 samples | | extracted core | met |
+| Quadrature error in the whole receiver, every block on its schematic, 3.5 GHz (deg), own row | at most 3 | | 0.61 worst of 10 samples | 0.83 worst of 10 samples | | schematic, core included | met |
+| Narrowest LO pulse at the midpoint, 3.5 GHz (%), own row | at least 20 | 37.5 | 42.9 | 41.4 | 34.1 | extracted core load | met |
+| Narrowest LO pulse at the turn-on level (%), own row | at least 22 | 38.4 | 47.3 | 44.1 | 32.9 | extracted core load | met |
+| Widest LO pulse at the turn-on level (%), own row | at most 28 | 39.0 | 51.8 | 45.0 | 33.3 | extracted core load | missed, open |
+| Power, 3 GHz (mW) | at most 36, typical | 33.72 | | | | extracted core | met |
 | TIA phase margin, differential (deg) | at least 45 | 58.7 | 61.8 | 63.1 | 56.4 | open TIA copies, schematic | met |
 | TIA phase margin, common mode (deg) | at least 45 | 59.6 | 63.1 | 64.4 | 54.4 | open TIA copies, schematic | met |
-| TIA closed-loop bandwidth (MHz), own row | at least 20 | 43.7 | 34.0 | 35.1 | 55.8 | extracted core | met |
+| TIA closed-loop bandwidth (MHz), own row | at least 20 | 43.7 | 34.0 | 35.0 | 55.8 | extracted core | met |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | schematic | met |
 | Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | extracted core | met |
-| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -54.82 | -56.07 | -55.75 | -54.12 | extracted core | met, 1.95 dB |
-| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.26 | -61.53 | -60.87 | -59.52 | extracted core | met, 2.01 dB |
-| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.24 | -68.61 | -67.99 | -66.48 | extracted core | met, 2.13 dB |
-| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -72.85 | -74.35 | -73.95 | -72.02 | extracted core | met, 2.33 dB |
-| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.04 | 0.01 | 0.19 | 0.04 | model and whole receiver | met |
-| Model gain, 3 GHz (dB), own row | at least 30 | 35.91 | 34.83 | 34.49 | 36.75 | model | met |
+| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -54.92 | -55.97 | -55.90 | -54.17 | extracted core | met, 1.80 dB |
+| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.33 | -61.53 | -61.04 | -59.60 | extracted core | met, 1.93 dB |
+| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.28 | -68.60 | -68.08 | -66.57 | extracted core | met, 2.02 dB |
+| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -72.85 | -74.30 | -73.99 | -72.09 | extracted core | met, 2.21 dB |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.06 | 0.05 | 0.05 | 0.05 | model and whole receiver | met |
+| Model gain, 3 GHz (dB), own row | at least 30 | 36.04 | 34.55 | 34.19 | 36.83 | model | met |
 | Model S11, worst of the band (dB), own row | at most -10 | -12.13 | -10.61 | -11.27 | -13.19 | model | met |
-| IIP3, 3 GHz (dBm), stretch | at least -20 | -14.76 | -15.14 | -14.18 | -14.46 | model | met |
-| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.73 | 74.70 | 75.61 | 77.11 | model | met |
+| IIP3, 3 GHz (dBm), stretch | at least -20 | -14.88 | -14.85 | -13.87 | -14.54 | model | met |
+| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.71 | 74.71 | 75.50 | 77.11 | model | met |
 
 At the ff crossing (fast_cold's process and passives at 1.08 V and 85 C) the same run reads
-33.25 dB at 3.5 GHz (own row, at least 31 dB) and LO pulses on for 39.8 to 40.3% at the switch
+33.24 dB at 3.5 GHz (own row, at least 31 dB) and LO pulses on for 39.7 to 40.2% at the switch
 turn-on level (own rows, 22 to 28%). The worst edge spacing (skew_ps) of the 30 mismatch samples
-is 7.46 ps beside their 1.79 degrees. The whole-receiver quadrature row runs 10 mismatch samples
-at slow_cold; the same bench and seeds read at most 1.56, 1.44 and 1.19 degrees at typ, slow_hot
-and fast_cold (`signoff sim` of quadrature_rx on the same netlists, extracted core and every
-other block on its schematic, outside the sign-off run). With every block on its schematic, as
-the specification's quadrature row reads, the LO quadrature misses 3 degrees at the slow corners:
-sample 3 of 10 reads 3.42 degrees at slow_hot and 3.16 at slow_cold, the other samples at most
-1.44 (`signoff sim` of quadrature_rx_schematic, 2026-12-22). That row is open in signoff/pending,
-and the receiver does not yet meet the specification's quadrature row at every corner. The sequencer bench had no failure and the reset test no
-unknown output, and the routed sequencer has 4.76 ns of setup and 0.13 ns of hold slack with no
-violation. Power at typical splits into bias 0.58 mW, LNA 6.10 mW, balun 3.17 mW, core 4.63 mW
-and logen 17.90 mW. The drawn core passed its own configuration in the same CI run (SIGNOFF
-PASS: DRC, LVS, extraction, its bandwidth row and its planted fault).
+is 7.15 ps beside their 0.48 degree. The specification's quadrature row names no corner, so two
+own rows run the whole receiver with 10 mismatch samples: at slow_cold with the extracted core
+(at most 0.76 degree), and at slow_hot and slow_cold with every block on its schematic, the core
+included (at most 0.61 and 0.83 degree). Each LO pulse ends as the next cell's pulse rises, so
+the end of one pulse and the start of the next share one edge, and only each cell's own
+pulse-end NMOS lies between them (doc/design_notes.md, "LO quadrature spread at the slow
+corners"). The sequencer bench had no failure and the reset test no unknown output, and the
+routed sequencer has 4.76 ns of setup and 0.13 ns of hold slack with no violation. Power at
+typical splits into bias 0.58 mW, LNA 6.10 mW, balun 3.17 mW, core 4.63 mW and logen 19.24 mW.
+The drawn core passed its own configuration (`signoff run signoff/core.toml` on the same day,
+SIGNOFF PASS: DRC, LVS, extraction, its bandwidth row and its planted fault).
 
 The settling record (runs/settling.md) and the crossing record (runs/crossings.md) were made on
-the LO generator before the present one and are not remade. On that generator the receiver
+an LO generator two designs back and are not remade. On that generator the receiver
 settled within 0.1 dB of a loopback step in 50 ns at typical and 80 ns at slow_hot, and every
 crossing held 31 dB at 3.5 GHz and missed only the widest LO pulse. The rx, loopback and noise
 benches read each level from three reads at the end of a shorter window and extrapolate the
-rest of the tail (doc/verification.md). The convergence record was made on an LO generator two
-designs back and is not remade, so no figure of this run is shown converged at the sign-off's
-tolerance (integration_tolerance in signoff/pending); the worst quadrature samples of the
-whole-receiver bench at slow_cold and slow_hot moved by at most 0.04 degree from reltol 1e-3 to
-1e-4 (doc/design_notes.md). The open items, each with its figure, are in signoff/pending. The
+rest of the tail (doc/verification.md). The convergence record was made on an LO generator three
+designs back and is not remade, so no gain of this run is shown converged at the sign-off's
+tolerance (integration_tolerance in signoff/pending). The worst sample of each quadrature row
+(typ sample 19, quadrature_rx at slow_cold sample 4, and the schematic row's sample 8 at slow_hot
+and slow_cold) moved by at most 0.024 degree from reltol 1e-3 to 1e-4 (plain ngspice copies of
+the sign-off run's folders). The open items, each with its figure, are in signoff/pending. The
 whole of `.ci/run` took 22 minutes and 145.0 CPU minutes on 8 cores, over the plan's 80, and
 its longest run, the loopback bench at fast_cold, took 516 CPU s against 8 minutes
 (doc/verification.md).

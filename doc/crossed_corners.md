@@ -32,13 +32,13 @@ LNA, the balun and the TIAs with their common-mode loops) starts, and the dc ben
 operating point at every crossing. The LO generator is not among the blocks of the start-up
 bench, which puts a diode in its place. With no LO applied after a fast supply ramp, the LO
 generator can oscillate (it does at ss_high_cold), and it follows the LO once the LO is
-applied: on the present design at ss_high_cold, after a 10 ns ramp with each LO input held at
+applied: on the LO generator before the present one at ss_high_cold, after a 10 ns ramp with each LO input held at
 ground through 50 ohm, the divider runs free with a period of 0.26 ns from about 115 ns on, the
 mixer gates swing from 0.35 to 1.45 V, and once a 7 GHz LO is applied at 150 ns the phases lock
 to it (a plain ngspice copy of a `signoff sim` rx run at slow_cold and 3.5 GHz on the netlists of
 commit 6d36bdc, extracted core and every other block on its schematic, set to ss_high_cold,
-2026-12-21, not kept). Start-up with no LO was not run at the other
-crossings or corners.
+2026-12-21, not kept). Start-up with no LO was not rerun on the present LO generator, whose
+pulses end on the next cell's output, nor run at the other crossings or corners.
 
 | Crossing | Gain 1.75 GHz (dB) | Gain 3.5 GHz (dB) | Midpoint pulse (%) | On-time at turn-on (%) | TIA margin, differential / CM (deg) | S11 (dB) |
 |---|---|---|---|---|---|---|

@@ -46,85 +46,83 @@ outputs drive a next stage of about 1 pF a side.
 
 ## Performance
 
-Every figure below is from one run, the sign-off that `.ci/run` made on a fresh clone of commit
-8be33b8 on 2026-12-21 (`signoff run signoff/jujra.toml`), which ended with SIGNOFF OPEN: every
-row of the specification that it ran is met, and the project's own rows for the widest LO pulse
-at the switch turn-on level are missed (signoff/pending), except the row of the whole receiver
-with every block on its schematic, added later and taken from `signoff sim` runs. That row
-misses the specification's quadrature limit at slow_hot and slow_cold, and is open. The core (mixer and TIAs) is its drawn and
-extracted layout with the fingers of each device merged, and every other block is its schematic
-with estimated wire loads. The model's figures come from the model bench, which fits the model
+Every figure below is from one run, `signoff run signoff/jujra.toml` on 2026-12-22 on the
+netlists of the design whose LO pulses end on the next cell's output (the sign-off run), which
+ended with SIGNOFF OPEN: every row of the specification is met at every corner, and the
+project's own rows for the widest LO pulse at the switch turn-on level are missed
+(signoff/pending). The core (mixer and TIAs) is its drawn and extracted layout with the fingers of each device merged, and every other block is its schematic
+with estimated wire loads, except in the quadrature_rx_schematic row, which runs the core's
+schematic too. The model's figures come from the model bench, which fits the model
 to block runs at the same corner. Typical is tt, 1.2 V, 27 C. slow_hot is ss, 1.08 V, 85 C and
 slow_cold ss, 1.08 V, -20 C, both with wcs passives, and fast_cold is ff, 1.32 V, -20 C with bcs
 passives.
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.16 | 35.77 | 35.54 | 37.61 | rx | extracted core |
-| Conversion gain, 3 GHz (dB) | at least 30 | 35.97 | 34.76 | 34.20 | 36.72 | rx | extracted core |
-| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 35.54 | 34.32 | 33.46 | 36.29 | rx | extracted core |
-| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.05 | 0.18 | 0.16 | 0.05 | rx | extracted core |
+| Conversion gain, 1.75 GHz (dB) | at least 30 | 37.27 | 35.96 | 35.55 | 37.67 | rx | extracted core |
+| Conversion gain, 3 GHz (dB) | at least 30 | 36.11 | 34.46 | 34.00 | 36.78 | rx | extracted core |
+| Conversion gain, 3.5 GHz (dB) | at least 30 (31 own row) | 35.62 | 33.65 | 33.07 | 36.33 | rx | extracted core |
+| Compression at -30 dBm, 3 GHz (dB) | at most 1 | 0.04 | 0.16 | 0.18 | 0.03 | rx | extracted core |
 | S11, worst of 1.75 to 3.5 GHz (dB) | at most -10 | -12.13 | -10.60 | -11.26 | -13.19 | s11 | extracted core |
-| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.79 | 9.14 | 8.06 | 6.65 | noise | extracted core |
-| Quadrature error, 3.5 GHz (deg) | at most 3 | 1.79 worst of 30 samples | 0.22 | 0.10 | 0.07 | quadrature | logen, extracted core as its load |
-| Quadrature error in the whole receiver, 3.5 GHz (deg) | at most 3 | | | 1.60 worst of 10 samples | | quadrature_rx | extracted core |
-| Quadrature error in the whole receiver, every block on its schematic, 3.5 GHz (deg) | at most 3 | | 3.42 worst of 10 samples | 3.16 worst of 10 samples | | quadrature_rx_schematic | schematic, core included |
-| Narrowest LO pulse at the midpoint, 3.5 GHz (%) | at least 20 | 37.9 | 37.1 | 36.1 | 35.2 | quadrature | logen, extracted core as its load |
-| Narrowest LO pulse at the turn-on level (%) | at least 22 | 38.9 | 42.0 | 39.3 | 34.4 | quadrature | logen, extracted core as its load |
-| Widest LO pulse at the turn-on level (%) | at most 28 | 39.5 | 45.2 | 40.4 | 34.8 | quadrature | logen, extracted core as its load |
-| Power, 3 GHz (mW) | at most 36, typical | 32.37 |  |  |  | rx | extracted core |
+| DSB noise figure, 3 GHz, estimate (dB) | at most 10 | 7.76 | 9.00 | 7.86 | 6.62 | noise | extracted core |
+| Quadrature error, 3.5 GHz (deg) | at most 3 | 0.48 worst of 30 samples | 0.13 | 0.01 | 0.08 | quadrature | logen, extracted core as its load |
+| Quadrature error in the whole receiver, 3.5 GHz (deg) | at most 3 | | | 0.76 worst of 10 samples | | quadrature_rx | extracted core |
+| Quadrature error in the whole receiver, every block on its schematic, 3.5 GHz (deg) | at most 3 | | 0.61 worst of 10 samples | 0.83 worst of 10 samples | | quadrature_rx_schematic | schematic, core included |
+| Narrowest LO pulse at the midpoint, 3.5 GHz (%) | at least 20 | 37.5 | 42.9 | 41.4 | 34.1 | quadrature | logen, extracted core as its load |
+| Narrowest LO pulse at the turn-on level (%) | at least 22 | 38.4 | 47.3 | 44.1 | 32.9 | quadrature | logen, extracted core as its load |
+| Widest LO pulse at the turn-on level (%) | at most 28 | 39.0 | 51.8 | 45.0 | 33.3 | quadrature | logen, extracted core as its load |
+| Power, 3 GHz (mW) | at most 36, typical | 33.72 |  |  |  | rx | extracted core |
 | TIA phase margin, differential (deg) | at least 45 | 58.7 | 61.8 | 63.1 | 56.4 | tia_loop | open TIA copies, schematic |
 | TIA phase margin, common mode (deg) | at least 45 | 59.6 | 63.1 | 64.4 | 54.4 | tia_loop | open TIA copies, schematic |
-| TIA closed-loop bandwidth (MHz) | at least 20 | 43.7 | 34.0 | 35.1 | 55.8 | tia_loop | extracted core |
+| TIA closed-loop bandwidth (MHz) | at least 20 | 43.7 | 34.0 | 35.0 | 55.8 | tia_loop | extracted core |
 | LNA phase margin (deg) | at least 45 | 70.7 | 76.4 | 71.2 | 63.5 | lna_loop | schematic |
 | Start-up from a supply ramp | 1 | 1 | 1 | 1 | 1 | startup | extracted core, a diode in place of the LO generator |
-| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -54.82 | -56.07 | -55.75 | -54.12 | loopback | extracted core |
-| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.26 | -61.53 | -60.87 | -59.52 | loopback | extracted core |
-| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.24 | -68.61 | -67.99 | -66.48 | loopback | extracted core |
-| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -72.85 | -74.35 | -73.95 | -72.02 | loopback | extracted core |
-| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.04 | 0.01 | 0.19 | 0.04 | model | model, and the whole receiver with the extracted core |
-| Model gain, 3 GHz (dB) | at least 30 | 35.91 | 34.83 | 34.49 | 36.75 | model | model |
+| Loopback step 1 referred to the input (dBV) | spread at most 3 dB | -54.92 | -55.97 | -55.90 | -54.17 | loopback | extracted core |
+| Loopback step 2 referred to the input (dBV) | spread at most 3 dB | -60.33 | -61.53 | -61.04 | -59.60 | loopback | extracted core |
+| Loopback step 3 referred to the input (dBV) | spread at most 3 dB | -67.28 | -68.60 | -68.08 | -66.57 | loopback | extracted core |
+| Loopback step 4 referred to the input (dBV) | spread at most 3 dB | -72.85 | -74.30 | -73.99 | -72.09 | loopback | extracted core |
+| Model against transistors, gain at 3 GHz (dB) | at most 1 | 0.06 | 0.05 | 0.05 | 0.05 | model | model, and the whole receiver with the extracted core |
+| Model gain, 3 GHz (dB) | at least 30 | 36.04 | 34.55 | 34.19 | 36.83 | model | model |
 | Model S11, worst of the band (dB) | at most -10 | -12.13 | -10.61 | -11.27 | -13.19 | model_input | model |
-| IIP3, 3 GHz (dBm), stretch | at least -20 | -14.76 | -15.14 | -14.18 | -14.46 | model | model |
-| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.73 | 74.70 | 75.61 | 77.11 | model | model |
+| IIP3, 3 GHz (dBm), stretch | at least -20 | -14.88 | -14.85 | -13.87 | -14.54 | model | model |
+| Dynamic range in 1 MHz (dB), stretch | at least 70 | 76.71 | 74.71 | 75.50 | 77.11 | model | model |
 
-The loopback spread across the corners is 1.95, 2.01, 2.13 and 2.33 dB for steps 1 to 4. The
+The loopback spread across the corners is 1.80, 1.93, 2.02 and 2.21 dB for steps 1 to 4. The
 noise figure is an estimate from .noise with the mixer switches frozen in one phase, scaled by
 the measured conversion gain, because ngspice has no periodic noise analysis. The quadrature
 bench's error at typical is the worst of 30 mismatch samples with fixed seeds, with logen on a
 fixed 50 uA; its figures at the other corners have no mismatch and show the systematic error.
-The whole-receiver row runs logen on the bias block and reads the LO from 40 ns, with 10
-mismatch samples with fixed seeds at slow_cold. The same bench with the same 10 seeds read at
-most 1.56, 1.44 and 1.19 degrees at typ, slow_hot and fast_cold (`signoff sim` of quadrature_rx on
-the same netlists, extracted core and every other block on its schematic, 2026-12-21, outside
-the sign-off run). With every block on its schematic, the core included, the worst sample
-misses 3 degrees at the slow corners: sample 3 of 10 reads 3.42 degrees at slow_hot and 3.16 at
-slow_cold, and no other sample exceeds 1.44 (quadrature_rx_schematic, `signoff sim`,
-2026-12-22). The spread comes from the pulse gate of each LO cell, whose min-length PMOS move
-each pulse edge about 1 ps for one sigma of the kit's length error at slow_hot; this row is open. The on-times are read at the switch turn-on level,
+The whole-receiver rows run logen on the bias block and read the LO from 40 ns, with 10
+mismatch samples with fixed seeds: quadrature_rx at slow_cold with the extracted core, and
+quadrature_rx_schematic at slow_hot and slow_cold with every block on its schematic, the core
+included. quadrature_rx with the same 10 seeds read at most 0.45, 0.78 and 0.48 degree at
+typ, slow_hot and fast_cold (`signoff sim` on the same netlists, 2026-12-22, outside the
+sign-off run). Each LO pulse ends as the next cell's pulse rises, so
+the end of one pulse and the start of the next share one edge, and a device's mismatch moves
+the I/Q phase only where it lies in a cell's own pulse-end NMOS. The on-times are read at the switch turn-on level,
 the gate voltage at which a bench-side copy of one switch at the RF node's mean level carries
 0.1 uA times W/L with 50 mV across it. Power at typical splits into bias 0.58 mW, LNA 6.10 mW,
-balun 3.17 mW, core 4.63 mW and logen 17.90 mW. Start-up is judged on the bias reference, the
+balun 3.17 mW, core 4.63 mW and logen 19.24 mW. Start-up is judged on the bias reference, the
 LNA, the balun and the TIAs; the start-up bench puts a diode in place of the LO generator. With
-no LO applied after a fast supply ramp, the LO generator can oscillate (it does at
-ss_high_cold), and it follows the LO once the LO is applied (doc/crossed_corners.md), so apply
+no LO applied after a fast supply ramp, the LO generator can oscillate (the one before the present
+design did at ss_high_cold, and followed the LO once it was applied; doc/crossed_corners.md), so apply
 the LO before you read the outputs. At the ff crossing (fast_cold's process and
-passives at 1.08 V and 85 C) the gain at 3.5 GHz is 33.25 dB and the pulses are on for 39.8 to
-40.3% at the turn-on level.
+passives at 1.08 V and 85 C) the gain at 3.5 GHz is 33.24 dB and the pulses are on for 39.7 to
+40.2% at the turn-on level.
 
 The model's conversion is measured at 1.75, 3 and 3.5 GHz, so its gain follows the receiver's
 across the band (model bench and rx, same run):
 
 | Gain (dB) | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| 1.75 GHz, model | 37.17 | 35.76 | 35.52 | 37.59 |
-| 1.75 GHz, receiver | 37.16 | 35.77 | 35.54 | 37.61 |
-| 3.5 GHz, model | 35.54 | 34.38 | 33.52 | 36.24 |
-| 3.5 GHz, receiver | 35.54 | 34.32 | 33.46 | 36.29 |
+| 1.75 GHz, model | 37.28 | 35.93 | 35.51 | 37.62 |
+| 1.75 GHz, receiver | 37.27 | 35.96 | 35.55 | 37.67 |
+| 3.5 GHz, model | 35.58 | 33.79 | 33.17 | 36.27 |
+| 3.5 GHz, receiver | 35.62 | 33.65 | 33.07 | 36.33 |
 
-They agree within 0.06 dB at every corner and band edge. The model's settling is fitted to the
-receiver's step response at each corner, a single pole of 10.7, 15.4, 9.9 and 6.4 ns at typ,
-slow_hot, slow_cold and fast_cold, which settles to 0.1 dB in 48, 69, 44 and 29 ns.
+They agree within 0.15 dB at every corner and band edge. The model's settling is fitted to the
+receiver's step response at each corner, a single pole of 9.9, 16.1, 10.1 and 5.9 ns at typ,
+slow_hot, slow_cold and fast_cold, which settles to 0.1 dB in 44, 72, 45 and 26 ns.
 
 The sequencer and its routed layout, from the same run:
 
@@ -187,12 +185,12 @@ A step changes on a rising edge of ref_clk and strobe rises (hold_count - 1) cyc
 the least hold_count is the one that lets the outputs settle within that time. The receiver
 settled to within 0.1 dB of a step from the loopback off in 50 ns at typical and in 80 ns at
 slow_hot, the slowest corner (runs/settling.md, from `make settling`, whole receiver on
-transistors with the extracted core, on the LO generator before the present one; the record was
-not remade on the present one). In the test each step after the first starts from the
+transistors with the extracted core, on an LO generator two designs back; the record was not
+remade since). In the test each step after the first starts from the
 level of the step before, about twice its own, and takes a little longer. The sequencer bench
 runs the sequence on the model with the slow_hot parameters, whose step response is fitted to
 the receiver's, and passes at hold_count 9 at 100 MHz (strobe 80 ns after the change) in the
-sign-off run of commit 8be33b8. Note that the model's single pole settles in 69 ns at slow_hot
+sign-off run. Note that the model's single pole settles in 72 ns at slow_hot
 against the 80 ns of the transistors, so that check is not conservative, and a step that starts
 from the step before was not run on transistors at slow_hot. Where the test has time, use one
 more cycle than the table gives.
@@ -229,16 +227,16 @@ guard band of 0.5 dB.
 
 | Step | Output at the four corners (dBV) | Low limit (dBV) | High limit (dBV) | Low limit (mV) | High limit (mV) |
 |---|---|---|---|---|---|
-| 1 | -21.75 to -17.41 | -22.8 | -16.4 | 72.4 | 151 |
-| 2 | -26.86 to -22.81 | -27.9 | -21.8 | 40.3 | 81.3 |
-| 3 | -33.99 to -29.77 | -35.0 | -28.7 | 17.8 | 36.7 |
-| 4 | -39.95 to -35.31 | -41.0 | -34.3 | 8.91 | 19.3 |
+| 1 | -22.14 to -17.40 | -23.2 | -16.3 | 69.2 | 153 |
+| 2 | -27.28 to -22.83 | -28.3 | -21.8 | 38.5 | 81.3 |
+| 3 | -34.33 to -29.80 | -35.4 | -28.7 | 17.0 | 36.7 |
+| 4 | -40.24 to -35.32 | -41.3 | -34.3 | 8.61 | 19.3 |
 
 | Ratio | At the four corners (dB) | Low limit (dB) | High limit (dB) |
 |---|---|---|---|
-| step 2 to step 1 | -5.46 to -5.11 | -6.0 | -4.6 |
-| step 3 to step 1 | -12.54 to -12.24 | -13.1 | -11.7 |
-| step 4 to step 1 | -18.27 to -17.90 | -18.8 | -17.3 |
+| step 2 to step 1 | -5.56 to -5.14 | -6.1 | -4.6 |
+| step 3 to step 1 | -12.63 to -12.18 | -13.2 | -11.6 |
+| step 4 to step 1 | -18.33 to -17.92 | -18.9 | -17.4 |
 
 The output levels are the loopback bench's step levels plus its own conversion gain at each
 corner (loopback bench, sign-off run), so they are what the tester reads. Each limit is rounded

@@ -48,5 +48,5 @@ Node names give the block first. Currents are each block's supply current.
 | lna | mA | 5.084 | 4.477 | 2.995 | 5.939 |
 | balun | mA | 2.642 | 2.365 | 1.473 | 3.049 |
 | core | mA | 3.856 | 3.601 | 2.402 | 4.281 |
-| logen | mA | 6.623 | 5.543 | 5.435 | 7.948 |
+| logen | mA | 6.623 | 5.543 | 5.434 | 7.948 |
 | loopback | mA | 0.000 | 0.000 | 0.000 | 0.000 |

@@ -1049,25 +1049,24 @@ compared one for one.
 # LO quadrature spread at the slow corners
 
 The specification's quadrature row names no corner, and the whole receiver with every block on
-its schematic misses it at the slow corners: quadrature_rx_schematic (`signoff sim`,
-2026-12-22, 10 mismatch samples at each slow corner) reads 3.42 degrees at slow_hot and 3.16 at
-slow_cold, both for sample 3. The row quadrature_rx_schematic in signoff/jujra.toml now holds
-every sample of both corners to 3 degrees, and stays open in signoff/pending. The LO generator
-is unchanged; the three attempts below did not mend it. Their runs are plain ngspice copies of
-the quadrature_rx run folders of `signoff sim --schematic` on 2026-12-22 at slow_hot, 3.5 GHz,
-with the devices of one or all four logen_phase cells resized (scratch decks, not kept), unless
-an entry names another bench.
+its schematic missed it at the slow corners: quadrature_rx_schematic (`signoff sim`,
+2026-12-22, 10 mismatch samples at each slow corner) read 3.42 degrees at slow_hot and 3.16 at
+slow_cold, both for sample 3, the other samples at most 1.44. The row quadrature_rx_schematic
+in signoff/jujra.toml holds every sample of both corners to 3 degrees. Unless an entry names a
+bench, the runs below are plain ngspice copies of the quadrature_rx run folders of `signoff sim
+--schematic` on 2026-12-22 at slow_hot and 3.5 GHz, with devices of the four logen_phase cells
+resized (scratch decks, not kept). Where a change added no device, each sample keeps its draws.
 
-- **The spread comes from the gating of each cell, through the kit's length error.** The kit
+- **The spread came from the gating of each cell, through the kit's length error.** The kit
   draws a length error of 2 nm (one sigma) for each device, whatever its width, beside a
   threshold error that shrinks with area. At ss, 1.08 V and 85 C, 2 nm more length takes 2.0%
   of a min-length PMOS's current at full gate drive (1.05% at 0.18 um, 0.9% at 0.2 um with 63%
-  of the current), and at slow_hot each gating stage takes about 50 ps (the phase rises, the
-  NAND falls 52 ps later and lo rises 50 ps after that), so one sigma of one device moves an
-  edge by about 1 ps. With one sigma on one device of the 0 degree cell, the error moved by 0.28
-  degree for XMgb's length, 0.23 for XMop's, 0.11 for XMsn's threshold and less than 0.1 for
-  each other device, which gives about 0.9 degree (one sigma) from the four cells. Sample 3
-  draws XMgb of the 90 degree cell 6.2 nm short; its draws (read with `show`) and these
+  of the current), and 0.13% of a min-length NMOS's. At slow_hot each gating stage took about
+  50 ps (the phase rose, the NAND fell 52 ps later and lo rose 50 ps after that), so one sigma
+  of one PMOS moved an edge by about 1 ps. One sigma on one device of the 0 degree cell moved
+  the error by 0.28 degree for XMgb's length, 0.23 for XMop's, 0.11 for XMsn's threshold and
+  less than 0.1 for each other device, about 0.9 degree (one sigma) from the four cells. Sample
+  3 drew XMgb of the 90 degree cell 6.2 nm short; its draws (read with `show`) and these
   sensitivities predict 2.9 degrees against the 3.42 simulated. Ten samples at slow_hot read
   0.23 to 3.42 degrees, 1.39 rms.
 - **Ending each pulse on the next cell's NAND node raced its own phase.** With the stop
@@ -1087,11 +1086,34 @@ an entry names another bench.
 - **A faster stop inverter moved the worst sample, not the spread.** XMsp at 16 um, XMsn at
   12/0.25 um, XMgb at 22/0.18 um and XMop at 40/0.16 um narrowed the pulses (30.1% at the
   midpoint at slow_hot) and brought sample 3 to 0.89 and 0.46 degrees at slow_hot and slow_cold,
-  but the ten samples at slow_hot read 0.35 to 3.25 degrees (sample 10), 1.49 rms. A design
-  tuned on one seed passes that seed; each change here was judged by the spread of ten. Not
-  kept. On the way, XMgb at 32/0.25 um alone brought sample 3 to 2.15 degrees by widening the
-  pulses to 46.5% at typical, and a gate stuck high at slow_hot (quadrature, no mismatch).
+  but the ten samples at slow_hot read 0.35 to 3.25 degrees (sample 10), 1.49 rms. Each change
+  from here on was judged by the spread of ten samples, not by one seed. Not kept. On the way,
+  XMgb at 32/0.25 um alone brought sample 3 to 2.15 degrees by widening the pulses to 46.5% at
+  typical, and left a gate stuck high at slow_hot (quadrature, no mismatch).
+- **Each pulse now ends on the next cell's output.** An NMOS on each output, XMk (28 um, as
+  XMon), is driven by the next cell's output, so the rise of the next pulse pulls this one down:
+  the end of one pulse and the start of the next share one edge, and everything that moves that
+  edge (the next cell's driver, pulse gate and XMop, and the chain ahead of them) moves both
+  alike. With the stop inverter as it was (XMsn 6/0.25 um), it still closed the pulse gate first
+  and the ten samples read 1.97 degrees worst, 0.84 rms; XMgb's length (0.22 degree a sigma)
+  and the driver's (0.23) were then the largest terms. Weakening XMsn so that the gate closes
+  only as XMk takes hold read 0.53 rms at 4/0.25 um, 0.32 at 4/0.35 um and 0.28 at 3/0.25 um
+  (1.12, 0.73 and 0.61 degrees worst), and a 40 um XMk or a 24 um XMop did not help. XMsn is now
+  3/0.25 um. The pulse gate closes 19 to 45 ps after the next output's midpoint over the corners
+  (quadrature copies, no mismatch), while XMk, stronger than XMop by 1.75 times at slow_hot, ends
+  the pulse. The cost is a wider pulse at the slow corners, where XMk fights XMop until the gate
+  closes: the widest on-time at the turn-on level is 51.8 and 45.0% at slow_hot and slow_cold
+  (45.2 and 40.4% before), 39.0 and 33.3% at typ and fast_cold (39.5 and 34.8%), and logen takes
+  19.24 mW at typical and 3 GHz against 17.90 (rx).
+- **The four outputs made the operating point harder to find.** With the LO at rest the four
+  outputs, each pulled down by the next, form a ring, and one quadrature_rx sample at slow_cold
+  (sample 3, extracted core) reached its operating point only by ngspice's transient fallback.
+  bench/start.inc now hints lo0 and lo180 high and lo90 and lo270 low, and no run of the
+  sign-off falls back; that sample reads 0.13 degree with the hint against 0.15 without.
 
-Within the 3.6 mW left under the power row, resizing the present gate moved the spread by at
-most a fifth. The error needs one sigma near 0.6 degree at the slow corners: fewer devices
-whose strength alone times a pulse edge, or edges of about half the present 50 ps at slow_hot.
+The sign-off run of 2026-12-22 (`signoff run signoff/jujra.toml` on this design) reads
+quadrature_rx_schematic at most 0.61 degree at slow_hot and 0.83 at slow_cold, quadrature_rx at
+slow_cold (extracted core) 0.76, and the quadrature bench 0.48 over its 30 samples at typical
+(1.79 before). Every row of the specification holds at every corner, with the gain at 3.5 GHz
+at 33.65 and 33.07 dB at slow_hot and slow_cold (34.32 and 33.46 before), power at typical
+33.72 mW and the loopback spread at most 2.21 dB.

@@ -68,9 +68,10 @@ its noise analyses).
 
 The sign-off run of commit fd12c25 took 1288 and 578 s for the loopback bench at fast_cold and slow_hot, 711 s for
 rx at 3 GHz and fast_cold, 163 s for rx at 3.5 GHz and slow_hot and 364 s for noise at
-fast_cold. The loopback run at fast_cold stays over the plan's 8 CPU minutes, because six levels
-need 148 ns with windows that hold 0.1 dB at slow_hot, and fast_cold costs about 3.5 CPU s a
-nanosecond (516 s for 148 ns in the sign-off run of commit 8be33b8).
+fast_cold. On that machine the loopback run at fast_cold stayed over the plan's 8 CPU minutes, because six
+levels need 148 ns with windows that hold 0.1 dB at slow_hot, and fast_cold cost about 3.5 CPU s
+a nanosecond (516 s for 148 ns in the sign-off run of commit 8be33b8); on the machine of the
+sign-off run of 2026-12-22 it took 214 s (CPU time, below).
 
 ## Records outside the sign-off
 
@@ -91,43 +92,43 @@ bench/records.toml holds the decks of make tester and make settling. The tester'
 
 ## CPU time
 
-Each run's CPU time in the sign-off run (`.ci/run` on a fresh clone of commit 8be33b8,
-2026-12-21, nothing else running, signoff's default parallelism on 8 cores), from
-scripts/cpu_table.py. A run is timed by what it printed where that covers the whole run, and
-otherwise by the wall clock from its start to the end of its log, because ngspice restarts its
-analysis time at every reset. The model bench's block runs are counted in its CPU time but not
-in its simulated nanoseconds.
+Each run's CPU time in the sign-off run (`signoff run signoff/jujra.toml` on 2026-12-22 on the
+netlists of the design whose LO pulses end on the next cell's output, nothing else running,
+signoff's default parallelism on 8 cores), from scripts/cpu_table.py. A run is timed by what it
+printed where that covers the whole run, and otherwise by the wall clock from its start to the
+end of its log, because ngspice restarts its analysis time at every reset. The model bench's
+block runs are counted in its CPU time but not in its simulated nanoseconds.
 
 | Bench | Runs | Simulated (ns) | CPU (s) | Longest run (s) | Longest run | CPU per simulated ns (s) | Timed by |
 |---|---|---|---|---|---|---|---|
-| rx | 13 | 999 | 2462 | 330 | rx/fast_cold_frf_3000000000.0 | 2.46 | printed |
-| model | 4 | 771 | 1329 | 429 | model/typ | 1.73 | printed |
-| loopback | 4 | 592 | 1312 | 516 | loopback/fast_cold | 2.22 | printed |
-| quadrature | 35 | 270 | 1106 | 59 | quadrature/fast_cold | 4.1 | printed |
-| quadrature_rx | 10 | 434 | 1027 | 121 | quadrature_rx/slow_cold_sample_6 | 2.36 | printed |
-| noise | 4 | 240 | 588 | 196 | noise/fast_cold | 2.45 | wall clock |
-| flow | 1 | 0 | 156 | 156 | flow/typ | no transient | wall clock |
-| model_input | 4 | 0 | 83 | 29 | model_input/slow_cold | no transient | printed |
-| model_input (faults/lna_feedback_model/run) | 4 | 0 | 74 | 27 | model_input/slow_cold | no transient | printed |
-| s11 (faults/lna_feedback_length/run) | 4 | 0 | 35 | 9 | s11/fast_cold | no transient | wall clock |
-| s11 | 4 | 0 | 21 | 6 | s11/fast_cold | no transient | wall clock |
-| startup | 4 | 12000 | 11 | 3 | startup/fast_cold | 0.000885 | printed |
-| tia_loop (faults/tia_cross_dimension/run) | 4 | 0 | 9 | 3 | tia_loop/fast_cold | no transient | printed |
-| tia_loop | 4 | 0 | 8 | 3 | tia_loop/fast_cold | no transient | printed |
-| sequencer (faults/strobe_early/run) | 1 | 0 | 7 | 7 | sequencer/typ | no transient | wall clock |
-| sequencer | 1 | 0 | 7 | 7 | sequencer/typ | no transient | wall clock |
-| lna_loop | 4 | 0 | 6 | 2 | lna_loop/typ | no transient | printed |
-| all | 105 | | 8240 | | | | |
+| rx | 13 | 999 | 1192 | 145 | rx/fast_cold_frf_3000000000.0 | 1.19 | printed |
+| quadrature_rx_schematic | 20 | 869 | 891 | 61 | quadrature_rx_schematic/slow_cold_sample_1 | 1.03 | printed |
+| model | 4 | 771 | 705 | 204 | model/typ | 0.915 | printed |
+| loopback | 4 | 592 | 700 | 214 | loopback/fast_cold | 1.18 | printed |
+| quadrature | 35 | 270 | 630 | 26 | quadrature/typ_sample_15 | 2.33 | printed |
+| quadrature_rx | 10 | 434 | 599 | 70 | quadrature_rx/slow_cold_sample_5 | 1.38 | printed |
+| noise | 4 | 240 | 274 | 85 | noise/fast_cold | 1.14 | wall clock |
+| flow | 1 | 0 | 76 | 76 | flow/typ | no transient | wall clock |
+| model_input | 4 | 0 | 35 | 11 | model_input/slow_cold | no transient | printed |
+| model_input (faults/lna_feedback_model/run) | 4 | 0 | 32 | 11 | model_input/slow_cold | no transient | printed |
+| s11 (faults/lna_feedback_length/run) | 4 | 0 | 17 | 6 | s11/fast_cold | no transient | wall clock |
+| s11 | 4 | 0 | 13 | 4 | s11/typ | no transient | wall clock |
+| startup | 4 | 12000 | 5 | 2 | startup/fast_cold | 0.000431 | printed |
+| tia_loop | 4 | 0 | 5 | 1 | tia_loop/typ | no transient | printed |
+| tia_loop (faults/tia_cross_dimension/run) | 4 | 0 | 4 | 1 | tia_loop/slow_hot | no transient | printed |
+| sequencer (faults/strobe_early/run) | 1 | 0 | 4 | 4 | sequencer/typ | no transient | wall clock |
+| sequencer | 1 | 0 | 3 | 3 | sequencer/typ | no transient | wall clock |
+| lna_loop | 4 | 0 | 3 | 1 | lna_loop/typ | no transient | printed |
+| all | 125 | | 5189 | | | | |
 
-The whole of `.ci/run` took 1324 s of wall time and 145.0 CPU minutes (143.7 user and 1.2
-system), with the core's configuration and the short tests. The plan allows 80 CPU minutes and
-8 CPU minutes a run. Every run but one is under 8 minutes. The loopback bench at fast_cold took
-516 s, the model bench at typ 429 s and rx at 3 GHz at fast_cold 330 s. The sign-off run of
-commit 69bc1c2 took 131.2 CPU minutes; the 10 whole-receiver quadrature runs at slow_cold added
-1027 s, and the rx bench's longer lead-in added 130 simulated ns over its 13 runs (2462 CPU s
-against 2273). The same netlists at commit 6d36bdc took 141.6 CPU minutes in all, with 864 s
-for the quadrature runs and 2138 s for rx, so the same decks vary by 10 to 20% from run to run
-on this machine. The budget is open in signoff/pending.
+The sign-off run took 707 s of wall time and 88.6 CPU minutes (88.0 user and 0.7 system), and
+the core's configuration 53 s and 1.7 CPU minutes more; the plan allows 80 CPU minutes for the whole of CI and 8 CPU
+minutes a run. Every run is under 8 minutes: the longest are the loopback bench at fast_cold
+(214 s), the model bench at typ (204 s) and rx at 3 GHz at fast_cold (145 s). The same decks
+took 516, 429 and 330 s in the sign-off of commit 8be33b8 on 2026-12-21, so this machine runs
+them about 2.3 times as fast as the one of that run; the figures of one machine do not carry to
+the other. The 20 quadrature_rx_schematic runs added 891 s. The whole of `.ci/run` is timed in
+signoff/pending (ci_cpu_budget).
 
 ## Short tests
 
