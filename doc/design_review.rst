@@ -195,7 +195,9 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
      - the CPU table in doc/verification.md and the CPU time that .ci/run prints. Open: .ci/run on a fresh clone of commit 8be33b8 (2026-12-21, 8 cores, nothing else
        running) took 145.0 CPU minutes and 1324 s, against 216.9 CPU minutes for commit fd12c25,
        and its longest run, the loopback bench at fast_cold, 516 CPU s against 8 minutes. The
-       priced benches and their CPU a simulated nanosecond are in the table.
+       priced benches and their CPU a simulated nanosecond are in the table. On commit 0c6bb19,
+       on a machine about 2.3 times as fast, .ci/run took 78.3 CPU minutes and its longest run
+       214 s; the decks are no cheaper.
    * - 20
      - The convergence reference is not converged. With the step set by error control, a 2.5 dB
        shift from reltol 1e-3 to 1e-4 leaves about 0.25 dB in the 1e-4 figure, above the 0.2 dB
@@ -305,7 +307,9 @@ the plan's revised budgets added findings 19 to 23, the runs of that review find
        .ci/run prints. Open: .ci/run on a fresh clone of commit 8be33b8 passed in 1324 s with 145.0 CPU minutes
        (216.9 for commit fd12c25), so on 2 cores of this machine it would need about 73 minutes,
        and its longest run, the loopback bench at fast_cold, took 516 CPU s, 8.6 minutes, against
-       signoff's 30-minute limit. The 80 CPU minutes and the 8 minutes a run are not met.
+       signoff's 30-minute limit. The 80 CPU minutes and the 8 minutes a run were not met there.
+       On commit 0c6bb19, on a machine about 2.3 times as fast, .ci/run took 78.3 CPU minutes and
+       689 s, and its longest run 214 s, so both hold on that machine with little to spare.
    * - 27
      - Mismatch at slow_cold gave 14.7 degrees of quadrature error: logen's reference fell to
        32.9 uA, and unlike-edge pulses followed each chain's duty cycle.

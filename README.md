@@ -105,10 +105,13 @@ designs back and is not remade, so no gain of this run is shown converged at the
 tolerance (integration_tolerance in signoff/pending). The worst sample of each quadrature row
 (typ sample 19, quadrature_rx at slow_cold sample 4, and the schematic row's sample 8 at slow_hot
 and slow_cold) moved by at most 0.024 degree from reltol 1e-3 to 1e-4 (plain ngspice copies of
-the sign-off run's folders). The open items, each with its figure, are in signoff/pending. The
-whole of `.ci/run` took 22 minutes and 145.0 CPU minutes on 8 cores, over the plan's 80, and
-its longest run, the loopback bench at fast_cold, took 516 CPU s against 8 minutes
-(doc/verification.md).
+the sign-off run's folders). The open items, each with its figure, are in signoff/pending. `.ci/run`
+on a fresh clone of commit 0c6bb19 (2026-12-22, empty HOME, nothing else running, 8 cores)
+passed in 689 s with 78.3 CPU minutes, just within the plan's 80, and its sign-off gave the same
+spec/values.csv as the sign-off run. Its longest run, the loopback bench at fast_cold, takes 214
+CPU s against 8 minutes (doc/verification.md). The same decks took about 2.3 times as long on
+the machine of the runs of 2026-12-21 (145.0 CPU minutes for .ci/run), so the budget holds on
+this machine only, with 1.7 CPU minutes to spare.
 
 ## Running
 

@@ -127,8 +127,10 @@ minutes a run. Every run is under 8 minutes: the longest are the loopback bench 
 (214 s), the model bench at typ (204 s) and rx at 3 GHz at fast_cold (145 s). The same decks
 took 516, 429 and 330 s in the sign-off of commit 8be33b8 on 2026-12-21, so this machine runs
 them about 2.3 times as fast as the one of that run; the figures of one machine do not carry to
-the other. The 20 quadrature_rx_schematic runs added 891 s. The whole of `.ci/run` is timed in
-signoff/pending (ci_cpu_budget).
+the other. The 20 quadrature_rx_schematic runs added 891 s. The whole of `.ci/run` on a fresh clone of
+commit 0c6bb19 (2026-12-22, empty HOME, nothing else running) took 689 s and 78.3 CPU minutes
+(77.5 user and 0.7 system) with the core's configuration and the short tests: within the plan's
+80 with 1.7 to spare, on this machine.
 
 ## Short tests
 
