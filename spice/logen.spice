@@ -175,7 +175,7 @@ XMga nand own vdd_drive vdd_drive sg13_lv_pmos w=2u l=0.13u ng=1 $ holds the out
 XMgb nand stop vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ closes the gate behind XMk, output stage at fanout of three
 XMgc nand own mid vss sg13_lv_nmos w=16u l=0.13u ng=7 $ series pair as strong as XMgb
 XMgd mid stop vss vss sg13_lv_nmos w=16u l=0.13u ng=7 $ matches XMgc
-XMop lo nand vdd_drive vdd_drive sg13_lv_pmos w=32u l=0.13u ng=12 $ full swing into the switch gates at slow_cold and 3.5 GHz
+XMop lo nand vdd_drive vdd_drive sg13_lv_pmos w=32u l=0.13u ng=12 $ sized for the switch gates' charge within a 3.5 GHz pulse at the slow corners
 XMon lo nand vss vss sg13_lv_nmos w=28u l=0.13u ng=12 $ holds lo low once the gate has closed
 
 * End the pulse on the next cell's output
