@@ -155,7 +155,7 @@ XMn3 c3 gn3 vss vss sg13_lv_nmos w=12u l=0.13u ng=3 $ fanout of about three into
 XMp3 c3 gp3 vdd_convert vdd_convert sg13_lv_pmos w=24u l=0.13u ng=6 $ twice the NMOS
 
 * Drive the phase
-XMdp own c3 vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ own pulse gate and the previous cell's stop inverter, about 60 fF with wire
+XMdp own c3 vdd_drive vdd_drive sg13_lv_pmos w=16u l=0.13u ng=8 $ own pulse gate and the previous cell's stop inverter, a little under 60 fF with wire
 XMdn own c3 vss vss sg13_lv_nmos w=12u l=0.13u ng=6 $ phases near 48%, so the stop inverter this phase drives is high again well before its pulse
 Cwire_own own vss 10f $ wire estimate
 

@@ -87,8 +87,8 @@ is 7.15 ps beside their 0.48 degree. The specification's quadrature row names no
 own rows run the whole receiver with 10 mismatch samples: at slow_cold with the extracted core
 (at most 0.76 degree), and at slow_hot and slow_cold with every block on its schematic, the core
 included (at most 0.61 and 0.83 degree). Each LO pulse ends as the next cell's pulse rises, so
-the end of one pulse and the start of the next share one edge, and only each cell's own
-pulse-end NMOS lies between them (doc/design_notes.md, "LO quadrature spread at the slow
+the end of one pulse and the start of the next share one edge, and mostly each cell's own
+pulse-end NMOS and the end of its fight with the output PMOS lie between them (doc/design_notes.md, "LO quadrature spread at the slow
 corners"). The sequencer bench had no failure and the reset test no unknown output, and the
 routed sequencer has 4.76 ns of setup and 0.13 ns of hold slack with no violation. Power at
 typical splits into bias 0.58 mW, LNA 6.10 mW, balun 3.17 mW, core 4.63 mW and logen 19.24 mW.

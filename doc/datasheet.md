@@ -96,10 +96,10 @@ The whole-receiver rows run logen on the bias block and read the LO from 40 ns, 
 mismatch samples with fixed seeds: quadrature_rx at slow_cold with the extracted core, and
 quadrature_rx_schematic at slow_hot and slow_cold with every block on its schematic, the core
 included. quadrature_rx with the same 10 seeds read at most 0.45, 0.78 and 0.48 degree at
-typ, slow_hot and fast_cold (`signoff sim` on the same netlists, 2026-12-22, outside the
-sign-off run). Each LO pulse ends as the next cell's pulse rises, so
-the end of one pulse and the start of the next share one edge, and a device's mismatch moves
-the I/Q phase only where it lies in a cell's own pulse-end NMOS. The on-times are read at the switch turn-on level,
+typ, slow_hot and fast_cold (`signoff sim` on the same netlists, extracted core and every other block on its schematic,
+2026-12-22, outside the sign-off run). Each LO pulse ends as the next cell's pulse rises, so
+the end of one pulse and the start of the next share one edge, and what remains to mismatch is
+mostly each cell's own pulse-end NMOS and the end of its fight with the output PMOS. The on-times are read at the switch turn-on level,
 the gate voltage at which a bench-side copy of one switch at the RF node's mean level carries
 0.1 uA times W/L with 50 mV across it. Power at typical splits into bias 0.58 mW, LNA 6.10 mW,
 balun 3.17 mW, core 4.63 mW and logen 19.24 mW. Start-up is judged on the bias reference, the
